@@ -1,5 +1,5 @@
 * Input stage bias
-.subckt bias vdd vss ibias vref vbp vbpc vbn vbnc vbpm vcb vrep
+.subckt bias vdd vss ibias vref vbp vbpc vbn vbnc vbpm vcb
 
 * Use L = 6 um in the reference and its sinks to keep channel-length modulation small.
 * The sinks are 3 % narrower than the ratio because they run at about 2 V against 0.7 V.
@@ -8,7 +8,6 @@ xmk1 vbp ibias vss vss sg13_hv_nmos w=29u l=6u ng=2 ; 5 uA
 xmk2 vbpc ibias vss vss sg13_hv_nmos w=14.5u l=6u ; 2.5 uA
 xmk3 vcb ibias vss vss sg13_hv_nmos w=14.5u l=6u ; 2.5 uA
 xmk4 vbpm ibias vss vss sg13_hv_nmos w=14.5u l=6u ; 2.5 uA
-xmk5 vrep ibias vss vss sg13_hv_nmos w=14.5u l=6u ; 2.5 uA
 
 * tail diode
 xmtr pt vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ; half of a tail source
@@ -40,11 +39,6 @@ xmcbr vcb vcb rq rq sg13_hv_pmos w=60u l=1u ng=6 ; half of a pair B cascode at 2
 xrpm vdd rpm vss rppd w=1u l=66.5u b=11 ; 209 kohm, 0.52 V across the mirror mains at tt
 xmpmr vbpm vbpm rpm vdd sg13_hv_pmos w=5u l=1u ; mirror cascode density at 2.5 uA
 
-* mirror diode replica
-xmrm rm1 vrep vdd vdd sg13_hv_pmos w=5u l=4u ; one finger of a mirror main at 2.5 uA
-xmrs rm2 vss rm1 vdd sg13_hv_pmos w=2u l=0.5u ; always on, stands for the S3b switch
-xmrc vrep vbpm rm2 vdd sg13_hv_pmos w=5u l=1u ; mirror cascode density
-
 * estimated wire loads
 cw_ibias ibias vss 5f
 cw_vbp vbp vss 10f
@@ -53,5 +47,4 @@ cw_vbn vbn vss 10f
 cw_vbnc vbnc vss 8f
 cw_vcb vcb vss 8f
 cw_vbpm vbpm vss 6f
-cw_vrep vrep vss 6f
 .ends bias

@@ -1,5 +1,5 @@
 * DDA input stage
-.subckt dda_in vdd vss ga1 ga2 gb1 gb2 out1 d1b d2b vbp vbpc vbn vbnc vbpm vcb
+.subckt dda_in vdd vss ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb
 
 * tail sources, pair A
 xmta ta vbp vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; 10 uA, vdsat 0.14 V in a 0.28 V drop
@@ -29,20 +29,21 @@ xmnc1 c1 vbnc f1 vss sg13_hv_nmos w=10u l=1u ng=2 ; 5 uA, density copied by the 
 xmnc2 c2 vbnc f2 vss sg13_hv_nmos w=10u l=1u ng=2 ; matched to xmnc1
 
 * demodulator S3
-xms31 dio d1b c1 vdd sg13_hv_pmos w=2u l=0.5u ; minimum L for a vdd gate swing
-xms32 out1 d1b c2 vdd sg13_hv_pmos w=2u l=0.5u ; same
-xms33 out1 d2b c1 vdd sg13_hv_pmos w=2u l=0.5u ; same
-xms34 dio d2b c2 vdd sg13_hv_pmos w=2u l=0.5u ; same
+* Keep S3 and S3b at the minimum width, because their channel charge per edge sets the residual offset.
+xms31 dio d1b c1 vdd sg13_hv_pmos w=0.3u l=0.5u ; minimum L for a vdd gate swing
+xms32 out1 d1b c2 vdd sg13_hv_pmos w=0.3u l=0.5u ; same
+xms33 out1 d2b c1 vdd sg13_hv_pmos w=0.3u l=0.5u ; same
+xms34 dio d2b c2 vdd sg13_hv_pmos w=0.3u l=0.5u ; same
 
 * mirror mains
 xmp1 e1 dio vdd vdd sg13_hv_pmos w=10u l=4u ng=2 ; 5 uA, gm/Id 5 for low noise
 xmp2 e2 dio vdd vdd sg13_hv_pmos w=10u l=4u ng=2 ; matched to xmp1
 
 * mirror swap S3b
-xms35 m1 d1b e1 vdd sg13_hv_pmos w=2u l=0.5u ; minimum L for a vdd gate swing
-xms36 m2 d1b e2 vdd sg13_hv_pmos w=2u l=0.5u ; same
-xms37 m2 d2b e1 vdd sg13_hv_pmos w=2u l=0.5u ; same
-xms38 m1 d2b e2 vdd sg13_hv_pmos w=2u l=0.5u ; same
+xms35 m1 d1b e1 vdd sg13_hv_pmos w=0.3u l=0.5u ; minimum L for a vdd gate swing
+xms36 m2 d1b e2 vdd sg13_hv_pmos w=0.3u l=0.5u ; same
+xms37 m2 d2b e1 vdd sg13_hv_pmos w=0.3u l=0.5u ; same
+xms38 m1 d2b e2 vdd sg13_hv_pmos w=0.3u l=0.5u ; same
 
 * mirror cascodes
 xmpc1 dio vbpm m1 vdd sg13_hv_pmos w=10u l=1u ng=2 ; 5 uA, density copied by the vbpm replica

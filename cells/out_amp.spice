@@ -1,12 +1,22 @@
 * Output amplifier
-.subckt out_amp vdd vss out1 vrep vbn out
+.subckt out_amp vdd vss out1 dio vbn out
+
+* reference from the mirror diode node
+* The reference is the DC level of the dda_in mirror diode, so out1 sits exactly at that level and the
+* bias mismatch no longer reaches the input offset. Low-pass it at 30 kHz, because the diode node also
+* carries the loop signal, which would otherwise take phase margin at slow.
+xrf dio ref vss rppd w=1u l=63.6u b=11 ; 200 kohm
+xcr1 ref vdd cap_cmim w=66.5u l=66.5u ; bottom plate on vdd, which the diode level follows
+xcr2 ref vdd cap_cmim w=66.5u l=66.5u
+xcr3 ref vdd cap_cmim w=66.5u l=66.5u
+xcr4 ref vdd cap_cmim w=66.5u l=66.5u
 
 * first stage, NMOS pair with PMOS mirror
 * The out1 device drains into the mirror diode, so n2 follows out1 and the outer Miller loop through C1
 * sees an inverting path from out1 to out. The pair runs at 5 uA per side (gm/Id about 19, gm 97 uS),
 * and L = 1u keeps its offset low and its gates rated for out1 reaching vdd.
 xm1 d1   out1 tail vss sg13_hv_nmos w=20u l=1u ng=2
-xm2 n2   vrep tail vss sg13_hv_nmos w=20u l=1u ng=2
+xm2 n2   ref  tail vss sg13_hv_nmos w=20u l=1u ng=2
 xm3 d1   d1   vdd  vdd sg13_hv_pmos w=16u l=0.5u ng=2
 xm4 n2   d1   vdd  vdd sg13_hv_pmos w=16u l=0.5u ng=2
 
@@ -35,6 +45,7 @@ xrz z    n2  vss rppd w=1u l=140u b=0
 
 * estimated wire loads
 cw_n2 n2 vss 5f
+cw_ref ref vss 4f
 cw_d1 d1 vss 3f
 cw_tail tail vss 3f
 cw_z z vss 3f
