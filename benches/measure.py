@@ -112,7 +112,20 @@ def edge_step(t, v, edges, before=50e-9, after=300e-9):
     return max(steps, key=abs)
 
 
-# Integral nonlinearity of the phase-averaged DC sweep
+# Largest excursion within a window after each edge, about the level just before it
+def edge_excursion(t, v, edges, before=20e-9, after=100e-9):
+    if len(edges) == 0:
+        raise MeasureError("no edges given")
+    worst = 0.0
+    for edge in edges:
+        times, values = window(t, v, edge, edge + after)
+        check_scale(t, edge - before, edge)
+        level = np.interp(edge - before, t, v)
+        worst = max(worst, float(np.max(np.abs(values - level))))
+    return worst
+
+
+# Integral nonlinearity and slope of the phase-averaged DC sweep
 def inl_pct_fs(vin, phase1, phase2, span=SPAN):
     vin = np.asarray(vin)
     if len(vin) < 3 or len(phase1) != len(vin) or len(phase2) != len(vin):
@@ -122,7 +135,7 @@ def inl_pct_fs(vin, phase1, phase2, span=SPAN):
     if slope <= 0:
         raise MeasureError(f"transfer slope {slope:g} is not positive")
     deviation = average - (slope * vin + intercept)
-    return float(np.max(np.abs(deviation)) / span * 100)
+    return float(np.max(np.abs(deviation)) / span * 100), float(slope)
 
 
 # Phase margin at the first downward unity crossing of the loop gain
@@ -210,7 +223,7 @@ def bench_gain(folder):
 
 # INL bench: DC sweeps in each static phase
 def bench_inl(folder):
-    worst = None
+    worst = worst_gain = None
     for common in ("cm0", "cm200"):
         sweeps = []
         for phase in ("ph1", "ph2"):
@@ -218,23 +231,49 @@ def bench_inl(folder):
             sweeps.append((column(table, "vdiff"), column(table, "vout")))
         if not np.allclose(sweeps[0][0], sweeps[1][0], atol=1e-6):
             raise MeasureError("the two phase sweeps have different inputs")
-        inl = inl_pct_fs(sweeps[0][0], sweeps[0][1], sweeps[1][1])
-        print(f"{common}: INL {inl:.5f} %FS")
+        inl, slope = inl_pct_fs(sweeps[0][0], sweeps[0][1], sweeps[1][1])
+        error = (slope / GAIN - 1) * 100
+        print(f"{common}: INL {inl:.5f} %FS, DC gain {slope:.5f} V/V ({error:+.4f} %)")
         figure(f"inl_{common}_pct_fs", inl)
+        figure(f"dc_gain_err_{common}_pct", error)
         worst = inl if worst is None else max(worst, inl)
+        worst_gain = error if worst_gain is None else max(worst_gain, error, key=abs)
     figure("inl_pct_fs", worst)
+    figure("dc_gain_err_pct", worst_gain)
 
 
-# Offset bench: shorted input, common mode stepped at t_step
-def bench_offset(folder, step_time):
-    table = read_table(os.path.join(folder, "offset.txt"))
-    t = column(table, "time")
-    vout = column(table, "vout")
-    low = period_average(t, vout, step_time, 5) / GAIN
-    high = period_average(t, vout, t[-1], 5) / GAIN
-    figure("offset_uv", low * 1e6)
-    figure("offset_cm200_uv", high * 1e6)
-    figure("shift_uv", (high - low) * 1e6)
+# Final value of a geometric settling from its last whole-period averages
+# The loop settles by a near-constant ratio per chopping period, so Aitken's extrapolation of three
+# successive averages gives the final value. Two overlapping triples must agree within tolerance.
+def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
+    averages = [period_average(t, v, t[-1] - k * period, 1, period) for k in (3, 2, 1, 0)]
+    estimates = []
+    for first, middle, last in (averages[0:3], averages[1:4]):
+        step, previous = last - middle, middle - first
+        if abs(step) < tolerance / 10:
+            estimates.append(last)
+            continue
+        ratio = step / previous
+        if not 0 < ratio < 0.8:
+            raise MeasureError(f"not a settling: successive period averages change by a ratio of {ratio:.3f}")
+        estimates.append(last + step * ratio / (1 - ratio))
+    if abs(estimates[1] - estimates[0]) > tolerance:
+        raise MeasureError(f"extrapolations disagree by {abs(estimates[1] - estimates[0]):.3g}")
+    return estimates[1], averages[-1]
+
+
+# Offset bench: shorted input at two common modes, each run from a cancelled start
+def bench_offset(folder):
+    offsets = []
+    for common in ("cm0", "cm200"):
+        table = read_table(os.path.join(folder, f"offset_{common}.txt"))
+        t = column(table, "time")
+        final, last = extrapolated_average(t, column(table, "vout") / GAIN, 0.2e-6)
+        print(f"{common}: offset {final * 1e6:.3f} uV, last period {last * 1e6:.3f} uV")
+        offsets.append(final)
+    figure("offset_uv", offsets[0] * 1e6)
+    figure("offset_cm200_uv", offsets[1] * 1e6)
+    figure("shift_uv", (offsets[1] - offsets[0]) * 1e6)
 
 
 # Supply bench: average current over whole periods
@@ -267,7 +306,9 @@ def bench_transfer(folder, step_end, burst_start, burst_freq):
     first = math.ceil((step_end - 5 * CHOP_PERIOD - CLOCK_START) / (CHOP_PERIOD / 2))
     edges = [CLOCK_START + k * CHOP_PERIOD / 2 for k in range(first, first + 9)]
     figure("edge_step_mv", edge_step(t, vout, edges) * 1e3)
-    spikes = [ripple_pp(t, column(table, name), step_end, 5) for name in ("vc1", "vc2")]
+    swings = [ripple_pp(t, column(table, name), step_end, 5) for name in ("vc1", "vc2")]
+    figure("dem_swing_mv", max(swings) * 1e3)
+    spikes = [edge_excursion(t, column(table, name), edges) for name in ("vc1", "vc2")]
     figure("dem_spike_mv", max(spikes) * 1e3)
 
 

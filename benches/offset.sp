@@ -14,34 +14,65 @@ rib ibias 0 20meg
 cib ibias 0 1p
 
 * chopping clock at 40 % duty through 1 kohm and 0.2 pF, because the divider must make the phases even
-vclk clkd 0 pulse(0 {vdd} 1u 10n 10n 1.99u 5u)
+* The first rising pin edge comes 2.5 us in, so the static phase of the operating point lasts half a
+* chopping phase, as it would in steady state.
+vclk clkd 0 pulse(0 {vdd} 2.49u 10n 10n 1.99u 5u)
 rclk clkd clk 1k
 cclk clk 0 0.2p
 
-* shorted input, common mode stepped from 0 to 200 mV at 150 us
-* Each level is held for 150 us, because the loop starts from a static phase with the whole raw offset
-* at its output and needs about ten of its 10 to 13 us time constants to settle within 0.1 uV.
-vcm cm 0 pwl(0 0 150u 0 151u 0.2)
+* shorted input at the common mode through 2 x 100 ohm
+vcm cm 0 0
 rsp cm inp 100
 rsn cm inn 100
 cin inp inn 10n
 
-xdut vdd 0 inp inn vref out ibias clk csa
+* static-offset cancel
+* The operating point holds one chopper phase, so the output starts 21 times the raw offset away from
+* its chopped value and needs about 130 us to settle. vcan cancels the raw offset of the operating point
+* and steps to zero 1 ns after it, so the loop starts near its chopped state.
+vcan inp inpd pwl(0 0 1n 0)
+
+xdut vdd 0 inpd inn vref out ibias clk csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess
+* The divider keeps either state with the clock static, so .ic holds its output q low while each operating
+* point is found, and every run of the deck starts in the same phase.
+.ic v(xdut.xclk.q)=0
 .nodeset v(out)=1.5 v(xdut.tap)=1.5 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.d1b)={vdd} v(xdut.d2b)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* run each common mode from its own cancelled start
 save v(out) v(vref)
-tran 20n 300u 0 25n
+alter vcm dc = 0
+tran 0.1n 1n
+let cancel = (v(out)[0] - v(vref)[0]) / 21
+let static = cancel * 1e6
+echo "static_cm0_uv = $&static"
+alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+tran 20n 52.5u 0 25n
 let vout = v(out) - v(vref)
-wrdata offset.txt vout
+wrdata offset_cm0.txt vout
 let points = length(time)
-echo "points = $&points"
+echo "points_cm0 = $&points"
+
+alter vcm dc = 0.2
+alter @vcan[pwl] = [ 0 0 1n 0 ]
+tran 0.1n 1n
+let cancel = (v(out)[0] - v(vref)[0]) / 21
+let static = cancel * 1e6
+echo "static_cm200_uv = $&static"
+alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+tran 20n 52.5u 0 25n
+let vout = v(out) - v(vref)
+wrdata offset_cm200.txt vout
+let points = length(time)
+echo "points_cm200 = $&points"
+
 rusage time
 .endc
 .end

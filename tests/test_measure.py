@@ -134,6 +134,28 @@ def test_edge_step_none():
         measure.edge_step(np.linspace(0, 1, 3), np.zeros(3), [])
 
 
+# Spike after each edge, about the level before it
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_excursion_known(sign):
+    t = np.linspace(0, 20e-6, 200001)
+    edges = [5e-6, 10e-6, 15e-6]
+    level = np.where(t < 10e-6, 1.0, 1.05)
+    spike = np.zeros_like(t)
+    for edge, height in zip(edges, (4e-3, 9e-3, 2e-3)):
+        inside = (t >= edge) & (t < edge + 50e-9)
+        spike[inside] = sign * height * np.exp(-(t[inside] - edge) / 10e-9)
+    assert measure.edge_excursion(t, 1.0 + spike, edges) == pytest.approx(9e-3, rel=1e-3)
+    # a level step at an edge counts whole, with a spike of its own sign on top
+    expected = 50e-3 + 9e-3 if sign > 0 else 50e-3
+    assert measure.edge_excursion(t, level + spike, edges) == pytest.approx(expected, rel=1e-3)
+
+
+def test_edge_excursion_outside_data():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.edge_excursion(t, np.ones_like(t), [0.95e-6])
+
+
 # Nonlinearity
 def test_inl_known_bow():
     vin = np.linspace(-0.05, 0.05, 51)
@@ -142,13 +164,32 @@ def test_inl_known_bow():
     out1 = 21 * vin + 0.01 + bow
     out2 = 21 * vin - 0.01 + bow
     # the bow is even and of zero mean, so the best line is 21 vin and the INL is its largest value
-    assert measure.inl_pct_fs(vin, out1, out2) == pytest.approx((1 - square.mean()) * 0.1, rel=1e-6)
-    assert measure.inl_pct_fs(vin, 21 * vin + 2 * bow, 21 * vin + 2 * bow) == pytest.approx((1 - square.mean()) * 0.2, rel=1e-6)
+    assert measure.inl_pct_fs(vin, out1, out2)[0] == pytest.approx((1 - square.mean()) * 0.1, rel=1e-6)
+    assert measure.inl_pct_fs(vin, 21 * vin + 2 * bow, 21 * vin + 2 * bow)[0] == pytest.approx((1 - square.mean()) * 0.2, rel=1e-6)
 
 
 def test_inl_straight_line_is_zero():
     vin = np.linspace(-0.05, 0.05, 11)
-    assert measure.inl_pct_fs(vin, 21 * vin + 3e-3, 21 * vin - 3e-3) == pytest.approx(0, abs=1e-9)
+    assert measure.inl_pct_fs(vin, 21 * vin + 3e-3, 21 * vin - 3e-3)[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_slope_of_both_phases():
+    vin = np.linspace(-0.05, 0.05, 11)
+    _, slope = measure.inl_pct_fs(vin, 21.2 * vin + 3e-3, 20.9 * vin - 3e-3)
+    assert slope == pytest.approx(21.05, rel=1e-9)
+
+
+# Worst DC gain error of the two common modes, in both orders
+@pytest.mark.parametrize("gains", [(21.1, 20.8), (20.8, 21.1)])
+def test_bench_inl_dc_gain(tmp_path, capsys, gains):
+    vin = np.linspace(-0.05, 0.05, 51)
+    for common, gain in zip(("cm0", "cm200"), gains):
+        for phase, shift in (("ph1", 1e-3), ("ph2", -1e-3)):
+            write_table(tmp_path / f"inl_{common}_{phase}.txt", ["vdiff", "vout"], [vin, gain * vin + shift])
+    measure.bench_inl(str(tmp_path))
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["dc_gain_err_pct"]) == pytest.approx((20.8 / 21 - 1) * 100, rel=1e-6)
+    assert float(lines["inl_pct_fs"]) == pytest.approx(0, abs=1e-6)
 
 
 def test_inl_negative_slope():
@@ -280,14 +321,57 @@ def test_bench_gain_missing_run(tmp_path):
         measure.bench_gain(str(tmp_path))
 
 
-def test_bench_offset(tmp_path, capsys):
-    t = np.linspace(0, 200e-6, 20001)
-    vout = np.where(t < 100e-6, 21 * 30e-6, 21 * 42e-6) + 2e-3 * np.sign(np.sin(2 * np.pi * t / PERIOD + 0.1))
-    write_table(tmp_path / "offset.txt", ["time", "vout"], [t, vout])
-    measure.bench_offset(str(tmp_path), 100e-6)
+# Geometric settling with a square chopping ripple on top
+def settling_run(final, start, ratio=0.42, stop=52.5e-6, ripple=2e-3):
+    t = np.linspace(0, stop, 21001)
+    tau = -PERIOD / math.log(ratio)
+    square = ripple * np.sign(np.sin(2 * np.pi * t / PERIOD + 0.1))
+    return t, final + (start - final) * np.exp(-t / tau) + square
+
+
+@pytest.mark.parametrize("final, start", [(30e-6, 0.0), (-12e-6, 40e-6), (5e-6, 5e-6)])
+def test_extrapolated_average(final, start):
+    t, v = settling_run(final, start)
+    estimate, last = measure.extrapolated_average(t, v, 0.2e-6)
+    assert estimate == pytest.approx(final, abs=0.02e-6)
+    if start != final:
+        assert abs(last - final) > 0.1e-6
+
+
+def test_extrapolated_average_not_settling():
+    t, v = settling_run(30e-6, 0.0, ratio=0.9)
+    with pytest.raises(MeasureError, match="not a settling"):
+        measure.extrapolated_average(t, v, 0.2e-6)
+
+
+def test_extrapolated_average_ringing():
+    t, v = settling_run(30e-6, 0.0, ratio=0.42)
+    v = v + 20e-6 * np.exp(-t / 20e-6) * np.cos(2 * np.pi * t / (2 * PERIOD))
+    with pytest.raises(MeasureError):
+        measure.extrapolated_average(t, v, 0.2e-6)
+
+
+def offset_runs(folder, finals, starts=(0.0, 0.0)):
+    for common, final, start in zip(("cm0", "cm200"), finals, starts):
+        t, v = settling_run(final, start)
+        write_table(folder / f"offset_{common}.txt", ["time", "vout"], [t, 21 * v])
+
+
+@pytest.mark.parametrize("finals", [(30e-6, 42e-6), (42e-6, 30e-6)])
+def test_bench_offset(tmp_path, capsys, finals):
+    offset_runs(tmp_path, finals, starts=(10e-6, -20e-6))
+    measure.bench_offset(str(tmp_path))
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(lines["offset_uv"]) == pytest.approx(30, abs=0.1)
-    assert float(lines["shift_uv"]) == pytest.approx(12, abs=0.1)
+    assert float(lines["offset_uv"]) == pytest.approx(finals[0] * 1e6, abs=0.05)
+    assert float(lines["offset_cm200_uv"]) == pytest.approx(finals[1] * 1e6, abs=0.05)
+    assert float(lines["shift_uv"]) == pytest.approx((finals[1] - finals[0]) * 1e6, abs=0.05)
+
+
+def test_bench_offset_missing_run(tmp_path):
+    offset_runs(tmp_path, (30e-6, 42e-6))
+    os.remove(tmp_path / "offset_cm200.txt")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.bench_offset(str(tmp_path))
 
 
 def test_main_needs_folder(monkeypatch):
