@@ -43,6 +43,17 @@ rtip2 xdut2.xclk.q 0 10k
 .control
 set num_threads=1
 
+* check that each amplifier sits in its phase
+op
+if v(xdut1.p1) < 1
+  echo "noise: error, the first amplifier is not in phase 1"
+  quit 1
+end
+if v(xdut2.p2) < 1
+  echo "noise: error, the second amplifier is not in phase 2"
+  quit 1
+end
+
 * input-referred noise of each phase at 100 kHz
 noise v(out1) vin lin 1 100k 100k 1
 set first = $curplot
