@@ -2,14 +2,21 @@
 PYTHON ?= python3
 CORNER ?= tt
 CELLS := $(wildcard cells/*.spice)
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist test signoff check transfer clean
+.PHONY: all netlist layout test signoff check transfer clean
 
-all: netlist
+all: netlist layout
 
 # Check the gate-voltage rating over the whole netlist
 netlist: $(CELLS)
 	$(PYTHON) tools/gate_rating.py $(CELLS)
+
+# Draw the input stage, extract it and print the phase-line coupling
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	signoff extract signoff/core.toml dda_in
+	$(PYTHON) layout/coupling.py build/extracted/dda_in.spice
 
 test:
 	$(PYTHON) -m pytest -v tests

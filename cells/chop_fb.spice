@@ -13,15 +13,4 @@ xn3 tap p2 gb2 vss sg13_hv_nmos w=1u l=0.6u $ rated l, sets the channel charge
 xp3 tap p2b gb2 vref sg13_hv_pmos w=1.5u l=0.5u $ 1.5x nmos width cancels its charge at 1.5 V
 xn4 vref p2 gb1 vss sg13_hv_nmos w=1u l=0.6u $ rated l, sets the channel charge
 xp4 vref p2b gb1 vref sg13_hv_pmos w=1.5u l=0.5u $ 1.5x nmos width cancels its charge at 1.5 V
-
-* estimated wire loads
-cw_tap tap vss 4f
-cw_vref vref vss 4f
-cw_gb1 gb1 vss 4f
-cw_gb2 gb2 vss 4f
-cw_p1 p1 vss 3f
-cw_p1b p1b vss 3f
-cw_p2 p2 vss 3f
-cw_p2b p2b vss 3f
-
 .ends chop_fb

@@ -47,16 +47,4 @@ xms38 m1 d2b e2 vdd sg13_hv_pmos w=2u l=0.5u ; same
 * mirror cascodes
 xmpc1 dio vbpm m1 vdd sg13_hv_pmos w=10u l=1u ng=2 ; 5 uA, density copied by the vbpm replica
 xmpc2 out1 vbpm m2 vdd sg13_hv_pmos w=10u l=1u ng=2 ; matched to xmpc1
-
-* estimated wire loads
-cw_sa sa vss 5f
-cw_sb sb vss 5f
-cw_db1 db1 vss 3f
-cw_db2 db2 vss 3f
-cw_f1 f1 vss 8f
-cw_f2 f2 vss 8f
-cw_c1 c1 vss 4f
-cw_c2 c2 vss 4f
-cw_dio dio vss 4f
-cw_out1 out1 vss 6f
 .ends dda_in

@@ -1,0 +1,13 @@
+* Phase-line couplings with known sums
+.subckt dda_in vdd vss ga1 ga2 gb1 gb2 out1 d1b d2b
+X0 out1 d1b c2 vdd sg13_hv_pmos w=1u l=0.5u
+X1 dio d2b c1 vdd sg13_hv_pmos w=1u l=0.5u
+X2 m1 d1b e1 vdd sg13_hv_pmos w=1u l=0.5u
+X3 m2 d2b e2 vdd sg13_hv_pmos w=1u l=0.5u
+Cw0 d1b out1 0.5f
+Cw1 out1 d1b 1e-15
+Cw2 d2b c1 2e-15
+Cw3 d2b dio 0.25f
+Cw4 ga1 d1b 100a
+Cw5 d1b d2b 3f
+.ends dda_in
