@@ -31,7 +31,7 @@ xmpmr vbpm vbpm rpm vdd sg13_hv_pmos w=5u l=1u
 * mirror diode replica, the level at which out_amp holds out1
 irep vrep 0 2.5u
 xmrm rm1 vrep vdd vdd sg13_hv_pmos w=5u l=4u
-xmrs rm2 0 rm1 vdd sg13_hv_pmos w=0.5u l=0.5u
+xmrs rm2 0 rm1 vdd sg13_hv_pmos w=2u l=0.5u
 xmrc vrep vbpm rm2 vdd sg13_hv_pmos w=5u l=1u
 
 * port A about the common mode and port B about vref, each split by a differential source and fed
@@ -62,6 +62,7 @@ set num_threads=1
 
 * hold out1 at the replica level
 * Each analysis opens a plot of its own, so the values that later lines use are kept in variables.
+save v(vrep) v(vdd)
 op
 let level = v(vrep)
 let supply = v(vdd)
@@ -70,6 +71,8 @@ alter vout1 dc = $&level
 echo "core_dda_in: out1 held at $&level V"
 
 * output current per volt at each port, in each demodulator phase
+* tf runs only with every vector saved, and each of its plots holds one point.
+save all
 foreach common 0 200
   let input = $common / 1000
   alter vcm dc = $&input
