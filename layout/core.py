@@ -254,13 +254,17 @@ class Builder:
                 continue
             device = value.device
             self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, base)))
-            pitch = nm(device.l) + 380
+            stripes, gates = self.centres(cell, METAL1), self.centres(cell, GATPOLY)
+            if (len(stripes), len(gates)) != (len(value.stripes), len(value.gates)):
+                raise ValueError(f"the PCell for {device.name} has {len(gates)} gates, not {len(value.gates)}")
             top = base + nm(device.finger)
-            for number, net in enumerate(value.stripes):
-                self.pin(index + 1, "up", net, x + 150 + number * pitch, top)
+            for centre, net in zip(stripes, value.stripes):
+                self.pin(index + 1, "up", net, x + centre, top)
+
+            # Contact each gate below its Activ
             half = nm(device.l) // 2
-            for number, gate in enumerate(value.gates):
-                middle = x + 340 + number * pitch + half
+            for number, (centre, gate) in enumerate(zip(gates, value.gates)):
+                middle = x + centre
                 self.box(GATPOLY, middle - half, base - 640, middle + half, base - 170)
                 self.box(CONT, middle - 80, base - 570, middle + 80, base - 410)
                 self.box(METAL1, middle - 130, base - 620, middle + 130, base - 360)
@@ -269,11 +273,14 @@ class Builder:
                     continue
 
                 # Tie a dummy gate to its outer stripe
-                outer = middle - pitch // 2 if number == 0 else middle + pitch // 2
+                outer = x + (stripes[0] if number == 0 else stripes[-1])
                 self.box(METAL1, min(outer, middle) - 80, base - 620, max(outer, middle) + 80, base - 360)
                 self.box(METAL1, outer - 80, base - 620, outer + 80, base + 100)
             if device.pmos:
                 self.well(device.bulk, pya.Box(x, base, x + cell.bbox_per_layer(self.layout.layer(*ACTIV)).width(), top))
+
+    def centres(self, cell, layer):
+        return sorted({shape.bbox().center().x for shape in cell.shapes(self.layout.layer(*layer)).each()})
 
     def tap(self, index, net, x, base, height):
         self.box(ACTIV, x, base, x + TAP_WIDTH, base + height)
@@ -297,7 +304,7 @@ class Builder:
 
     # Place the tracks in each channel and the Metal3 columns beside the rows
     def route(self):
-        self.tracks = []  # (net, y, left, stubs)
+        self.tracks = []  # (net, y, left end, way, stubs)
         self.right = max(x for stubs in self.pins.values() for x, _ in stubs)
         if self.wells:
             self.right = max(self.right, max(region.bbox().right for region in self.wells.values()))
@@ -307,7 +314,7 @@ class Builder:
             for number, (net, way) in enumerate(tracks):
                 y = floor + 600 + PITCH // 2 + number * PITCH
                 stubs = self.pins.pop((channel, way, net), None)
-                if stubs is None:
+                if stubs is None:  # a shield that its own net's pins also reach
                     stubs = next((self.pins.pop(key) for key in list(self.pins) if key[0] == channel and key[2] == net), [])
                 self.tracks.append((net, y, left - 200, way, stubs))
                 needs[net] = needs.get(net, 0) + 1
