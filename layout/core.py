@@ -314,7 +314,7 @@ class Builder:
             for number, (net, way) in enumerate(tracks):
                 y = floor + 600 + PITCH // 2 + number * PITCH
                 stubs = self.pins.pop((channel, way, net), None)
-                if stubs is None:  # a shield that its own net's pins also reach
+                if stubs is None:  # the one track that both halves of a channel share
                     stubs = next((self.pins.pop(key) for key in list(self.pins) if key[0] == channel and key[2] == net), [])
                 self.tracks.append((net, y, left - 200, way, stubs))
                 needs[net] = needs.get(net, 0) + 1
