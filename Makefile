@@ -4,9 +4,9 @@ CORNER ?= tt
 CELLS := $(wildcard cells/*.spice)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist layout test signoff check transfer clean
+.PHONY: all netlist layout rules test signoff check transfer clean
 
-all: netlist layout
+all: netlist layout rules
 
 # Check the gate-voltage rating over the whole netlist
 netlist: $(CELLS)
@@ -17,6 +17,10 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 	signoff extract signoff/core.toml dda_in
 	$(PYTHON) layout/coupling.py build/extracted/dda_in.spice
+
+# Measure latch-up tie distance and wide-metal spacing on the drawn cells
+rules: layout
+	$(PYTHON) tools/rules.py build/gds/chop_in.gds build/gds/chop_fb.gds build/gds/dda_in.gds
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -28,12 +28,6 @@ ipm vbpm 0 2.5u
 xrpm vdd rpm 0 rppd w=1u l=66.5u b=11
 xmpmr vbpm vbpm rpm vdd sg13_hv_pmos w=5u l=1u
 
-* mirror diode replica, the level at which out_amp holds out1
-irep vrep 0 2.5u
-xmrm rm1 vrep vdd vdd sg13_hv_pmos w=5u l=4u
-xmrs rm2 0 rm1 vdd sg13_hv_pmos w=2u l=0.5u
-xmrc vrep vbpm rm2 vdd sg13_hv_pmos w=5u l=1u
-
 * port A about the common mode and port B about vref, each split by a differential source and fed
 * through the on-resistance of its chopper
 vcm cm 0 0
@@ -48,25 +42,28 @@ ra2 sa2 ga2 1.4k
 rb1 sb1 gb1 2.9k
 rb2 sb2 gb2 2.9k
 
-* demodulator phase lines through their drivers, out1 held at the replica level
+* demodulator phase lines through their drivers, out1 held at the mirror diode level
 vph1 ph1 0 0
 vph2 ph2 0 {vdd}
 rd1 ph1 d1b 300
 rd2 ph2 d2b 300
 vout1 out1 0 1.5
 
-xdut vdd 0 ga1 ga2 gb1 gb2 out1 d1b d2b vbp vbpc vbn vbnc vbpm vcb dda_in
+xdut vdd 0 ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb dda_in
 
 .control
 set num_threads=1
 
-* hold out1 at the replica level
+* hold out1 at the mirror diode level, as out_amp does
 * Each analysis opens a plot of its own, so the values that later lines use are kept in variables.
-save v(vrep) v(vdd)
+save v(dio) v(vdd)
 op
-let level = v(vrep)
 let supply = v(vdd)
 set supply = "$&supply"
+let level = v(dio)
+alter vout1 dc = $&level
+op
+let level = v(dio)
 alter vout1 dc = $&level
 echo "core_dda_in: out1 held at $&level V"
 
