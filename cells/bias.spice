@@ -36,7 +36,7 @@ xrcb rs rq vss rppd w=1u l=76.1u b=11 ; 238 kohm, about 0.6 V pair B source-drai
 xmcbr vcb vcb rq rq sg13_hv_pmos w=60u l=1u ng=6 ; half of a pair B cascode at 2.5 uA
 
 * mirror cascode gate
-xrpm vdd rpm vss rppd w=1u l=66.5u b=11 ; 209 kohm, 0.52 V across the mirror mains at tt
+xrpm vdd rpm vss rppd w=1u l=79.5u b=11 ; 250 kohm, 0.62 V across the mirror main and its S3b switch at tt
 xmpmr vbpm vbpm rpm vdd sg13_hv_pmos w=5u l=1u ; mirror cascode density at 2.5 uA
 
 * estimated wire loads
