@@ -12,10 +12,13 @@ all: netlist layout rules
 netlist: $(CELLS)
 	$(PYTHON) tools/gate_rating.py $(CELLS)
 
-# Draw the input stage, extract it and print the phase-line coupling
+# Draw the input stage, extract it, merge its parallel fingers and print the phase-line coupling
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-	signoff extract signoff/core.toml dda_in
+	for cell in chop_in chop_fb dda_in; do \
+	  signoff extract signoff/core.toml $$cell && \
+	  $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 	$(PYTHON) layout/coupling.py build/extracted/dda_in.spice
 
 # Measure latch-up tie distance and wide-metal spacing on the drawn cells
