@@ -25,11 +25,13 @@ run() {
     sed -i -E "s/(cornerRES.lib res_)[a-z]+/\1$passives/; s/(cornerCAP.lib cap_)[a-z]+/\1$passives/" "$run/run.sp"
     cp "$folder/spice/.spiceinit" "$run/"
     (cd "$run" && ngspice -b run.sp > run.log 2>&1) || echo "crossings: $bench at $name: ngspice failed"
-    if grep -q "^$bench\b" <<< "gain inl loop offset startup supply transfer"; then
-      SIGNOFF_DIR=$run python3 benches/measure.py "$bench" $(post_arguments "$bench") > "$run/post.log" 2>&1 \
-        || echo "crossings: $bench at $name: measurement failed"
-      grep " = " "$run/post.log" || true
-    fi
+    case $bench in
+      gain|inl|loop|offset|startup|supply|transfer)
+        SIGNOFF_DIR=$run python3 benches/measure.py "$bench" $(post_arguments "$bench") > "$run/post.log" 2>&1 \
+          || echo "crossings: $bench at $name: measurement failed"
+        grep " = " "$run/post.log" | tr '\n' ' ' || true
+        echo ;;
+    esac
     grep -E "^[a-z_0-9]+ = " "$run/run.log" | grep -v "^points" || true
   else
     grep -E "^$bench " "$folder.log" || tail -3 "$folder.log"
@@ -44,6 +46,7 @@ post_arguments() {
 mkdir -p "$out"
 for crossing in "${crossings[@]}"; do
   read -r name corner supply passives <<< "$crossing"
+  case " ${CROSSINGS:-$name} " in *" $name "*) ;; *) continue ;; esac
   mkdir -p "$out/$name"
   for bench in ${CSA_BENCHES:-inl loop offset}; do
     run csa "$bench" "$name" "$corner" "$supply" "$passives"

@@ -22,8 +22,8 @@ The amplifier has two input ports. Port A takes the shunt, port B takes the tap 
 | chop_in | four NMOS switches between inp/inn and the pair A gates |
 | chop_fb | four transmission gates between tap/vref and the pair B gates, the PMOS in their own n-well at vref |
 | dda_in | PMOS pairs A and B with cascoded tails, PMOS cascodes on pair B, NMOS sinks and cascodes, demodulator S3, cascoded PMOS mirror swapped by S3b |
-| out_amp | NMOS pair with mirror, PMOS common-source output, nested-Miller compensation (C1, C2 with Rz) |
-| bias | mirrors of the bench current for every bias line, the cascode levels and a replica of the mirror diode level |
+| out_amp | NMOS pair with mirror, PMOS common-source output, nested-Miller compensation (C1, C2 with Rz), and a 30 kHz low-pass that takes its reference from the mirror diode node dio |
+| bias | mirrors of the bench current for every bias line and the cascode levels |
 | clkgen | divide-by-two flip-flop, non-overlapping p1/p2 for S1 and S2, overlapping d1b/d2b for S3 and S3b |
 | fbnet | 21 equal rppd units (R1 = 10 kohm, R2 = 200 kohm), Cf = 53 pF across R2, Cd = 26.5 pF from the tap to vref |
 
@@ -35,7 +35,9 @@ The main design choices are these.
 - Cd is about 85 times the 0.31 pF of a pair B gate and holds the charge that each S2 edge takes from the tap.
 - out_amp uses nested-Miller compensation. C1 (4.5 pF, out to out1) sets the loop crossover near 2 MHz, C2 (5.4 pF) splits the two output poles, and Rz (36 kohm) is sized for a left-half-plane zero near 800 kHz that adds phase at the crossover.
 - The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins are 2.5 to 3.3 ns at the three corners.
-- Pair B runs at about 0.6 V source-drain, more than pair A's 0.4 to 0.6 V. The output conductance of its cascode takes about 0.14 % of its signal current, and the higher drain voltage makes up for that, so an open-loop run of dda_in with out1 held at vrep gives gmA/gmB - 1 between -0.06 and +0.11 % over the corners and common modes.
+- out_amp holds out1 at the DC level of the mirror diode node itself, taken through 200 kohm and 26.5 pF (a 30 kHz pole), so that no replica in the bias cell can set the offset. The low-pass keeps the loop signal that the diode node carries out of the reference, which would otherwise cost phase margin at slow.
+- S3 and S3b are 0.3 um wide, the minimum, because the channel charge that they put on out1 and the mirror at each edge sets the mean of the residual offset. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.16 V above saturation at fast. The mirror cascodes sit outside the chopper, and their threshold mismatch reaches the offset through the mains' output conductance.
+- Pair B runs at about 0.6 V source-drain, more than pair A's 0.4 to 0.6 V. The output conductance of its cascode takes about 0.14 % of its signal current, and the higher drain voltage makes up for that, so an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.06 and +0.11 % over the corners and common modes.
 - The folding nodes sit at 0.24 to 0.28 V, because the L = 2 um sinks need 0.14 to 0.17 V to stay saturated. Pair A keeps at least 60 mV of saturation margin at fast with its gate at -25 mV.
 
 doc/design_review.rst lists the cases from the review of the plan and the run that covers each. doc/notes/ keeps the failures met on the way, each with its cause and fix.
