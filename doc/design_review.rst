@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before the first circuit was drawn. Each case below was worked by hand or with single-device decks of the PDK models, and each names the change it caused and the run that covers it. A later review of the plan added cases D1 and D2, which were found by reading alone.
+The plan of the amplifier was reviewed before the first circuit was drawn. Each case below was worked by hand or with single-device decks of the PDK models, and each names the change it caused and the run that covers it. A later review of the plan added cases D1 and D2, which were found by reading alone. Cases R11 to R18 come from runs of the first landed design and a review of the revised plan, and the cases from C1 on from a review of the change of out_amp's reference.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,43 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - misses offset after layout
      - The amplifier benches must run with the extracted chop_in, chop_fb and dda_in and their wiring in place of the schematics, built in the same CI run.
      - not built yet: the layout is listed as pending
+   * - R11
+     - The offset bench gave 46.6 uV at tt at nominal matching, 35.3 uV with the S3 switches at half width and 31.6 uV with the S3b switches at half width. The mean is the channel charge that S3 and S3b put on out1 and the mirror at every edge.
+     - misses offset at every corner
+     - S3 and S3b at the minimum 0.3 um width, and out_amp referenced to the mirror diode node.
+     - offset bench at every corner; the schematic is held to 15 uV at nominal matching in signoff/csa_schematic.toml
+   * - R12
+     - One CI run cost about 19,000 core-seconds of simulation against the 9,000 that a 2-core machine allows in 120 minutes.
+     - blocks landing on a small machine
+     - Each offset sample starts from a cancelled static offset and extrapolates its settling (about 55 s against 230 s), the resistor fault aims at the DC gain row of the linearity sweep, and the extracted input stage is simulated with its parallel fingers merged.
+     - .ci/run prints the summed analysis time; doc/notes/ci_cost.md
+   * - R13
+     - The start-up deck stopped with "timestep too small" at two crossings of the ranges.
+     - risk to start-up and every transient row
+     - see the clock-edge note
+     - doc/notes/clock_edge_timestep.md and doc/notes/crossings.md
+   * - R14
+     - Sigma alone (21, 16 and 29 uV) fails the offset row whatever the mean. Most of it came from the bias cell through vrep, which out_amp held out1 at.
+     - misses offset at tt and fast
+     - out_amp takes its reference from the mirror diode node through a 30 kHz low-pass, and the mirror cascode bias restores the mirror mains' saturation margin, which the mirror cascodes' threshold mismatch reached through.
+     - offset bench, 20 samples per corner, and the sigma-by-cell table in doc/notes/residual_offset.md
+   * - R15
+     - At fast the mean is nearly linear in switch width, so even 0.3 um switches were expected to leave about 20 uV.
+     - misses offset at fast
+     - Minimum-width switches with the diode-node reference gave 12.9 uV at fast on the schematic, so the pair current was left as it was.
+     - offset bench at fast, nominal matching, schematic and extracted
+   * - R16
+     - The extracted netlists run the kit's MOS with pre_layout=0, which drops most of the switch gate overlap, and Magic adds only about 0.04 fF per net back. The extracted offset reads low.
+     - the offset row can pass extracted while the silicon misses it
+     - The schematic offset at nominal matching is held to 15 uV beside the extracted rows. The phase lines run between ground tracks, and their coupling to the eight high-impedance nets is printed by make layout.
+     - signoff/csa_schematic.toml; a scratch run with pre_layout=1 on the eight switches (doc/notes/residual_offset.md); listed in signoff/pending with a reason that starts with 'tool:'
+   * - R17
+     - The landed transfer run took about 1,690 time points per 10 us period, most of them at the clock edges, and the obvious levers did not close the budget.
+     - R12 stays open
+     - see the clock-edge note and doc/notes/ci_cost.md
+     - .ci/run prints the summed analysis time
+   * - R18
+     - An ideal 21 V/V model already agrees with the transistors within 0.17 %, so the agreement row alone cannot fail.
+     - the model rows prove nothing
+     - Tight project rows per model term, and a fault that crosses one of them several times over.
+     - not built yet: the model is listed in signoff/pending
