@@ -14,7 +14,8 @@ rib ibias 0 20meg
 cib ibias 0 1p
 
 * chopping clock, 200 kHz through 1 kohm and a 0.2 pF clock line
-vclk clkd 0 pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
+* The first rising pin edge comes 2.5 us in, half a chopping phase after the static operating point.
+vclk clkd 0 pulse(0 {vdd} 2.49u 10n 10n 2.49u 5u)
 rclk clkd clk 1k
 cclk clk 0 0.2p
 
@@ -27,10 +28,18 @@ rsp sp inp 100
 rsn sn inn 100
 cin inp inn 10n
 
-xdut vdd 0 inp inn vref out ibias clk csa
+* static-offset cancel
+* The operating point holds one chopper phase, so the output starts 21 times the raw offset away from
+* its chopped value. vcan cancels that offset in the operating point and steps to zero 1 ns into the run.
+vcan inp inpd pwl(0 0 1n 0)
+
+xdut vdd 0 inpd inn vref out ibias clk csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess
+* The divider keeps either state with the clock static, so .ic holds its output q low while each operating
+* point is found.
+.ic v(xdut.xclk.q)=0
 .nodeset v(out)=1.5 v(xdut.tap)=1.5 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.d1b)={vdd} v(xdut.d2b)=0
 
 .control
@@ -39,10 +48,14 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(inp) v(inn) v(xdut.tap)
 
-* run both signs at both common modes
+* run both signs at both common modes, each from a cancelled start
 alter vcm dc = 0
 alter vdiff dc = 0.04
-tran 20n 100u 0 25n
+alter @vcan[pwl] = [ 0 0 1n 0 ]
+tran 0.1n 1n
+let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
+alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+tran 20n 42.5u 0 25n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
@@ -50,8 +63,13 @@ wrdata gain_cm0_pos.txt vdiff vout vtap
 let points = length(time)
 echo "points_cm0_pos = $&points"
 
+alter vcm dc = 0
 alter vdiff dc = -0.04
-tran 20n 100u 0 25n
+alter @vcan[pwl] = [ 0 0 1n 0 ]
+tran 0.1n 1n
+let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
+alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+tran 20n 42.5u 0 25n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
@@ -59,14 +77,23 @@ wrdata gain_cm0_neg.txt vdiff vout vtap
 
 alter vcm dc = 0.2
 alter vdiff dc = 0.04
-tran 20n 100u 0 25n
+alter @vcan[pwl] = [ 0 0 1n 0 ]
+tran 0.1n 1n
+let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
+alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+tran 20n 42.5u 0 25n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
 wrdata gain_cm200_pos.txt vdiff vout vtap
 
+alter vcm dc = 0.2
 alter vdiff dc = -0.04
-tran 20n 100u 0 25n
+alter @vcan[pwl] = [ 0 0 1n 0 ]
+tran 0.1n 1n
+let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
+alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+tran 20n 42.5u 0 25n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)

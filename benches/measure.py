@@ -197,7 +197,7 @@ def run_folder():
     return folder
 
 
-# Gain bench: +40 and -40 mV at both common modes
+# Gain bench: +40 and -40 mV at both common modes, each run extrapolated to its settled value
 def bench_gain(folder):
     worst = None
     for common in ("cm0", "cm200"):
@@ -206,7 +206,9 @@ def bench_gain(folder):
             table = read_table(os.path.join(folder, f"gain_{common}_{sign}.txt"))
             t = column(table, "time")
             stop = t[-1]
-            levels[sign] = [period_average(t, column(table, name), stop, 5) for name in ("vdiff", "vout", "vtap")]
+            levels[sign] = [period_average(t, column(table, "vdiff"), stop, 3),
+                            extrapolated_average(t, column(table, "vout"), 20e-6)[0],
+                            extrapolated_average(t, column(table, "vtap"), 1e-6)[0]]
         delta_in = levels["pos"][0] - levels["neg"][0]
         if abs(delta_in) < 1e-3:
             raise MeasureError("input step is too small")
@@ -280,7 +282,7 @@ def bench_offset(folder):
 def bench_supply(folder):
     table = read_table(os.path.join(folder, "supply.txt"))
     t = column(table, "time")
-    figure("idd_ua", period_average(t, column(table, "idd"), t[-1], 10) * 1e6)
+    figure("idd_ua", period_average(t, column(table, "idd"), t[-1], 5) * 1e6)
 
 
 # Transfer bench: DC step, then a burst at burst_freq from burst_start to the end

@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd#branch
-tran 20n 150u 0 25n
+tran 20n 60u 0 25n
 let idd = -vdd#branch
 wrdata supply.txt idd
 let points = length(time)

@@ -298,11 +298,13 @@ def test_settle_time_not_settled():
 
 # Bench scripts on made-up runs
 def gain_runs(folder, errors):
-    t = np.linspace(0, 60e-6, 6001)
+    t = np.linspace(0, 42.5e-6, 8501)
+    settling = np.exp(-t * math.log(1 / 0.42) / PERIOD)
     for common, error in errors.items():
         for sign, level in (("pos", 0.04), ("neg", -0.04)):
             vdiff = level + 0 * t
-            vout = 21 * (1 + error / 100) * vdiff + 1e-3 * np.sign(np.sin(2 * np.pi * t / PERIOD))
+            final = 21 * (1 + error / 100) * level
+            vout = final - 2e-3 * np.sign(level) * settling + 1e-3 * np.sign(np.sin(2 * np.pi * t / PERIOD))
             vtap = vout / 21
             write_table(folder / f"gain_{common}_{sign}.txt", ["time", "vdiff", "vout", "vtap"], [t, vdiff, vout, vtap])
 
