@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) vref#branch
-tran 20n 400u 0 25n
+tran 20n 250u 0 25n
 let vout = v(out) - v(vref)
 let iref = vref#branch
 wrdata startup.txt vout iref
