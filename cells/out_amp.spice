@@ -46,6 +46,7 @@ xrz z    n2  vss rppd w=1u l=140u b=0
 * estimated wire loads
 cw_n2 n2 vss 5f
 cw_ref ref vss 4f
+cw_dio dio vss 5f
 cw_d1 d1 vss 3f
 cw_tail tail vss 3f
 cw_z z vss 3f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before the first circuit was drawn. Each case below was worked by hand or with single-device decks of the PDK models, and each names the change it caused and the run that covers it. A later review of the plan added cases D1 and D2, which were found by reading alone. Cases R11 to R18 come from runs of the first landed design and a review of the revised plan, and the cases from C1 on from a review of the change of out_amp's reference.
+The plan of the amplifier was reviewed before the first circuit was drawn. Each case below was worked by hand or with single-device decks of the PDK models, and each names the change it caused and the run that covers it. A later review of the plan added cases D1 and D2, which were found by reading alone. Cases R11 to R18 come from runs of the first landed design and a review of the revised plan, and cases C1 to C3 from a review of the change of out_amp's reference, made from the specification and the changed plan by a reviewer with no part in the change.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,18 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - the model rows prove nothing
      - Tight project rows per model term, and a fault that crosses one of them several times over.
      - not built yet: the model is listed in signoff/pending
+   * - C1
+     - With S3b at 0.3 um each switch drops 92 mV at 5 uA at fast, which leaves the mirror mains 64 mV above their saturation voltage with a gds of 0.37 uS. Each mirror cascode, which sits outside the chopper, then moves the offset by 3.4 uV per mV of threshold, and 20 fast samples gave a sigma of 14.6 uV against the 8 uV of R14.
+     - risk to offset at fast
+     - The mirror cascode bias resistor grows from 209 to 250 kohm, which gives the mains 0.15 V of margin at fast and 0.13 V at fast and 3.0 V.
+     - offset bench, 20 samples at fast on the extracted input stage (sigma 8.2 uV), and the planted-shift table in doc/notes/residual_offset.md
+   * - C2
+     - The 26.5 pF of the reference low-pass sits between ref and vdd, so ref leads dio by 0.40 to 0.46 V during the supply ramp. out then overshoots to 1.26 V above vref against 0.84 V, and the start-up bench reads a peak vref pin current of 21 uA at fast, 51 uA at slow and cold with 3.6 V and 28 uA with fast transistors and slow passives, against the 10 uA that R8 gives as its pass figure.
+     - no row missed, the vref source must sink it
+     - None yet. Start-up still settles in 70 to 100 us.
+     - start-up bench, iref_peak_ua; listed in signoff/pending
+   * - C3
+     - The dio wire from the drawn dda_in to out_amp carried no estimated wire load, and coupling into dio costs up to 6.6 uV per fF (R16).
+     - risk to offset
+     - out_amp carries a 5 fF estimated load on dio beside its other wire loads.
+     - offset bench at every corner
