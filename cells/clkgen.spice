@@ -1,10 +1,16 @@
 * Chopper clock generator
 .subckt clkgen vdd vss clk p1 p1b p2 p2b d1b d2b
 
+* round the pin edges
+* The first stage sees the pin through about 5 ns of RC, so its input curves before it switches and the
+* solver has already shortened its step. On the straight 10 ns ramp it stepped across the switching point.
+xr1 clk clf vss rppd w=0.5u l=20u b=4 $ 52 kohm
+xc1 clf vss cap_cmim w=8u l=8u $ 96 fF
+
 * buffer the clock pin
 * Keep the first stage narrow and long, so the 10 ns pin edges draw little shoot-through current.
-xm1 ck0 clk vss vss sg13_hv_nmos w=0.5u l=1u $ shoot-through limit
-xm2 ck0 clk vdd vdd sg13_hv_pmos w=1u l=1u $ shoot-through limit
+xm1 ck0 clf vss vss sg13_hv_nmos w=0.5u l=1u $ shoot-through limit
+xm2 ck0 clf vdd vdd sg13_hv_pmos w=1u l=1u $ shoot-through limit
 xm3 ck ck0 vss vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate, rated l
 xm4 ck ck0 vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
 xm5 ckb ck vss vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate, rated l
@@ -20,6 +26,11 @@ xm12 mf mo vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
 xm13 mf ck mi vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate
 xm14 mf ckb mi vdd sg13_hv_pmos w=0.6u l=0.5u $ unit gate
 
+* set the power-up state
+* These caps pull mi up and si down with the supply ramp, so the divider comes up with q high instead of
+* resolving from its balanced point at about 1.1 V, which stopped the start-up bench at slow and cold.
+xc2 mi vdd cap_cmim w=4u l=4u $ 24 fF, about 4x the node
+
 * divide by two, slave latch open while ck is high
 xm15 mo ck si vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate
 xm16 mo ckb si vdd sg13_hv_pmos w=0.6u l=0.5u $ unit gate
@@ -29,6 +40,7 @@ xm19 sf q vss vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate
 xm20 sf q vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
 xm21 sf ckb si vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate
 xm22 sf ck si vdd sg13_hv_pmos w=0.6u l=0.5u $ unit gate
+xc3 si vss cap_cmim w=4u l=4u $ same for the slave
 
 * feed the inverted output back
 xm23 qb q vss vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate
