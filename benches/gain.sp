@@ -1,10 +1,6 @@
 * Gain bench
 .include ../cells/csa.spice
-* Tighten the charge tolerance, because with the default the solver takes steps over the sub-ns clkgen
-* edges that it cannot continue from, and stops with "timestep too small" at a clock edge. The 1 pS
-* leak on every node gives the floating stack nodes of the clkgen gates a DC path. Every transient
-* also caps its step at 25 ns, without which the slow corner stops at a clock edge whatever the tolerances.
-.option method=gear reltol=1e-4 chgtol=1e-15 rshunt=1e12
+.option method=gear reltol=1e-4
 
 * supply, reference and bias current
 vdd vdd 0 {vdd}
@@ -14,7 +10,9 @@ rib ibias 0 20meg
 cib ibias 0 1p
 
 * chopping clock, 200 kHz through 1 kohm and a 0.2 pF clock line
-vclk clkd 0 pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
+* The clock is a repeating PWL with an extra corner 50 ns before each edge, so the solver reaches every edge
+* with a short step. A PULSE source can lose an edge corner to rounding and then step across the whole edge.
+vclk clkd 0 pwl(0 0 0.95u 0 1u 0 1.01u {vdd} 3.45u {vdd} 3.5u {vdd} 3.51u 0 5.95u 0) r=0.95u
 rclk clkd clk 1k
 cclk clk 0 0.2p
 
@@ -42,7 +40,7 @@ save v(out) v(vref) v(inp) v(inn) v(xdut.tap)
 * run both signs at both common modes
 alter vcm dc = 0
 alter vdiff dc = 0.04
-tran 20n 100u 0 25n
+tran 20n 100u 0 250n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
@@ -51,7 +49,7 @@ let points = length(time)
 echo "points_cm0_pos = $&points"
 
 alter vdiff dc = -0.04
-tran 20n 100u 0 25n
+tran 20n 100u 0 250n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
@@ -59,14 +57,14 @@ wrdata gain_cm0_neg.txt vdiff vout vtap
 
 alter vcm dc = 0.2
 alter vdiff dc = 0.04
-tran 20n 100u 0 25n
+tran 20n 100u 0 250n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
 wrdata gain_cm200_pos.txt vdiff vout vtap
 
 alter vdiff dc = -0.04
-tran 20n 100u 0 25n
+tran 20n 100u 0 250n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)

@@ -1,10 +1,6 @@
 * Supply current bench
 .include ../cells/csa.spice
-* Tighten the charge tolerance, because with the default the solver takes steps over the sub-ns clkgen
-* edges that it cannot continue from, and stops with "timestep too small" at a clock edge. The 1 pS
-* leak on every node gives the floating stack nodes of the clkgen gates a DC path. Every transient
-* also caps its step at 25 ns, without which the slow corner stops at a clock edge whatever the tolerances.
-.option method=gear reltol=1e-4 chgtol=1e-15 rshunt=1e12
+.option method=gear reltol=1e-4
 
 * supply, reference and bias current
 vdd vdd 0 {vdd}
@@ -14,7 +10,9 @@ rib ibias 0 20meg
 cib ibias 0 1p
 
 * chopping clock, 200 kHz through 1 kohm and a 0.2 pF clock line
-vclk clkd 0 pulse(0 {vdd} 1u 10n 10n 2.49u 5u)
+* The clock is a repeating PWL with an extra corner 50 ns before each edge, so the solver reaches every edge
+* with a short step. A PULSE source can lose an edge corner to rounding and then step across the whole edge.
+vclk clkd 0 pwl(0 0 0.95u 0 1u 0 1.01u {vdd} 3.45u {vdd} 3.5u {vdd} 3.51u 0 5.95u 0) r=0.95u
 rclk clkd clk 1k
 cclk clk 0 0.2p
 
@@ -35,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd#branch
-tran 20n 150u 0 25n
+tran 20n 150u 0 250n
 let idd = -vdd#branch
 wrdata supply.txt idd
 let points = length(time)
