@@ -1,10 +1,6 @@
 * Gain bench
 .include ../cells/csa.spice
-* Tighten the charge tolerance, because with the default the solver takes steps over the sub-ns clkgen
-* edges that it cannot continue from, and stops with "timestep too small" at a clock edge. The 1 pS
-* leak on every node gives the floating stack nodes of the clkgen gates a DC path. Every transient
-* also caps its step at 25 ns, without which the slow corner stops at a clock edge whatever the tolerances.
-.option method=gear reltol=1e-4 chgtol=1e-15 rshunt=1e12
+.option method=gear reltol=1e-4
 
 * supply, reference and bias current
 vdd vdd 0 {vdd}
@@ -14,8 +10,10 @@ rib ibias 0 20meg
 cib ibias 0 1p
 
 * chopping clock, 200 kHz through 1 kohm and a 0.2 pF clock line
+* The clock is a repeating PWL with an extra corner 50 ns before each edge, so the solver reaches every edge
+* with a short step. A PULSE source can lose an edge corner to rounding and then step across the whole edge.
 * The first rising pin edge comes 2.5 us in, half a chopping phase after the static operating point.
-vclk clkd 0 pulse(0 {vdd} 2.49u 10n 10n 2.49u 5u)
+vclk clkd 0 pwl(0 0 2.45u 0 2.5u 0 2.51u {vdd} 4.95u {vdd} 5u {vdd} 5.01u 0 7.45u 0) r=2.45u
 rclk clkd clk 1k
 cclk clk 0 0.2p
 
@@ -55,7 +53,7 @@ alter @vcan[pwl] = [ 0 0 1n 0 ]
 tran 0.1n 1n
 let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 42.5u 0 25n
+tran 20n 42.5u 0 250n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
@@ -69,7 +67,7 @@ alter @vcan[pwl] = [ 0 0 1n 0 ]
 tran 0.1n 1n
 let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 42.5u 0 25n
+tran 20n 42.5u 0 250n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
@@ -81,7 +79,7 @@ alter @vcan[pwl] = [ 0 0 1n 0 ]
 tran 0.1n 1n
 let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 42.5u 0 25n
+tran 20n 42.5u 0 250n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)
@@ -93,7 +91,7 @@ alter @vcan[pwl] = [ 0 0 1n 0 ]
 tran 0.1n 1n
 let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 42.5u 0 25n
+tran 20n 42.5u 0 250n
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(vref)
 let vtap = v(xdut.tap) - v(vref)

@@ -1,10 +1,6 @@
 * Residual offset bench
 .include ../cells/csa.spice
-* Tighten the charge tolerance, because with the default the solver takes steps over the sub-ns clkgen
-* edges that it cannot continue from, and stops with "timestep too small" at a clock edge. The 1 pS
-* leak on every node gives the floating stack nodes of the clkgen gates a DC path. Every transient
-* also caps its step at 25 ns, without which the slow corner stops at a clock edge whatever the tolerances.
-.option method=gear reltol=1e-4 chgtol=1e-15 rshunt=1e12
+.option method=gear reltol=1e-4
 
 * supply, reference and bias current
 vdd vdd 0 {vdd}
@@ -14,9 +10,11 @@ rib ibias 0 20meg
 cib ibias 0 1p
 
 * chopping clock at 40 % duty through 1 kohm and 0.2 pF, because the divider must make the phases even
+* The clock is a repeating PWL with an extra corner 50 ns before each edge, so the solver reaches every edge
+* with a short step. A PULSE source can lose an edge corner to rounding and then step across the whole edge.
 * The first rising pin edge comes 2.5 us in, so the static phase of the operating point lasts half a
 * chopping phase, as it would in steady state.
-vclk clkd 0 pulse(0 {vdd} 2.49u 10n 10n 1.99u 5u)
+vclk clkd 0 pwl(0 0 2.45u 0 2.5u 0 2.51u {vdd} 4.45u {vdd} 4.5u {vdd} 4.51u 0 7.45u 0) r=2.45u
 rclk clkd clk 1k
 cclk clk 0 0.2p
 
@@ -54,7 +52,7 @@ let cancel = (v(out)[0] - v(vref)[0]) / 21
 let static = cancel * 1e6
 echo "static_cm0_uv = $&static"
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 52.5u 0 25n
+tran 20n 52.5u 0 250n
 let vout = v(out) - v(vref)
 wrdata offset_cm0.txt vout
 let points = length(time)
@@ -67,7 +65,7 @@ let cancel = (v(out)[0] - v(vref)[0]) / 21
 let static = cancel * 1e6
 echo "static_cm200_uv = $&static"
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 52.5u 0 25n
+tran 20n 52.5u 0 250n
 let vout = v(out) - v(vref)
 wrdata offset_cm200.txt vout
 let points = length(time)
