@@ -34,7 +34,7 @@ The main design choices are these.
 - Cf sets the output bandwidth to 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so the amplifier is compensated for nearly unity feedback.
 - Cd is about 85 times the 0.31 pF of a pair B gate and holds the charge that each S2 edge takes from the tap.
 - out_amp uses nested-Miller compensation. C1 (4.5 pF, out to out1) sets the loop crossover near 2 MHz, C2 (5.4 pF) splits the two output poles, and Rz (36 kohm) is sized for a left-half-plane zero near 800 kHz that adds phase at the crossover.
-- The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins are 2.5 to 3.3 ns at the three corners.
+- The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins, from mid-supply crossings of the phase lines, are 3.0 to 3.6 ns at the three corners.
 - out_amp holds out1 at the DC level of the mirror diode node itself, taken through 200 kohm and 26.5 pF (a 30 kHz pole), so that no replica in the bias cell can set the offset. The low-pass keeps the loop signal that the diode node carries out of the reference, which would otherwise cost phase margin at slow.
 - S3 and S3b are 0.3 um wide, the minimum, because the channel charge that they put on out1 and the mirror at each edge sets the mean of the residual offset. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.16 V above saturation at fast. The mirror cascodes sit outside the chopper, and their threshold mismatch reaches the offset through the mains' output conductance.
 - Pair B runs at about 0.6 V source-drain, more than pair A's 0.4 to 0.6 V. The output conductance of its cascode takes about 0.14 % of its signal current, and the higher drain voltage makes up for that, so an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.06 and +0.11 % over the corners and common modes.
@@ -91,17 +91,30 @@ On a fresh machine with the tools of this kind (ngspice, the IHP SG13G2 kit and 
 
     make transfer CORNER=tt
 
+Draw the input stage (chop_in, chop_fb and dda_in) with KLayout from the kit's PCells into build/gds/, extract it, merge the parallel fingers of the extraction for the amplifier benches, print the coupling of the phase lines d1b and d2b to the high-impedance nets, and measure the latch-up tie distance (LU.b) and the wide-metal spacing rules on the three layouts:
+
+    make layout rules
+
 Run the tests and the sign-off (pytest, then `signoff run` on every configuration in signoff/):
 
     make check
 
-`signoff` is the project's sign-off tool, which the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not met and parts not built yet. .ci/run installs the Python packages, runs `make check` and prints signoff/pending.
+`signoff` is the project's sign-off tool, which the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not met and parts not built yet. .ci/run installs the Python packages, runs `make check`, prints signoff/pending and sums the ngspice analysis time of every sign-off run.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level csa.spice |
-| benches/ | one ngspice deck per row of the specification, and measure.py, which reduces their waveforms |
-| signoff/ | the sign-off configuration, the locked corners and limits, and the pending list |
-| tools/ | the gate-voltage rating check |
+| layout/ | the layout script of the input stage, the finger merge of its extraction and the phase-line coupling print |
+| benches/ | one ngspice deck per row of the specification, the benches of the drawn cells, and measure.py, which reduces their waveforms |
+| signoff/ | csa.toml (the amplifier, extracted input stage), core.toml (the drawn cells alone), csa_schematic.toml (the schematic offset guard), the locked corners and limits, and the pending list |
+| tools/ | the gate-voltage rating check, the layout rule check, the simulation cost sum, the results table and the crossings script |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review and the failure notes |
+| doc/ | the design review, the failure notes and the layout pictures |
+
+The input stage as drawn (build/gds, pictures written by `make layout`):
+
+| Cell | Size | Picture |
+|---|---|---|
+| chop_in | 18.9 x 14.8 um | doc/chop_in.png |
+| chop_fb | 21.6 x 23.4 um | doc/chop_fb.png |
+| dda_in | 79.0 x 163.0 um | doc/dda_in.png |
