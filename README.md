@@ -60,30 +60,29 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 <!-- results: written by tools/results_table.py from spec/values.csv of a signoff run -->
 
-Figures from `signoff run signoff/csa.toml` in a clean clone by .ci/run on 2026-12-24 (verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads.
+Figures from the .ci/run of commit 75e3083 in a clean clone on 2026-12-24 (verdict SIGNOFF OPEN, only model_agreement open), with chop_in, chop_fb and dda_in simulated from their extracted layout (fingers merged) and the other cells as schematics with estimated wire loads.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| gain_error | -0.5 to 0.5 | 0.3046 | 0.3026 | 0.3218 | % |
-| inl | at most 0.1 | 0.003069 | 0.002926 | 0.003448 | %FS |
-| offset | -60 to 60 | 112.4 | 66.9 | 187.9 | uV |
-| offset_shift | -20 to 20 | -0.2068 | 0.6074 | -1.225 | uV |
-| phase_margin | at least 55 | 72.87 | 73.56 | 71.41 | deg |
-| noise | at most 60 | 43.31 | not a row here | not a row here | nV/rtHz |
-| supply_current | at most 220 | 103.7 | not a row here | not a row here | uA |
+| gain_error | -0.5 to 0.5 | 0.3542 | 0.3541 | 0.3712 | % |
+| inl | at most 0.1 | 0.002986 | 0.002632 | 0.003654 | %FS |
+| offset | -60 to 60 | 17.31 | 18.37 | 26.49 | uV |
+| offset_shift | -20 to 20 | -0.06044 | -0.03992 | -0.3062 | uV |
+| phase_margin | at least 55 | 71.05 | 68.33 | 70.75 | deg |
+| noise | at most 60 | 44.03 | not a row here | not a row here | nV/rtHz |
+| supply_current | at most 220 | 101.3 | not a row here | not a row here | uA |
 | model_agreement | -0.2 to 0.2 | not run | not run | not run | %FS |
-| function_typical | -1 to 1 | 0.4078 | not a row here | not a row here | % |
-| function | -1 to 1 | 0.4078 | 0.3125 | 0.5403 | % |
-| startup | at most 300 | 80 | 90 | 70 | us |
+| function_typical | -1 to 1 | 0.3377 | not a row here | not a row here | % |
+| function | -1 to 1 | 0.3377 | 0.3242 | 0.3524 | % |
+| startup | at most 300 | 80 | 100 | 70 | us |
 | dynamic_range | at least 85 | not run | not run | not run | dB |
-| ripple | at most 5 | 8.758 | 6.55 | 12.03 | mVpp |
+| ripple | at most 5 | 5.606 | 5.721 | 5.741 | mVpp |
 
 <!-- results end -->
 
-The offset rows are worst values over 20 mismatch samples per corner (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. The offset row is open (see signoff/pending and doc/notes/residual_offset.md). Of the figures that the benches print beside their rows, the transfer bench gave a demodulator-node swing (dem_spike_mv) of 152 to 191 mV, against the 20 mV that the design review asks for, and an edge step at out of 0.8 to 2.0 mV.
+The offset rows are worst values over 20 mismatch samples per corner (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. Because the extraction drops part of the switch gate overlap, the schematic is also held to 15 uV at nominal matching in signoff/csa_schematic.toml, and that run gave 7.26, 4.39 and 12.28 uV at tt, slow and fast (SIGNOFF PASS). The drawn cells alone passed DRC, LVS and their rows in signoff/core.toml (SIGNOFF PASS). The transfer bench printed a demodulator spike of about 100 mV against the 20 mV that the design review asks for, and the ripple stretch row is missed (see signoff/pending).
 
-The analysis time of one core per deck in that run was 1110 to 1220 s for transfer, 200 to 215 s for startup, 185 to 205 s for gain, 72 s for supply and about 150 s for one offset sample. The whole .ci/run took 2626 s on 8 cores.
-
+The same .ci/run took 1225 s on 8 cores and summed 5,247 core-seconds of ngspice analysis: offset 2,462 s, transfer 2,241 s, startup 263 s, gain 190 s and the rest under 50 s each. The fault copy's own runs are not in that sum. doc/notes/ci_cost.md keeps the budget per deck.
 
 ## Running
 
