@@ -80,9 +80,9 @@ Figures from the .ci/run of commit 75e3083 in a clean clone on 2026-12-24 (verdi
 
 <!-- results end -->
 
-The offset rows are worst values over 20 mismatch samples per corner (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. Because the extraction drops part of the switch gate overlap, the schematic is also held to 15 uV at nominal matching in signoff/csa_schematic.toml, and that run gave 7.26, 4.39 and 12.28 uV at tt, slow and fast (SIGNOFF PASS). The drawn cells alone passed DRC, LVS and their rows in signoff/core.toml (SIGNOFF PASS). The transfer bench printed a demodulator spike of about 100 mV against the 20 mV that the design review asks for, and the ripple stretch row is missed (see signoff/pending).
+The offset rows are worst values over 20 mismatch samples per corner (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. Because the extraction drops part of the switch gate overlap, the schematic is also held to 15 uV at nominal matching in signoff/csa_schematic.toml, and that run gave 7.26, 4.39 and 12.28 uV at tt, slow and fast (SIGNOFF PASS). The drawn cells alone passed DRC, LVS and their rows in signoff/core.toml (SIGNOFF PASS). In the same run the transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 100, 168 and 89 mV at tt, slow and fast, against the 20 mV that the design review asks for, and an edge step at out of 0.7 to 1.3 mV. The ripple stretch row is missed (see signoff/pending).
 
-The same .ci/run took 1225 s on 8 cores and summed 5,247 core-seconds of ngspice analysis: offset 2,462 s, transfer 2,241 s, startup 263 s, gain 190 s and the rest under 50 s each. The fault copy's own runs are not in that sum. doc/notes/ci_cost.md keeps the budget per deck.
+The same .ci/run took 1225 s on 8 cores and summed 5,247 core-seconds of ngspice analysis: offset 2,462 s (60 mismatch samples at 39 s on average and the three schematic-guard runs), transfer 2,241 s (722 to 794 s a corner), startup 263 s, gain 190 s and the rest under 50 s each, the fault copy's three inl runs included. doc/notes/ci_cost.md keeps the budget per deck.
 
 ## Running
 

@@ -4,21 +4,23 @@ One CI run may cost at most 9,000 core-seconds of ngspice analysis, so that it e
 
 ## Budget per deck
 
-The figures are analysis seconds of single `signoff sim` runs on 2026-12-24, with the extracted input stage (fingers merged) and the clock-edge changes in place, on a machine shared with other runs. The last CI run's own figures are in the README.
+The figures are analysis seconds from the .ci/run of commit 75e3083 in a clean clone on 8 cores, with the extracted input stage (fingers merged) and the clock-edge changes in place.
 
 | Deck | Runs per CI | Seconds per run | Core-seconds | Budget |
 |---|---|---|---|---|
-| offset, 20 samples at each corner | 60 | 29 (fast) | about 1,800 | 4,200 |
-| transfer | 3 | see the README | about 1,800 | 2,100 |
-| gain | 3 | 49 (tt) | about 150 | 450 |
-| startup | 3 | 65 (tt), 72 (slow) | about 210 | 450 |
-| supply | 1 | 17 | 17 | 50 |
-| inl, loop, noise | 7 | 5 to 22 | about 100 | 150 |
-| csa_schematic offset at nominal matching | 3 | about 30 | about 90 | 150 |
-| core benches | 9 | 0.3 to 12 | about 35 | 50 |
-| fault missing_r2_unit, on the DC gain row of inl | 3 | 22 | about 70 | 600 |
+| offset, 20 samples at each corner | 60 | 39 on average, 46 at most | 2,342 | 4,200 |
+| transfer | 3 | 722 to 794 | 2,241 | 2,100 |
+| gain | 3 | 60 to 68 | 190 | 450 |
+| startup | 3 | 83 to 94 | 263 | 450 |
+| supply | 1 | 20 | 20 | 50 |
+| inl, loop, noise | 7 | 2.5 to 7.5 | 34 | 150 |
+| csa_schematic offset at nominal matching | 3 | 38 to 44 | 120 | 150 |
+| core benches | 9 | 0.3 to 12 | 14 | 50 |
+| fault missing_r2_unit, on the DC gain row of inl | 3 | 6.7 to 8.5 | 22 | 600 |
 | model bench (not built yet) | 3 | | | 600 |
-| whole run | | | about 4,300 | 9,000 |
+| whole run | 92 | | 5,247 | 9,000 |
+
+The transfer deck is 141 core-seconds over its own line of the budget, and the whole run is within its total.
 
 ## What brought it down
 
