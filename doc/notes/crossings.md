@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The three sign-off corners pair slow transistors with a low supply, cold and slow passives, and fast transistors with a high supply, hot and fast passives. The specification's ranges also allow the crossings below, and the short benches were run once at each of them, outside CI, by `tools/crossings.sh` (nominal matching, extracted input stage, on 2026-12-24). The transient decks were run at the same crossings while their solver options were reworked, see the clock-edge note.
+The three sign-off corners pair slow transistors with a low supply, cold and slow passives, and fast transistors with a high supply, hot and fast passives. The specification's ranges also allow the crossings below, and the short benches were run once at each of them, outside CI, by `tools/crossings.sh` (nominal matching, extracted input stage, on 2026-12-24). These runs predate the clock-edge changes of commit a00efc4 and used the old solver options, and cold_high, hot_low and the first three benches of fast_mos_slow_passives ran before the extracted fingers were merged. They were not repeated on the final files. The transient decks were run at the same crossings while their solver options were reworked, see the clock-edge note.
 
 | Crossing | Transistors | Temperature | Supply | Passives |
 |---|---|---|---|---|
