@@ -25,7 +25,7 @@ xrcb rs rq 0 rppd w=1u l=76.1u b=11
 xmcbr vcb vcb rq rq sg13_hv_pmos w=60u l=1u ng=6
 icb vcb 0 2.5u
 ipm vbpm 0 2.5u
-xrpm vdd rpm 0 rppd w=1u l=66.5u b=11
+xrpm vdd rpm 0 rppd w=1u l=79.5u b=11
 xmpmr vbpm vbpm rpm vdd sg13_hv_pmos w=5u l=1u
 
 * port A about the common mode and port B about vref, each split by a differential source and fed
