@@ -3,8 +3,9 @@ PYTHON ?= python3
 CORNER ?= tt
 CELLS := $(wildcard cells/*.spice)
 PDK_ROOT ?= /opt/pdk
+RUNS ?= build/signoff/csa
 
-.PHONY: all netlist layout rules test signoff check transfer clean
+.PHONY: all netlist layout rules test signoff check transfer plots clean
 
 all: netlist layout rules
 
@@ -41,6 +42,10 @@ check: all test signoff
 # Run the main job: the shunt transfer bench at one corner
 transfer:
 	signoff sim signoff/csa.toml transfer --corner $(CORNER)
+
+# Draw the datasheet plots from the run folders of a sign-off run and from build/gds
+plots:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tools/plots.py $(RUNS) doc/plots
 
 clean:
 	rm -rf build

@@ -76,6 +76,19 @@ if vn2 > vn1
   let worst = vn2
 end
 echo "vn_100k_nv = $&worst"
+
+* input-referred spectrum of phase 1 for the datasheet
+* A swept noise run leaves the integrated plot current, so step back to the spectrum before writing it.
+noise v(out1) vin dec 10 10 10meg
+setplot previous
+let spectrum_points = length(inoise_spectrum)
+if spectrum_points < 61
+  echo "noise: error, the spectrum has $&spectrum_points points"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum
 rusage time
 .endc
 .end
