@@ -5,7 +5,7 @@ CELLS := $(wildcard cells/*.spice)
 PDK_ROOT ?= /opt/pdk
 RUNS ?= build/signoff/csa
 
-.PHONY: all netlist layout rules test signoff check transfer plots clean
+.PHONY: all netlist layout rules test signoff check transfer plots records clean
 
 all: netlist layout rules
 
@@ -46,6 +46,10 @@ transfer:
 # Draw the datasheet plots from the run folders of a sign-off run and from build/gds
 plots:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tools/plots.py $(RUNS) doc/plots
+
+# Write the model records (INL curve, noise spectrum, ripple over the mismatch samples) of a sign-off run
+records:
+	$(PYTHON) -m model.records $(RUNS) doc/records --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

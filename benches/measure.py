@@ -202,13 +202,15 @@ def bench_gain(folder):
     worst = None
     for common in ("cm0", "cm200"):
         levels = {}
+        # Allow the tap 10 uV, because once settled its period means wobble by under a microvolt and do
+        # not form a geometric series, which the extrapolation would reject.
         for sign in ("pos", "neg"):
             table = read_table(os.path.join(folder, f"gain_{common}_{sign}.txt"))
             t = column(table, "time")
             stop = t[-1]
             levels[sign] = [period_average(t, column(table, "vdiff"), stop, 3),
                             extrapolated_average(t, column(table, "vout"), 20e-6)[0],
-                            extrapolated_average(t, column(table, "vtap"), 1e-6)[0]]
+                            extrapolated_average(t, column(table, "vtap"), 10e-6)[0]]
         delta_in = levels["pos"][0] - levels["neg"][0]
         if abs(delta_in) < 1e-3:
             raise MeasureError("input step is too small")

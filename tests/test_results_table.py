@@ -43,3 +43,13 @@ def test_row_of_fewer_corners(tmp_path):
     rows = [("supply_current", "tt", 100)]
     text = results_table.render(results_table.read_values(write(tmp_path / "v.csv", rows)), LIMITS, "r")
     assert "| supply_current | at most 220 | 100 | not a row here | not a row here | uA |" in text
+
+
+def test_rows_of_two_files_are_merged(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text('[[spec]]\nname = "gain_error"\nmin = -0.5\nmax = 0.5\nunit = "%"\n')
+    config = tmp_path / "config.toml"
+    config.write_text('include = "x"\n[[spec]]\nname = "model_offset"\nmin = -60\nmax = 60\nunit = "uV"\n')
+    limits = results_table.read_limits(f"{locked},{config}")
+    assert list(limits) == ["gain_error", "model_offset"]
+    assert limits["model_offset"][:3] == (-60, 60, "uV")

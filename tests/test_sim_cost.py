@@ -52,3 +52,15 @@ def test_missing_folder_fails(tmp_path):
 def test_no_logs_fails(tmp_path):
     with pytest.raises(sim_cost.CostError, match="no ngspice log"):
         sim_cost.collect([str(tmp_path)])
+
+
+def test_command_bench_logs_count(tmp_path):
+    write_log(tmp_path, "gain", "tt", "Total analysis time (seconds) = 10\n")
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "edge.run.log").write_text("Total analysis time (seconds) = 30\n")
+    (folder / "static.run.log").write_text("Total analysis time (seconds) = 4\n")
+    (folder / "post.log").write_text("Total analysis time (seconds) = 1000\n")
+    totals, missing, count = sim_cost.collect([str(tmp_path)])
+    assert totals == {"gain": 10.0, "model": 34.0}
+    assert missing == [] and count == 3

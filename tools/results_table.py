@@ -46,7 +46,7 @@ def worst(values, low, high):
 
 
 def render(table, limits, run):
-    lines = [BEGIN, "", f"Figures from {run}, on the schematic netlists with estimated wire loads.", "",
+    lines = [BEGIN, "", f"Figures from {run}.", "",
              "| Row | Limit | tt | slow | fast | Unit |", "|---|---|---|---|---|---|"]
     for name, (low, high, unit, *rest) in limits.items():
         corners = rest[0] if rest and rest[0] else CORNERS
@@ -69,17 +69,21 @@ def render(table, limits, run):
     return "\n".join(lines)
 
 
-def read_limits(path):
+# Read the rows of the limits file and of the configurations that add their own
+def read_limits(paths):
     import tomllib
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    return {spec["name"]: (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("corners"))
-            for spec in data["spec"]}
+    limits = {}
+    for path in paths.split(","):
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        limits.update({spec["name"]: (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("corners"))
+                       for spec in data.get("spec", [])})
+    return limits
 
 
 def main(argv):
     if len(argv) != 5:
-        print("usage: results_table.py VALUES_CSV LIMITS_TOML README 'RUN'", file=sys.stderr)
+        print("usage: results_table.py VALUES_CSV LIMITS_TOML[,CONFIG_TOML] README 'RUN'", file=sys.stderr)
         return 2
     values, limits, readme, run = argv[1:]
     try:

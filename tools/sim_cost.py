@@ -35,7 +35,7 @@ def collect(folders):
             raise CostError(f"{folder}: no such folder")
         for root, _, files in os.walk(folder):
             for name in files:
-                if name != "run.log":
+                if name != "run.log" and not name.endswith(".run.log"):
                     continue
                 path = os.path.join(root, name)
                 seconds = analysis_seconds(path)

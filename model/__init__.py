@@ -1,0 +1,1 @@
+# Chopper DDA amplifier model

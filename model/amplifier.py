@@ -1,0 +1,223 @@
+# Chopper DDA amplifier model
+import math
+
+import numpy as np
+
+GAIN = 21.0
+SPAN = 2.1
+FULL_SCALE = 0.05
+BAND = 1e3
+
+
+class ModelError(Exception):
+    pass
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+# Feedback divider
+def divider_gain(p):
+    return 1 + p["r2_ohm"] / p["r1_ohm"]
+
+
+def divider_source_ohm(p):
+    return parallel(p["r1_ohm"], p["r2_ohm"])
+
+
+# Tap loading by S2 and the pair B gates
+# Each S2 edge moves a pair B gate from vref onto the tap and takes Cgg (Vtap - Vref), so the tap sees
+# a conductance of 2 fchop Cgg towards vref. Its source resistance R1 || R2 turns that into a gain error.
+def tap_capacitance(p):
+    current = p["tap_drop_v"] / divider_source_ohm(p)
+    return current / (2 * p["fchop_hz"] * p["tap_input_v"])
+
+
+def tap_loading(p):
+    return 2 * p["fchop_hz"] * tap_capacitance(p) * divider_source_ohm(p)
+
+
+# Loop gain through port B at DC
+def first_stage_gain(p):
+    return p["gm_b_chopped_s"] / p["out1_conductance_s"]
+
+
+def loop_gain(p):
+    return first_stage_gain(p) * p["out_amp_gain"] / divider_gain(p)
+
+
+# Closed-loop gain, G = (gmA/gmB)(1 + R2/R1)(1 + 2 fchop Cgg (R1 || R2)) / (1 + 1/T)
+def gain(p, common):
+    ratio = p["gm_a_chopped_s"][common] / p["gm_b_chopped_s"]
+    return ratio * divider_gain(p) * (1 + tap_loading(p)) / (1 + 1 / loop_gain(p))
+
+
+def gain_error_pct(p, common):
+    return (gain(p, common) / GAIN - 1) * 100
+
+
+# Worst gain error over the common modes, as the gain bench picks it
+def worst_gain_error_pct(p):
+    errors = [gain_error_pct(p, common) for common in sorted(p["gm_a_chopped_s"])]
+    return max(errors, key=abs)
+
+
+# Net charge per edge that each switch group leaves behind the demodulator
+# A group's charge is the change of the mean out1 current when that group is clocked, over 2 fchop.
+def edge_charges(p):
+    two_f = 2 * p["fchop_hz"]
+    currents = p["out1_current_a"]
+    static = (currents["phase1"] + currents["phase2"]) / 2
+    return {
+        "s1": (currents["dem_s1"] - currents["dem"]) / two_f,
+        "s2": (currents["dem_s2"] - currents["dem"]) / two_f,
+        "s3_s3b": (currents["dem"] - static) / two_f,
+    }
+
+
+# Mean out1 current at zero input under chopping
+# The unchopped part of the static current stays, each group adds 2 fchop Q, and the out_amp offset
+# moves out1 off the diode level through the output conductance of the first stage.
+def residual_current(p):
+    currents = p["out1_current_a"]
+    static = (currents["phase1"] + currents["phase2"]) / 2
+    charge = sum(edge_charges(p).values())
+    return static + 2 * p["fchop_hz"] * charge + p["out1_conductance_s"] * p["out_amp_offset_v"]
+
+
+# Residual offset as the offset bench reads it, the output at zero input over 21
+def residual_offset(p):
+    port_b = residual_current(p) / p["gm_b_chopped_s"]
+    return divider_gain(p) * (1 + tap_loading(p)) / (1 + 1 / loop_gain(p)) * port_b / GAIN
+
+
+def group_offsets(p):
+    scale = divider_gain(p) * (1 + tap_loading(p)) / GAIN / p["gm_b_chopped_s"]
+    two_f = 2 * p["fchop_hz"]
+    return {name: two_f * charge * scale for name, charge in edge_charges(p).items()}
+
+
+# Raw offset of a static phase, the part that chopping moves to fchop
+def raw_offset(p):
+    currents = p["out1_current_a"]
+    return (currents["phase1"] - currents["phase2"]) / 2 / p["gm_a_static_s"]["cm0"]
+
+
+# Output ripple from the raw offset and the charge of each edge
+# The raw offset returns as a square wave at fchop, 2 Vos |1 + Z2/R1| peak to peak, and each edge kicks
+# out1 by its charge swing, which the outer Miller capacitor C1 passes to out.
+def ripple_factor(p):
+    omega = 2 * math.pi * p["fchop_hz"]
+    z2 = p["r2_ohm"] / (1 + 1j * omega * p["r2_ohm"] * p["cf_f"])
+    return abs(1 + z2 / p["r1_ohm"])
+
+
+def ripple_pp(p, raw=None):
+    raw = raw_offset(p) if raw is None else raw
+    return 2 * abs(raw) * ripple_factor(p) + p["edge_swing_c"] / p["c1_f"]
+
+
+# Noise folded by chopping
+# A square-wave chopper moves the input-referred density at each odd harmonic k fchop to the baseband
+# with weight 8/(pi k)^2 for both sidebands, so the 1/f part comes back as 0.8525 Sw fk/fchop (Enz and
+# Temes, "Circuit techniques for reducing the effects of op-amp imperfections", the section on the
+# chopper stabilization technique). Harmonics beyond the spectrum are taken at its last value.
+def folded_density(p, harmonics=None):
+    frequency = np.asarray(p["noise"]["frequency_hz"], dtype=float)
+    density = np.asarray(p["noise"]["density_v"], dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise ModelError("the noise spectrum needs rising frequencies and positive densities")
+    fchop = p["fchop_hz"]
+    top = int(frequency[-1] // fchop) if harmonics is None else harmonics
+    power, weight = 0.0, 0.0
+    for k in range(1, top + 1, 2):
+        share = 8 / (math.pi * k) ** 2
+        power += share * np.exp(np.interp(math.log(k * fchop), np.log(frequency), np.log(density ** 2)))
+        weight += share
+    power += (1 - weight) * density[-1] ** 2
+    return math.sqrt(power)
+
+
+# White floor and 1/f corner of the unchopped path
+# Fit S^2 = Sw^2 (1 + fk/f) up to 500 kHz, weighting each point by its own level.
+def noise_fit(p):
+    frequency = np.asarray(p["noise"]["frequency_hz"], dtype=float)
+    density = np.asarray(p["noise"]["density_v"], dtype=float)
+    band = frequency <= 500e3
+    if np.count_nonzero(band) < 3:
+        raise ModelError("the noise spectrum has fewer than three points up to 500 kHz")
+    power = density[band] ** 2
+    basis = np.column_stack([np.ones(np.count_nonzero(band)), 1 / frequency[band]]) / power[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)
+    if white <= 0:
+        raise ModelError("the noise spectrum has no white floor")
+    return math.sqrt(white), max(flicker, 0.0) / white
+
+
+def white_floor(p):
+    return noise_fit(p)[0]
+
+
+def flicker_corner(p):
+    return noise_fit(p)[1]
+
+
+# Dynamic range of a full-scale sine against the folded noise in the band
+def dynamic_range_db(p):
+    noise = folded_density(p) * math.sqrt(BAND)
+    return 20 * math.log10(FULL_SCALE / math.sqrt(2) / noise)
+
+
+# Static transfer from the gm curves of the two pairs
+# The loop holds the two pair currents equal, so dVb/dVa = gmA(Va) / gmB(Vb) along the input range.
+# Integrate it outwards from zero on a fine grid (midpoint rule), with both curves from the balanced sweep.
+def transfer_curve(p, common, points=401):
+    curves = p["curves"]
+    grid = np.asarray(curves["vin"], dtype=float)
+    gm_a = np.asarray(curves[f"gm_a_{common}"], dtype=float)
+    gm_b = np.asarray(curves[f"gm_b_{common}"], dtype=float)
+    if np.any(np.diff(grid) <= 0):
+        raise ModelError("the gm curves need a rising input")
+    if np.any(gm_a <= 0) or np.any(gm_b <= 0):
+        raise ModelError("the gm curves must be positive")
+    vin = np.linspace(grid[0], grid[-1], points)
+    if not np.any(np.isclose(vin, 0.0, atol=1e-12)):
+        raise ModelError("the gm curves must span zero input symmetrically")
+    start = int(np.argmin(np.abs(vin)))
+    port_b = np.zeros_like(vin)
+    for direction in (1, -1):
+        index = start
+        while 0 <= index + direction < len(vin):
+            step = vin[index + direction] - vin[index]
+            slope = np.interp(vin[index], grid, gm_a) / np.interp(port_b[index], grid, gm_b)
+            guess = port_b[index] + slope * step
+            middle = (np.interp(vin[index] + step / 2, grid, gm_a)
+                      / np.interp((port_b[index] + guess) / 2, grid, gm_b))
+            port_b[index + direction] = port_b[index] + middle * step
+            index += direction
+    # Port B may run a little past the sweep, where its gm is held at the last point.
+    margin = 0.05 * (grid[-1] - grid[0])
+    if port_b[0] < grid[0] - margin or port_b[-1] > grid[-1] + margin:
+        raise ModelError("port B leaves the swept range by more than 5 % before port A ends")
+    return vin, divider_gain(p) * (1 + tap_loading(p)) * port_b
+
+
+def inl_pct_fs(vin, vout):
+    slope, intercept = np.polyfit(vin, vout, 1)
+    if slope <= 0:
+        raise ModelError(f"transfer slope {slope:g} is not positive")
+    return float(np.max(np.abs(vout - (slope * vin + intercept))) / SPAN * 100)
+
+
+def worst_inl_pct_fs(p):
+    return max(inl_pct_fs(*transfer_curve(p, common)) for common in ("cm0", "cm200"))
+
+
+# Output against vref for an input at the common mode of 0 V
+def output(p, vin):
+    return gain(p, "cm0") * vin + GAIN * residual_offset(p)
+
+
+def agreement_pct_fs(p, vin, measured):
+    return (output(p, vin) - measured) / SPAN * 100

@@ -1,0 +1,368 @@
+# Model bench
+import glob
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+from model import amplifier, params  # noqa: E402
+from model.amplifier import ModelError  # noqa: E402
+
+FCHOP = 1e5
+PERIOD = 1 / FCHOP
+EDGE_STOP = 32.5e-6
+PORT_INPUT = 0.04
+EDGE_RUNS = 10
+STEP = 1e-4
+CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/csa\.spice\s*$", re.IGNORECASE)
+ECHO = re.compile(r"^(\w+) = (\S+)$")
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+# Write the kit's model loader, the amplifier top level and the C1 copy beside the decks
+def prepare(folder, netlist):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    libraries = sorted(glob.glob(os.path.join(kit, "*.osdi")))
+    if not libraries:
+        raise ModelError(f"no compiled device models in {kit}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+        handle.writelines(f"osdi {library}\n" for library in libraries)
+
+    with open(os.path.join(ROOT, "cells", "csa.spice")) as handle:
+        top = [line for line in handle if not line.lower().startswith(".include")]
+    with open(os.path.join(folder, "csa_top.spice"), "w") as handle:
+        handle.writelines(top)
+
+    with open(netlist) as handle:
+        text = handle.read()
+    body = re.search(r"^\.subckt out_amp .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ModelError(f"{netlist}: no out_amp subcircuit")
+    miller = re.search(r"^xc1 out1 out (cap_cmim .*)$", body.group(0), re.MULTILINE)
+    if not miller:
+        raise ModelError(f"{netlist}: no C1 (xc1 out1 out) in out_amp")
+    with open(os.path.join(folder, "miller.spice"), "w") as handle:
+        handle.write(f"vmiller miller 0 dc 0 ac 0\nxc1 miller 0 {miller.group(1)}\n")
+
+
+# Copy a deck into the run folder, pointing an amplifier deck at the corner's netlist
+def copy_deck(source, folder, name):
+    lines = []
+    with open(source) as handle:
+        for line in handle:
+            if CELL_INCLUDE.match(line.strip()):
+                lines += [".include header.spice\n", ".include cells.spice\n", ".include csa_top.spice\n"]
+            else:
+                lines.append(line)
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.writelines(lines)
+
+
+# Run one deck and check that it ran to its end
+def simulate(folder, deck):
+    stem = os.path.splitext(deck)[0]
+    log_path = os.path.join(folder, f"{stem}.run.log")
+    log(f"running {deck}")
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log_path, errors="replace") as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if line.startswith("Error")]
+    if result.returncode != 0 or errors or "Total analysis time" not in text:
+        detail = errors[0] if errors else f"exit {result.returncode}"
+        raise ModelError(f"{deck} failed: {detail} (see {log_path})")
+    echoes = {}
+    for line in text.splitlines():
+        match = ECHO.match(line.strip())
+        if match:
+            try:
+                echoes[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return echoes
+
+
+def echoed(echoes, name, deck):
+    if name not in echoes:
+        raise ModelError(f"{deck} printed no {name}")
+    return echoes[name]
+
+
+# Mean of a column over the last whole chopping periods, checked against the period before
+def settled_mean(t, v, periods, tolerance):
+    stop = t[-1]
+    last = measure.period_average(t, v, stop, periods)
+    before = measure.period_average(t, v, stop - PERIOD, periods)
+    if abs(last - before) > tolerance:
+        raise ModelError(f"not settled: period means {before:.4g} and {last:.4g}")
+    return last
+
+
+# Largest swing of the charge that flows into out1 around an edge, beyond its mean current
+def edge_swing(t, current, edges, before=50e-9, after=1e-6):
+    mean = measure.period_average(t, current, t[-1], 1)
+    swings = []
+    for edge in edges:
+        inside = (t >= edge - before) & (t <= edge + after)
+        if np.count_nonzero(inside) < 10:
+            raise ModelError(f"too few points around the edge at {edge:g} s")
+        times, values = t[inside], current[inside] - mean
+        charge = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(times))])
+        swings.append(charge.max() - charge.min())
+    return float(max(swings))
+
+
+# Slope of a straight fit
+def slope(x, y):
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def reduce_edges(folder):
+    runs = []
+    for index in range(EDGE_RUNS):
+        table = measure.read_table(os.path.join(folder, f"edge_{index}"))
+        t = measure.column(table, "time")
+        if abs(t[-1] - EDGE_STOP) > 1e-9:
+            raise ModelError(f"edge run {index} stops at {t[-1]:g} s")
+        current = -measure.column(table, "iout1")
+        runs.append({
+            "current": settled_mean(t, current, 1, 10e-12),
+            "tap": measure.period_average(t, measure.column(table, "vtap"), t[-1], 1),
+            "input": measure.period_average(t, measure.column(table, "vdiff"), t[-1], 1),
+            "t": t,
+            "raw": current,
+        })
+
+    def difference(plus, minus, key):
+        return runs[plus][key] - runs[minus][key]
+
+    # Take gmB from port B alone, and gmA from the balanced runs, where the out1 current is small and
+    # gmB only corrects it: gmA = (dJ + gmB dVtap) / dVin.
+    step_b = difference(8, 9, "tap")
+    if abs(step_b) < PORT_INPUT:
+        raise ModelError(f"the port B runs differ by only {step_b:g} V at the tap")
+    gm_b = -difference(8, 9, "current") / step_b
+    gm_a = {}
+    for common, (plus, minus) in (("cm0", (4, 5)), ("cm200", (6, 7))):
+        step_a = difference(plus, minus, "input")
+        if abs(step_a) < PORT_INPUT:
+            raise ModelError(f"the balanced runs {plus} and {minus} differ by only {step_a:g} V at port A")
+        gm_a[common] = (difference(plus, minus, "current") + gm_b * difference(plus, minus, "tap")) / step_a
+
+    edges = [12.5e-6, 17.5e-6, 22.5e-6, 27.5e-6]
+    return {
+        "gm_a_chopped_s": gm_a,
+        "gm_b_chopped_s": gm_b,
+        "edge_currents": {"all": runs[0]["current"], "dem": runs[1]["current"],
+                          "dem_s1": runs[2]["current"], "dem_s2": runs[3]["current"]},
+        "tap_unloaded_gain": PORT_INPUT * amplifier.GAIN,
+        "tap_measured": difference(4, 5, "tap") / 2,
+        "edge_swing_c": edge_swing(runs[4]["t"], runs[4]["raw"], edges),
+    }
+
+
+# Small-signal gm of each pair along the balanced sweep, both static phases averaged
+def reduce_static(folder):
+    def averaged(name):
+        table = measure.read_table(os.path.join(folder, name))
+        phase1, phase2 = measure.column(table, "phase1"), measure.column(table, "phase2")
+        return measure.column(table, "vin"), (phase1 + phase2) / 2, phase1, phase2
+
+    curves = {}
+    for common in ("0", "200"):
+        vin, balanced, phase1, phase2 = averaged(f"static_0{common}")
+        vin_a, stepped_a, _, _ = averaged(f"static_1{common}")
+        vin_b, stepped_b, _, _ = averaged(f"static_2{common}")
+        if not (np.allclose(vin, vin_a, atol=1e-9) and np.allclose(vin, vin_b, atol=1e-9)):
+            raise ModelError(f"the static sweeps at {common} mV have different inputs")
+        curves[f"gm_a_cm{common}"] = (stepped_a - balanced) / STEP
+        curves[f"gm_b_cm{common}"] = -(stepped_b - balanced) / STEP
+        if common == "0":
+            curves["vin"] = vin
+            zero = int(np.argmin(np.abs(vin)))
+            if abs(vin[zero]) > 1e-9:
+                raise ModelError("the static sweep has no point at zero input")
+            currents = (float(phase1[zero]), float(phase2[zero]))
+    for name, values in curves.items():
+        if name != "vin" and np.any(values <= 0):
+            raise ModelError(f"{name} is not positive over the sweep")
+
+    vin_out1, shifted, _, _ = averaged("static_out1")
+    middle = int(np.argmin(np.abs(vin_out1)))
+    local = slice(max(middle - 2, 0), middle + 3)
+    zero = int(np.argmin(np.abs(curves["vin"])))
+    return {
+        "gm_a_static_s": {"cm0": float(curves["gm_a_cm0"][zero]), "cm200": float(curves["gm_a_cm200"][zero])},
+        "out1_conductance_s": slope(vin_out1[local], shifted[local]),
+        "phase_currents": currents,
+        "curves": {name: values.tolist() for name, values in curves.items()},
+    }
+
+
+# Input offset of out_amp and its gain where the output crosses vref
+def reduce_out_amp(folder):
+    table = measure.read_table(os.path.join(folder, "out_amp"))
+    vin, vout = measure.column(table, "vin"), measure.column(table, "vout")
+    crossings = np.nonzero(np.diff(np.sign(vout)) != 0)[0]
+    if len(crossings) != 1:
+        raise ModelError(f"out_amp output crosses vref {len(crossings)} times in its sweep")
+    index = int(crossings[0])
+    fraction = vout[index] / (vout[index] - vout[index + 1])
+    offset = vin[index] + fraction * (vin[index + 1] - vin[index])
+    gain = -(vout[index + 1] - vout[index]) / (vin[index + 1] - vin[index])
+    if gain <= 0:
+        raise ModelError(f"out_amp gain {gain:g} is not inverting from out1")
+    return {"out_amp_offset_v": float(offset), "out_amp_gain": float(gain)}
+
+
+def reduce_noise(folder):
+    table = measure.read_table(os.path.join(folder, "noise_spectrum.txt"))
+    names = [name for name in table if name != "frequency"]
+    if "frequency" not in table or len(names) != 1:
+        raise ModelError("noise_spectrum.txt needs a frequency column and one density column")
+    return {"frequency_hz": table["frequency"].tolist(), "density_v": table[names[0]].tolist()}
+
+
+# Transistor figures of the amplifier decks, reduced as the gain and offset benches reduce them
+def reduce_amplifier(folder):
+    figures = {}
+    for common in ("cm0", "cm200"):
+        levels = {}
+        for sign in ("pos", "neg"):
+            table = measure.read_table(os.path.join(folder, f"gain_{common}_{sign}.txt"))
+            t = measure.column(table, "time")
+            levels[sign] = (measure.period_average(t, measure.column(table, "vdiff"), t[-1], 3),
+                            measure.extrapolated_average(t, measure.column(table, "vout"), 20e-6)[0])
+        step = levels["pos"][0] - levels["neg"][0]
+        figures[f"gain_{common}"] = (levels["pos"][1] - levels["neg"][1]) / step
+        if common == "cm0":
+            figures["input_pos"], figures["output_pos"] = levels["pos"]
+    table = measure.read_table(os.path.join(folder, "offset_cm0.txt"))
+    t = measure.column(table, "time")
+    figures["offset"] = measure.extrapolated_average(t, measure.column(table, "vout") / amplifier.GAIN, 0.2e-6)[0]
+    return figures
+
+
+def build_parameters(corner, edges, static, out_amp, passives, noise):
+    r1, r2 = passives["r1_ohm"], passives["r2_ohm"]
+    tap_input = edges["tap_unloaded_gain"] / (1 + r2 / r1)
+    phase1, phase2 = static["phase_currents"]
+    return {
+        "corner": corner,
+        "fchop_hz": FCHOP,
+        "gm_a_chopped_s": edges["gm_a_chopped_s"],
+        "gm_b_chopped_s": edges["gm_b_chopped_s"],
+        "gm_a_static_s": static["gm_a_static_s"],
+        "out1_conductance_s": static["out1_conductance_s"],
+        "out1_current_a": {"phase1": phase1, "phase2": phase2, **edges["edge_currents"]},
+        "out_amp_gain": out_amp["out_amp_gain"],
+        "out_amp_offset_v": out_amp["out_amp_offset_v"],
+        "r1_ohm": r1,
+        "r2_ohm": r2,
+        "cf_f": passives["cf_f"],
+        "cd_f": passives["ctap_f"] - passives["cf_f"],
+        "c1_f": passives["c1_f"],
+        "tap_input_v": tap_input,
+        "tap_drop_v": tap_input - edges["tap_measured"],
+        "edge_swing_c": edges["edge_swing_c"],
+        "curves": static["curves"],
+        "noise": noise,
+    }
+
+
+def figure(name, value):
+    measure.figure(name, value)
+
+
+# Print the model's figures and its agreement with the transistors
+def report(p, transistors):
+    figure("gain_error_pct", amplifier.worst_gain_error_pct(p))
+    for common in ("cm0", "cm200"):
+        figure(f"gain_error_{common}_pct", amplifier.gain_error_pct(p, common))
+        measured = (transistors[f"gain_{common}"] / amplifier.GAIN - 1) * 100
+        figure(f"transistor_gain_error_{common}_pct", measured)
+    measured_worst = max(((transistors[f"gain_{c}"] / amplifier.GAIN - 1) * 100 for c in ("cm0", "cm200")), key=abs)
+    figure("gain_error_diff_pct", amplifier.worst_gain_error_pct(p) - measured_worst)
+    figure("gm_ratio_chopped_pct", (p["gm_a_chopped_s"]["cm0"] / p["gm_b_chopped_s"] - 1) * 100)
+    figure("tap_loading_pct", amplifier.tap_loading(p) * 100)
+    figure("tap_capacitance_ff", amplifier.tap_capacitance(p) * 1e15)
+    figure("loop_gain_db", 20 * np.log10(amplifier.loop_gain(p)))
+
+    offset = amplifier.residual_offset(p)
+    figure("offset_uv", offset * 1e6)
+    figure("transistor_offset_uv", transistors["offset"] * 1e6)
+    figure("offset_diff_uv", (offset - transistors["offset"]) * 1e6)
+    for name, charge in amplifier.edge_charges(p).items():
+        figure(f"charge_{name}_fc", charge * 1e15)
+    for name, value in amplifier.group_offsets(p).items():
+        figure(f"offset_{name}_uv", value * 1e6)
+    figure("raw_offset_uv", amplifier.raw_offset(p) * 1e6)
+    figure("ripple_mvpp", amplifier.ripple_pp(p) * 1e3)
+    figure("inl_pct_fs", amplifier.worst_inl_pct_fs(p))
+
+    figure("white_noise_nv", amplifier.white_floor(p) * 1e9)
+    figure("flicker_corner_hz", amplifier.flicker_corner(p))
+    figure("folded_noise_nv", amplifier.folded_density(p) * 1e9)
+    figure("dr_db", amplifier.dynamic_range_db(p))
+
+    model_output = amplifier.output(p, transistors["input_pos"])
+    figure("output_pos_v", model_output)
+    figure("transistor_output_pos_v", transistors["output_pos"])
+    figure("agreement_pct_fs", amplifier.agreement_pct_fs(p, transistors["input_pos"], transistors["output_pos"]))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    header = os.environ.get("SIGNOFF_HEADER")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not folder or not netlist or not header:
+        raise ModelError("SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER must be set")
+    for path, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if os.path.abspath(path) != os.path.abspath(os.path.join(folder, name)):
+            with open(path) as source, open(os.path.join(folder, name), "w") as target:
+                target.write(source.read())
+    prepare(folder, netlist)
+
+    # run the block decks
+    for deck in ("edge", "static", "passives"):
+        copy_deck(os.path.join(ROOT, "benches", "model", f"{deck}.sp"), folder, f"{deck}.sp")
+    edge_echoes = simulate(folder, "edge.sp")
+    held = echoed(edge_echoes, "held_out1_v", "edge.sp")
+    with open(os.path.join(folder, "levels.spice"), "w") as handle:
+        handle.write(f".param dio_level={held:.9g}\n")
+    copy_deck(os.path.join(ROOT, "benches", "model", "out_amp.sp"), folder, "out_amp.sp")
+    simulate(folder, "static.sp")
+    passive_echoes = simulate(folder, "passives.sp")
+    simulate(folder, "out_amp.sp")
+
+    # run the amplifier decks of the gain, offset and noise rows
+    for deck in ("gain", "offset", "noise"):
+        copy_deck(os.path.join(ROOT, "benches", f"{deck}.sp"), folder, f"amplifier_{deck}.sp")
+        simulate(folder, f"amplifier_{deck}.sp")
+
+    passives = {name: echoed(passive_echoes, name, "passives.sp") for name in ("r1_ohm", "r2_ohm", "cf_f", "ctap_f", "c1_f")}
+    parameters = build_parameters(corner, reduce_edges(folder), reduce_static(folder), reduce_out_amp(folder),
+                                  passives, reduce_noise(folder))
+    path = os.path.join(folder, "params.json")
+    params.save(path, parameters)
+    log(f"parameters written to {path}")
+    report(params.load(path), reduce_amplifier(folder))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, measure.MeasureError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        sys.exit(1)
