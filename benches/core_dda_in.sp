@@ -21,7 +21,7 @@ xmncr vbnc vbnc rnc 0 sg13_hv_nmos w=5u l=1u
 xrnc rnc 0 0 rppd w=1u l=37.2u b=9
 ibs 0 rs 5u
 xmbr 0 vref rs rs sg13_hv_pmos w=60u l=1u ng=4
-xrcb rs rq 0 rppd w=1u l=130u b=11
+xrcb rs rq 0 rppd w=1u l=120u b=11
 xmcbr vcb vcb rq rq sg13_hv_pmos w=60u l=1u ng=6
 icb vcb 0 2.5u
 ipm vbpm 0 2.5u

@@ -17,8 +17,8 @@ xma2 f1 ga2 sa sa sg13_hv_pmos w=120u l=1u ng=8 ; matched to xma1
 xmb1 db1 gb1 sb sb sg13_hv_pmos w=120u l=1u ng=8 ; identical to pair A, cgg 0.25 pF
 xmb2 db2 gb2 sb sb sg13_hv_pmos w=120u l=1u ng=8 ; matched to xmb1
 
-* Hold pair B at about 0.6 V source-drain. The cascode input conductance then makes up for the
-* lower drain voltage of pair A, which centers gmA/gmB on 1 over corners and common mode.
+* Hold pair B at about 0.9 V source-drain, set by the bias cell. Its gm then sits a little below that
+* of pair A, which cancels part of the gain that the chopper timing and the tap loading add.
 xmbc1 f1 vcb db1 db1 sg13_hv_pmos w=120u l=1u ng=12 ; wide for gm, well on its source for a low vcb
 xmbc2 f2 vcb db2 db2 sg13_hv_pmos w=120u l=1u ng=12 ; matched to xmbc1
 
