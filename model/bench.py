@@ -284,24 +284,17 @@ def figure(name, value):
     measure.figure(name, value)
 
 
-# Print the model's figures and its agreement with the transistors
-def report(p, transistors):
+# Print the model's own figures
+def report_model(p):
     figure("gain_error_pct", amplifier.worst_gain_error_pct(p))
     for common in ("cm0", "cm200"):
         figure(f"gain_error_{common}_pct", amplifier.gain_error_pct(p, common))
-        measured = (transistors[f"gain_{common}"] / amplifier.GAIN - 1) * 100
-        figure(f"transistor_gain_error_{common}_pct", measured)
-    measured_worst = max(((transistors[f"gain_{c}"] / amplifier.GAIN - 1) * 100 for c in ("cm0", "cm200")), key=abs)
-    figure("gain_error_diff_pct", amplifier.worst_gain_error_pct(p) - measured_worst)
     figure("gm_ratio_chopped_pct", (p["gm_a_chopped_s"]["cm0"] / p["gm_b_chopped_s"] - 1) * 100)
+    figure("gm_ratio_static_pct", (p["gm_a_static_s"]["cm0"] / p["curves"]["gm_b_cm0"][len(p["curves"]["vin"]) // 2] - 1) * 100)
     figure("tap_loading_pct", amplifier.tap_loading(p) * 100)
     figure("tap_capacitance_ff", amplifier.tap_capacitance(p) * 1e15)
     figure("loop_gain_db", 20 * np.log10(amplifier.loop_gain(p)))
-
-    offset = amplifier.residual_offset(p)
-    figure("offset_uv", offset * 1e6)
-    figure("transistor_offset_uv", transistors["offset"] * 1e6)
-    figure("offset_diff_uv", (offset - transistors["offset"]) * 1e6)
+    figure("offset_uv", amplifier.residual_offset(p) * 1e6)
     for name, charge in amplifier.edge_charges(p).items():
         figure(f"charge_{name}_fc", charge * 1e15)
     for name, value in amplifier.group_offsets(p).items():
@@ -309,14 +302,22 @@ def report(p, transistors):
     figure("raw_offset_uv", amplifier.raw_offset(p) * 1e6)
     figure("ripple_mvpp", amplifier.ripple_pp(p) * 1e3)
     figure("inl_pct_fs", amplifier.worst_inl_pct_fs(p))
-
     figure("white_noise_nv", amplifier.white_floor(p) * 1e9)
     figure("flicker_corner_hz", amplifier.flicker_corner(p))
     figure("folded_noise_nv", amplifier.folded_density(p) * 1e9)
     figure("dr_db", amplifier.dynamic_range_db(p))
 
-    model_output = amplifier.output(p, transistors["input_pos"])
-    figure("output_pos_v", model_output)
+
+# Print the transistor figures of the same corner and the model's distance from them
+def report_agreement(p, transistors):
+    errors = {common: (transistors[f"gain_{common}"] / amplifier.GAIN - 1) * 100 for common in ("cm0", "cm200")}
+    for common, error in errors.items():
+        figure(f"transistor_gain_error_{common}_pct", error)
+    figure("gain_error_diff_pct", amplifier.worst_gain_error_pct(p) - max(errors.values(), key=abs))
+    offset = amplifier.residual_offset(p)
+    figure("transistor_offset_uv", transistors["offset"] * 1e6)
+    figure("offset_diff_uv", (offset - transistors["offset"]) * 1e6)
+    figure("output_pos_v", amplifier.output(p, transistors["input_pos"]))
     figure("transistor_output_pos_v", transistors["output_pos"])
     figure("agreement_pct_fs", amplifier.agreement_pct_fs(p, transistors["input_pos"], transistors["output_pos"]))
 
@@ -357,7 +358,18 @@ def main():
     path = os.path.join(folder, "params.json")
     params.save(path, parameters)
     log(f"parameters written to {path}")
-    report(params.load(path), reduce_amplifier(folder))
+    model = params.load(path)
+    report_model(model)
+
+    # Leave the comparison out when the transistor waveforms do not settle, so that its rows fail as not
+    # measured while the model's own figures still stand.
+    try:
+        transistors = reduce_amplifier(folder)
+    except measure.MeasureError as error:
+        log(f"no comparison with the transistors, their waveforms could not be reduced: {error}")
+        print(f"model: error: transistor figures not reduced: {error}", file=sys.stderr)
+        return
+    report_agreement(model, transistors)
 
 
 if __name__ == "__main__":

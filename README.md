@@ -37,10 +37,12 @@ The main design choices are these.
 - The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins, from mid-supply crossings of the phase lines, are 3.0 to 3.6 ns at the three corners.
 - out_amp holds out1 at the DC level of the mirror diode node itself, taken through 200 kohm and 26.5 pF (a 30 kHz pole), so that no replica in the bias cell can set the offset. The low-pass keeps the loop signal that the diode node carries out of the reference, which would otherwise cost phase margin at slow.
 - S3 and S3b are 0.3 um wide, the minimum, because the channel charge that they put on out1 and the mirror at each edge sets the mean of the residual offset. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.16 V above saturation at fast. The mirror cascodes sit outside the chopper, and their threshold mismatch reaches the offset through the mains' output conductance.
-- Pair B runs at about 0.6 V source-drain, more than pair A's 0.4 to 0.6 V. The output conductance of its cascode takes about 0.14 % of its signal current, and the higher drain voltage makes up for that, so an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.06 and +0.11 % over the corners and common modes.
+- Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell, so that its gm sits a little below that of pair A. This cancels part of the gain that the chopper timing and the tap loading add, and an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.14 and +0.03 % over the corners and common modes. doc/notes/gain_centring.md records the tries.
 - The folding nodes sit at 0.24 to 0.28 V, because the L = 2 um sinks need 0.14 to 0.17 V to stay saturated. Pair A keeps at least 60 mV of saturation margin at fast with its gate at -25 mV.
 
-doc/design_review.rst lists the cases from the review of the plan and the run that covers each. doc/notes/ keeps the failures met on the way, each with its cause and fix.
+The IP has no digital logic. The clock divider and the non-overlap driver are transistor circuits in clkgen, clocked from the clk pin, so no logic bench, reset test or OpenROAD flow applies.
+
+doc/datasheet.md is the user guide with the electrical characteristics, the curves and the reasons for each design choice. doc/design_review.rst lists the cases from the review of the plan and the run that covers each. doc/notes/ keeps the failures met on the way, each with its cause and fix.
 
 ## Ports
 
@@ -98,17 +100,23 @@ Run the tests and the sign-off (pytest, then `signoff run` on every configuratio
 
     make check
 
-`signoff` is the project's sign-off tool, which the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not met and parts not built yet. .ci/run installs the Python packages, runs `make check`, prints signoff/pending and sums the ngspice analysis time of every sign-off run.
+`signoff` is the project's sign-off tool, which the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of figures not met and parts not built yet. .ci/run installs the Python packages, builds the layout, runs the tests and signs off every configuration, prints signoff/pending and sums the ngspice analysis time of every sign-off run. When signoff/pending holds no row that signoff itself judges (a key with a colon), it runs `signoff run --release` in place of the ordinary run.
+
+The model bench of signoff/csa.toml (model/bench.py) runs the blocks at each corner, feeds their parameters to the Python model of model/amplifier.py and compares the model with the transistors. After a sign-off run, write the model's records and the datasheet plots from its run folders:
+
+    make records RUNS=build/signoff/csa RUN_NAME="the run that made the folder"
+    make plots RUNS=build/signoff/csa
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level csa.spice |
 | layout/ | the layout script of the input stage, the finger merge of its extraction and the phase-line coupling print |
-| benches/ | one ngspice deck per row of the specification, the benches of the drawn cells, and measure.py, which reduces their waveforms |
+| benches/ | one ngspice deck per row of the specification, the benches of the drawn cells, measure.py, which reduces their waveforms, and the block decks of the model bench in benches/model/ |
+| model/ | the Python model of the amplifier, its bench and its records |
 | signoff/ | csa.toml (the amplifier, extracted input stage), core.toml (the drawn cells alone), csa_schematic.toml (the schematic offset guard), the locked corners and limits, and the pending list |
-| tools/ | the gate-voltage rating check, the layout rule check, the simulation cost sum, the results table and the crossings script |
+| tools/ | the gate-voltage rating check, the layout rule check, the simulation cost sum, the results table, the plot script, the sign-off mode choice of CI and the crossings script |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the failure notes and the layout pictures |
+| doc/ | the datasheet and its plots, the model records, the design review, the failure notes and the layout pictures |
 
 The input stage as drawn (build/gds, pictures written by `make layout`):
 

@@ -2,7 +2,7 @@
 
 The bias cell sets the gate of the pair B cascodes (vcb) from rs, its copy of the pair B source, minus the drop of 2.5 uA across xrcb and the source-gate voltage of the cascode replica xmcbr. The pair B drains sit one cascode source-gate voltage above vcb, so the pair B source-drain voltage is close to the drop across xrcb. A longer xrcb gives pair B more source-drain voltage and lowers gmA/gmB. The effect flattens as the drop grows, from about 0.21 % per volt between 0.6 and 1.0 V to 0.14 % per volt between 1.0 and 1.2 V.
 
-xrcb is now 130 um long (404 kohm at tt, about 1.0 V of drop) instead of 76.1 um (238 kohm, about 0.6 V). This lowers the chopped gain error by 0.09 % at every corner and common mode, to +0.12 to +0.28 %. The aim of ±0.1 % is not reached, and no change in the bias cell alone can reach it (see Limits).
+xrcb is now 120 um long (373 kohm at tt, about 0.9 V of drop) instead of 76.1 um (238 kohm, about 0.6 V). This lowers the chopped gain error by 0.08 % at every corner and common mode, to +0.13 to +0.29 %. The aim of ±0.1 % is not reached, and no change in the bias cell alone can reach it (see Limits). The runs below first chose 130 um, and 120 um was then taken to keep a margin on the dda_in_gm_ratio row (see Choice of 120 um).
 
 ## Cause of the chopped gain error
 
@@ -64,9 +64,20 @@ The static ratio was swept over more values in scratch copies of the core_dda_in
 
 Two other resistors of the bias cell were tried in the same deck with xrcb at 76.1 um. The tail cascode gate resistor xrpc at 30, 55 and 65 um (42.1 um now) moved the ratio by 0.005 % or less at tt. The folding-node resistor xrnc at 45 um (37.2 um now) lowered the ratio by 0.01 to 0.03 % at tt and slow but by 0.16 % at fast and 0 mV, where pair A approaches its knee, so the spread grew. At 30 um it raised every case and would lower the folding nodes, which leave the sinks only 69 mV at fast now. Neither was used.
 
-## Choice of 130 um
+## Choice of 120 um
 
-Beyond 130 um the static ratio at fast and 0 mV common mode leaves the ±0.15 % of the dda_in_gm_ratio row in signoff/core.toml (-0.152 % at 135 um). 150 um would lower the worst chopped error only from 0.278 to 0.257 %. The row's limits were not changed.
+Beyond 130 um the static ratio at fast and 0 mV common mode leaves the ±0.15 % of the dda_in_gm_ratio row in signoff/core.toml (-0.152 % at 135 um), and at 130 um it sits 0.003 % inside. 150 um would lower the worst chopped error only from 0.278 to 0.257 %. 120 um keeps 0.015 % of margin on that row for 0.012 % more worst-case gain error. The row's limits were not changed.
+
+At 120 um (commit of this note's last change), `signoff sim signoff/csa.toml gain --corner tt,slow,fast` gave +0.218 and +0.278 % at tt, +0.228 and +0.277 % at slow and +0.131 and +0.290 % at fast (0 and 200 mV), and `signoff sim signoff/core.toml core_dda_in --corner tt,slow,fast` gave -0.033 and +0.031 % at tt, -0.026 and +0.028 % at slow and -0.135 and +0.028 % at fast. tools/crossings.sh (inl, loop, offset at nominal matching and core_dda_in) gave these figures at 120 um:
+
+| Crossing | gmA/gmB - 1, 0 and 200 mV | INL | phase margin | offset, shift |
+|---|---|---|---|---|
+| cold_high | -0.027, +0.026 % | 0.0025 %FS | 71.95 deg | 4.17, -0.014 uV |
+| hot_low | -0.138, +0.025 % | 0.0019 %FS | 69.57 deg | 7.47, -0.126 uV |
+| fast_mos_slow_passives | **-0.353**, -0.024 % | 0.0019 %FS | 73.92 deg | 8.78, -0.415 uV |
+| slow_mos_fast_passives | +0.024, +0.073 % | 0.0022 %FS | 64.47 deg | 4.49, -0.012 uV |
+
+The Python model of the amplifier (model/amplifier.py) splits the chopped gain error into its terms at each corner. The part that chopping adds to the pair ratio is the switch timing between S1 and S2, about 4 fchop dt with dt near 4 ns, and it is the term left.
 
 ## Results
 

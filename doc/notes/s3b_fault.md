@@ -4,7 +4,7 @@
 
 tests/faults/s3b_width.patch is a deliberate test bug. It types one mirror-swap switch of S3b in dda_in (xms35, from e1 to m1, gate on d1b) 10 um wide instead of 0.3 um. The other three S3b switches and the four S3 switches keep 0.3 um, so the mirror swap is no longer symmetric. The 10u is the width of the mirror mains above it in the same file, the kind of value that is copied by mistake. The device comment on the line is left as it was.
 
-The layout script takes every size from cells/dda_in.spice, so `make layout` after the patch draws the wide switch, and the extracted and merged netlists carry it too. The patch is meant for a project row on the residual offset of the Python model, which is not built yet. No [[fault]] entry uses it so far.
+The layout script takes every size from cells/dda_in.spice, so `make layout` after the patch draws the wide switch, and the extracted and merged netlists carry it too. The fault entry s3b_width in signoff/csa.toml applies the patch, remakes the layout with `make layout`, and expects the project row model_offset (the residual offset of the Python model, at most 60 uV) to fail.
 
 You can repeat the runs below in a scratch copy of the project with its build:
 
