@@ -110,7 +110,7 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
    * - R18
      - An ideal 21 V/V model already agrees with the transistors within 0.17 %, so the agreement row alone cannot fail.
      - the model rows prove nothing
-     - The model bench measures the transistors' chopped gain error and residual offset itself, and the project rows model_gain_match (0.05 %) and model_offset_match (5 uV) hold the model's terms to them. The planted fault s3b_width (one S3b switch 10u wide) drives the model's offset across the 60 uV of the project row model_offset.
+     - The model bench measures the transistors' chopped gain error and residual offset itself, and the project rows model_gain_match (0.05 %) and model_offset_match (5 uV) hold the model's terms to them. The planted fault s3_width (one S3 switch 10u wide) drives the model's offset across the 60 uV of the project row model_offset.
      - model bench at every corner, and the fault check of signoff/csa.toml
    * - C1
      - With S3b at 0.3 um each switch drops 92 mV at 5 uA at fast, which leaves the mirror mains 64 mV above their saturation voltage with a gds of 0.37 uS. Each mirror cascode, which sits outside the chopper, then moves the offset by 3.4 uV per mV of threshold, and 20 fast samples gave a sigma of 14.6 uV against the 8 uV of R14.

@@ -77,7 +77,20 @@ At 120 um (commit of this note's last change), `signoff sim signoff/csa.toml gai
 | fast_mos_slow_passives | **-0.353**, -0.024 % | 0.0019 %FS | 73.92 deg | 8.78, -0.415 uV |
 | slow_mos_fast_passives | +0.024, +0.073 % | 0.0022 %FS | 64.47 deg | 4.49, -0.012 uV |
 
-The Python model of the amplifier (model/amplifier.py) splits the chopped gain error into its terms at each corner. The part that chopping adds to the pair ratio is the switch timing between S1 and S2, about 4 fchop dt with dt near 4 ns, and it is the term left.
+The Python model of the amplifier (model/amplifier.py) splits the chopped gain error into its terms at each corner: the static pair ratio, the part that chopping adds to it, the tap loading and the loop gain. The part that chopping adds (+0.13 to +0.15 % in the model bench) is the term left.
+
+## The term that chopping adds
+
+Scratch runs of the model bench's block decks at tt (the edge deck with only the port B and balanced runs, and the static deck, with the extracted input stage of commit d0f299c, which still had the 238 kohm pair B drain bias) looked for its cause. The static column of the delay rows is the unchanged static run.
+
+| Change in the scratch copy | Chopped gmA/gmB - 1 | Static gmA/gmB - 1 | Added by chopping |
+|---|---|---|---|
+| 0.4 pF on the S1 phase lines, no series resistor (reference for the delays) | +0.183 % | +0.053 % | +0.130 % |
+| S1 phase lines delayed by 10 kohm and 0.4 pF (about 4 ns) | +0.151 % | +0.053 % | +0.098 % |
+| S1 phase lines delayed by 5 kohm and 0.4 pF (about 2 ns) | +0.185 % | +0.053 % | +0.132 % |
+| pair B cascodes xmbc1 and xmbc2 at 40 um instead of 120 um, with the same 0.4 pF | +0.207 % | +0.112 % | +0.095 % |
+
+A timing skew between S1 and S2 would add 4 fchop dt, 0.16 % for 4 ns, but delaying S1 by 4 ns moved the term by only 0.03 %, because the demodulator overlap encloses both edges. Narrowing the pair B cascodes to a third of their width, which cuts the capacitance of their source nodes db1 and db2 by about as much, took 0.035 % off the term. Pair B's signal current reverses at every edge and must first recharge these nodes, which pair A does not have, so part of the term is this charge. The rest is not explained by these runs. A smaller cascode is a change of the drawn dda_in and needs a lower vcb, so it was not taken here.
 
 ## Results
 

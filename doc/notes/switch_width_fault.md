@@ -1,25 +1,29 @@
-# Planted S3b width fault
+# Planted switch width fault
 
 ## The fault
 
-tests/faults/s3b_width.patch is a deliberate test bug. It types one mirror-swap switch of S3b in dda_in (xms35, from e1 to m1, gate on d1b) 10 um wide instead of 0.3 um. The other three S3b switches and the four S3 switches keep 0.3 um, so the mirror swap is no longer symmetric. The 10u is the width of the mirror mains above it in the same file, the kind of value that is copied by mistake. The device comment on the line is left as it was.
+tests/faults/s3_width.patch is a deliberate test bug. It types one demodulator switch S3 in dda_in (xms32, from c2 to out1, gate on d1b) 10 um wide instead of 0.3 um. The other three S3 switches and the four S3b switches keep 0.3 um, so the demodulator is no longer symmetric and the wide switch puts its channel charge onto out1 at every edge. The 10u is the width of the mirror mains in the same file, the kind of value that is copied by mistake.
 
-The layout script takes every size from cells/dda_in.spice, so `make layout` after the patch draws the wide switch, and the extracted and merged netlists carry it too. The fault entry s3b_width in signoff/csa.toml applies the patch, remakes the layout with `make layout`, and expects the project row model_offset (the residual offset of the Python model, at most 60 uV) to fail.
+The layout script takes every size from cells/dda_in.spice, so `make layout` after the patch draws the wide switch, and the extracted and merged netlists carry it too. The fault entry s3_width in signoff/csa.toml applies the patch, remakes the layout with `make layout`, and expects the project row model_offset (the residual offset of the Python model, at most 60 uV) to fail.
 
-You can repeat the runs below in a scratch copy of the project with its build:
+The first candidate was the same slip on the mirror-swap switch S3b (xms35, from e1 to m1). It crossed the row by less (see Choosing the switch), so S3 was taken.
 
-    make layout
-    rsync -a --exclude=.git ./ /tmp/fault_copy/
-    cd /tmp/fault_copy
-    patch -p1 < tests/faults/s3b_width.patch
-    make layout
-    signoff run signoff/core.toml --only drawn -v
-    signoff sim signoff/csa.toml offset --corner tt --samples 0 --out /tmp/fault_offset_tt
-    signoff sim signoff/csa.toml gain --corner tt --out /tmp/fault_gain_tt
+## Choosing the switch
 
-Leave out `.git` when you copy a worktree, because its `.git` file points at the worktree's own repository data.
+The model bench at nominal matching, with the extracted input stage rebuilt after each patch:
 
-## Layout
+| Patch | Corner | Model offset | Transistor offset (same bench) | S3 and S3b charge per edge | Run |
+|---|---|---|---|---|---|
+| none | tt | 6.7 uV | 5.5 uV | 3.3 fC | `signoff sim signoff/csa.toml model --corner tt` at commit d0f299c |
+| S3b xms35 at 10u | tt | 81.1 uV | 72.9 uV | 26.8 fC | fault check (`signoff run signoff/csa.toml --only faults`) at commit 77cb7fb |
+| S3b xms35 at 10u | slow | 66.2 uV | 55.1 uV | 24.4 fC | same |
+| S3 xms32 at 10u | tt | 102.1 uV | 95.5 uV | 40.8 fC | `signoff sim signoff/csa.toml model --corner tt` in a patched copy of commit 77cb7fb |
+
+At fast the S3b run stopped, because the transistor waveforms of the patched amplifier did not settle within the bench's extrapolation tolerance and the bench then gave no figure at all. The bench now prints the model's own figures in that case and leaves out only the comparison with the transistors. The S3b slip crosses the 60 uV row by 1.1 to 1.4 times and the S3 slip by 1.7 times at tt, so neither crosses it several times over. The S3 slip was taken as the larger.
+
+The runs below were made with the S3b patch by the same method and are kept for the layout and bench figures they give.
+
+## Layout of the S3b candidate
 
 `make layout` ran through on the patched copy. The layout script, the extraction and the finger merge all finished, and the merge again gave 116 fingers in 26 devices with 10 shorted dummies dropped. The merged netlist of dda_in differs from the unpatched one in exactly one device, the e1 to m1 switch on d1b, now w = 10 um and l = 0.5 um. Every other device keeps its nets, so the extraction shorts no nets.
 
@@ -34,7 +38,7 @@ Leave out `.git` when you copy a worktree, because its `.git` file points at the
 
 The coupling figures are the print of layout/coupling.py, and the rest come from `signoff run signoff/core.toml --only drawn`.
 
-## Bench results
+## Bench results of the S3b candidate
 
 Every run is at tt with nominal matching. The unpatched runs were made in the tree of commit a97e4a3, and the patched runs in a copy of that tree with the patch applied and the layout rebuilt. The csa.toml benches simulate the extracted input stage, and csa_schematic.toml simulates the schematic.
 
@@ -52,7 +56,7 @@ The operating point of the offset bench holds the phase in which d1b is high and
 
 On the patched copy the post of the gain bench stopped with "not a settling: successive period averages change by a ratio of 0.938". The stop comes from the tap-voltage extrapolation of the -40 mV case at 0 V common mode, whose last period averages move by less than 1 uV, so the ratio test reads noise. The output itself settles. Reduced from the same waveforms with the bench's own output extrapolation (tap skipped), the gain error is 0.2955 % at 0 V and 0.3552 % at 200 mV common mode, against 0.2945 % and 0.3542 % unpatched. The output midpoint of the +40 and -40 mV cases is 1.70 mV instead of 0.08 mV. The fault therefore adds offset and leaves the gain alone.
 
-## Rows that move
+## Rows that the S3b candidate moves
 
 | Row | Effect at tt |
 |---|---|
