@@ -105,17 +105,18 @@ def raw_offset(p):
 
 
 # Output ripple from the raw offset and the charge of each edge
-# The raw offset returns as a square wave at fchop, 2 Vos |1 + Z2/R1| peak to peak, and each edge kicks
-# out1 by its charge swing, which the outer Miller capacitor C1 passes to out.
-def ripple_factor(p):
-    omega = 2 * math.pi * p["fchop_hz"]
-    z2 = p["r2_ohm"] / (1 + 1j * omega * p["r2_ohm"] * p["cf_f"])
-    return abs(1 + z2 / p["r1_ohm"])
+# The raw offset returns as a square wave at fchop. Each of its steps passes at once through Cf, and
+# the output then moves towards the DC gain with the time constant R2 Cf for half a period, so the
+# square wave reaches 2 Vos (1 + (R2/R1) tanh(1 / (4 fchop R2 Cf))) peak to peak, about 11 Vos here.
+# Each edge also kicks out1 by its charge swing, which the outer Miller capacitor C1 passes to out.
+def square_ripple_pp(p, raw):
+    tau = p["r2_ohm"] * p["cf_f"]
+    return 2 * abs(raw) * (1 + p["r2_ohm"] / p["r1_ohm"] * math.tanh(1 / (4 * p["fchop_hz"] * tau)))
 
 
 def ripple_pp(p, raw=None):
     raw = raw_offset(p) if raw is None else raw
-    return 2 * abs(raw) * ripple_factor(p) + p["edge_swing_c"] / p["c1_f"]
+    return square_ripple_pp(p, raw) + p["edge_swing_c"] / p["c1_f"]
 
 
 # Noise folded by chopping

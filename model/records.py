@@ -8,8 +8,11 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import measure  # noqa: E402
 from model import amplifier, params
-from model.amplifier import ModelError
+from model.amplifier import ModelError  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 RIPPLE_LIMIT = 5e-3
@@ -56,7 +59,7 @@ def noise_rows(parameters):
     return rows
 
 
-# Static offset of every mismatch sample, as the offset bench printed it
+# Static offset of every mismatch sample, as the offset bench printed it, and its sample folder
 def static_offsets(runs, corner):
     folders = sorted(glob.glob(os.path.join(runs, "spec", "offset", f"{corner}_sample_*")),
                      key=lambda path: int(path.rsplit("_", 1)[1]))
@@ -73,20 +76,34 @@ def static_offsets(runs, corner):
         if not values:
             raise ModelError(f"{path}: no static_cm0_uv")
         try:
-            samples.append((int(folder.rsplit("_", 1)[1]), float(values[0]) * 1e-6))
+            samples.append((int(folder.rsplit("_", 1)[1]), float(values[0]) * 1e-6, folder))
         except ValueError:
             raise ModelError(f"{path}: unreadable static_cm0_uv '{values[0]}'") from None
     return samples
 
 
-# Ripple of every mismatch sample, from its static offset and the corner's edge charge
+# Peak-to-peak output about its moving mean over the last two chopping periods of a zero-input run
+def measured_ripple(folder):
+    try:
+        table = measure.read_table(os.path.join(folder, "offset_cm0.txt"))
+        t = measure.column(table, "time")
+        return measure.ripple_pp(t, measure.column(table, "vout"), t[-1], 2)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+# Ripple of every mismatch sample: the transistors' at zero input, and the model's at zero input and at
+# +40 mV, where the edge charge adds its kick
 def ripple_rows(runs, parameters):
-    rows = [["corner", "sample", "static_offset_uv", "ripple_mvpp", "meets_5_mvpp"]]
+    rows = [["corner", "sample", "static_offset_uv", "transistor_zero_input_mvpp", "model_zero_input_mvpp",
+             "model_40mv_mvpp", "meets_5_mvpp"]]
     for corner, p in parameters.items():
-        for sample, offset in static_offsets(runs, corner):
+        for sample, offset, folder in static_offsets(runs, corner):
+            measured = measured_ripple(folder)
+            square = amplifier.square_ripple_pp(p, offset)
             ripple = amplifier.ripple_pp(p, raw=offset)
-            rows.append([corner, sample, f"{offset * 1e6:.2f}", f"{ripple * 1e3:.3f}",
-                         "yes" if ripple <= RIPPLE_LIMIT else "no"])
+            rows.append([corner, sample, f"{offset * 1e6:.2f}", f"{measured * 1e3:.3f}", f"{square * 1e3:.3f}",
+                         f"{ripple * 1e3:.3f}", "yes" if max(measured, ripple) <= RIPPLE_LIMIT else "no"])
     return rows
 
 
@@ -108,7 +125,8 @@ def main(argv):
           [source, "Input-referred .noise of the unchopped path (transistors, phase 1) and the model's folded density"],
           noise_rows(parameters))
     write(os.path.join(arguments.output, "ripple_mismatch.csv"),
-          [source, "Model ripple of each offset mismatch sample, from its static offset and the edge charge at nominal matching"],
+          [source, "Ripple of each offset mismatch sample: the transistors' last two chopping periods at zero input (offset bench),",
+           "and the model's from the sample's static offset, alone (zero input) and with the edge charge of nominal matching (+40 mV)"],
           ripple_rows(arguments.runs, parameters))
     return 0
 

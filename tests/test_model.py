@@ -130,16 +130,21 @@ def test_static_part_and_out_amp_offset():
     assert amplifier.residual_offset(p) == pytest.approx(2.2e-6, rel=1e-3)
 
 
-def test_ripple_factor():
+# A square wave of +-Vos through 1 + Z2/R1: each step passes with gain 1, then relaxes towards 21 Vos
+def test_square_ripple():
     p = ideal()
-    p["cf_f"] = 6.66 / (2 * math.pi * FCHOP * 200e3)
-    factor = abs(21 + 6.66j) / abs(1 + 6.66j)
-    assert amplifier.ripple_factor(p) == pytest.approx(factor, rel=1e-9)
-    assert factor == pytest.approx(3.27, abs=0.01)
+    tau = 200e3 * 53e-12
+    half = 1 / (2 * FCHOP)
+    decay = math.exp(-half / tau)
+    # steady state of a one-pole response to +-Vos steps, gain 1 at the step and 21 at DC
+    high = 1 + 20 * (1 - decay) / (1 + decay)
+    assert amplifier.square_ripple_pp(p, 1e-3) == pytest.approx(2e-3 * high, rel=1e-9)
+    assert amplifier.square_ripple_pp(p, -1e-3) == amplifier.square_ripple_pp(p, 1e-3)
+    assert 2e-3 * high == pytest.approx(11.3e-3, abs=0.1e-3)
     p["out1_current_a"]["phase1"] = 0.1e-9
     p["out1_current_a"]["phase2"] = -0.1e-9
     p["edge_swing_c"] = 9e-15
-    assert amplifier.ripple_pp(p) == pytest.approx(2e-6 * factor + 2e-3, rel=1e-9)
+    assert amplifier.ripple_pp(p) == pytest.approx(2e-6 * high + 2e-3, rel=1e-9)
 
 
 def test_white_noise_folds_to_itself():

@@ -1,8 +1,10 @@
 # Model record tests
 import csv
+import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
@@ -11,7 +13,8 @@ from model.amplifier import ModelError  # noqa: E402
 from test_model import ideal  # noqa: E402
 
 
-def make_runs(tmp_path, offsets):
+def make_runs(tmp_path, offsets, ripples=None):
+    ripples = ripples or {}
     for corner in records.CORNERS:
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
@@ -22,7 +25,16 @@ def make_runs(tmp_path, offsets):
             run = tmp_path / "spec" / "offset" / f"{corner}_sample_{sample}"
             run.mkdir(parents=True)
             (run / "run.log").write_text(f"points\nstatic_cm0_uv = {offset}\nTotal analysis time (seconds) = 1\n")
+            write_square(run / "offset_cm0.txt", ripples.get(sample, 1e-3))
     return str(tmp_path)
+
+
+# Zero-input output with a square ripple of a known peak to peak about 0.1 mV of offset
+def write_square(path, peak_to_peak):
+    t = np.arange(0, 52.5e-6 + 1e-12, 50e-9)
+    phase = np.floor((t - 2.5e-6) / 5e-6) % 2
+    v = 1e-4 + peak_to_peak * (phase - 0.5)
+    path.write_text(" time vout\n" + "\n".join(f"{a:.9e} {b:.9e}" for a, b in zip(t, v)) + "\n")
 
 
 def read(path):
@@ -31,16 +43,17 @@ def read(path):
 
 
 def test_records_of_a_run(tmp_path):
-    runs = make_runs(tmp_path, {2: 100.0, 10: -900.0, 1: 0.0})
+    runs = make_runs(tmp_path, {2: 100.0, 10: -900.0, 1: 0.0}, {2: 2e-3, 10: 6e-3, 1: 0.5e-3})
     assert records.main([runs, str(tmp_path / "out"), "--run-name", "a test run"]) == 0
     ripple = read(tmp_path / "out" / "ripple_mismatch.csv")
     tt = [row for row in ripple[1:] if row[0] == "tt"]
     assert [row[1] for row in tt] == ["1", "2", "10"]
-    # 1 mV from the edge swing, plus 2 |Vos| |1 + Z2/R1| with the ideal divider
-    factor = 3.2706
-    assert float(tt[1][3]) == pytest.approx(1 + 2 * 0.1 * factor, abs=0.01)
-    assert float(tt[2][3]) == pytest.approx(1 + 2 * 0.9 * factor, abs=0.01)
-    assert [row[4] for row in tt] == ["yes", "yes", "no"]
+    assert [float(row[3]) for row in tt] == pytest.approx([0.5, 2.0, 6.0], abs=0.01)
+    # 2 |Vos| (1 + 20 tanh(1 / (4 fchop R2 Cf))) at zero input, 1 mV more from the edge swing
+    factor = 1 + 20 * math.tanh(1 / (4 * 1e5 * 200e3 * 53e-12))
+    assert float(tt[1][4]) == pytest.approx(2 * 0.1 * factor, abs=0.01)
+    assert float(tt[2][5]) == pytest.approx(1 + 2 * 0.9 * factor, abs=0.01)
+    assert [row[6] for row in tt] == ["yes", "yes", "no"]
     inl = read(tmp_path / "out" / "inl_curve.csv")
     assert len(inl) == 1 + 3 * 2 * 401
     assert max(abs(float(row[4])) for row in inl[1:]) < 1e-6
@@ -72,3 +85,18 @@ def test_unnamed_run_fails(tmp_path):
     runs = make_runs(tmp_path, {1: 5.0})
     with pytest.raises(ModelError, match="run-name"):
         records.main([runs, str(tmp_path / "out"), "--run-name", " "])
+
+
+def test_missing_waveform_fails(tmp_path):
+    runs = make_runs(tmp_path, {1: 5.0})
+    os.remove(tmp_path / "spec" / "offset" / "fast_sample_1" / "offset_cm0.txt")
+    with pytest.raises(ModelError, match="missing"):
+        records.main([runs, str(tmp_path / "out"), "--run-name", "x"])
+
+
+# The verdict takes the worse of the transistor and model figures, in either order
+def test_worse_of_transistor_and_model(tmp_path):
+    runs = make_runs(tmp_path, {1: 0.0, 2: 900.0}, {1: 6e-3, 2: 0.5e-3})
+    assert records.main([runs, str(tmp_path / "out"), "--run-name", "x"]) == 0
+    tt = [row for row in read(tmp_path / "out" / "ripple_mismatch.csv")[1:] if row[0] == "tt"]
+    assert [row[6] for row in tt] == ["no", "no"]
