@@ -45,8 +45,8 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
    * - R7
      - The ripple from a raw offset Vos is 2 Vos abs(1 + Z2/R1) at fchop, 6.6 Vos with a 15 kHz bandwidth. A 1 % mirror mismatch already gives about 3 mVpp, which a bench at nominal matching cannot show.
      - risk to ripple (stretch row)
-     - None in the first cut, because the row is a stretch goal.
-     - a transfer run over the mismatch samples is still to be built (listed as pending)
+     - None in the first cut, because the row is a stretch goal. The case holds: the square wave reaches about 11 Vos peak to peak (each step passes through Cf at once), and the 60 offset samples of the CI run show 2.9 to 72.5 mVpp at zero input.
+     - doc/records/ripple_mismatch.csv (`make records`), which holds the ripple of every offset sample's waveform beside the model's; the ripple row stays listed as pending
    * - R8
      - During the first 3 us of the supply ramp vdd is below 0.9 V while vref is at 1.5 V. S2 PMOS in an n-well at vdd would be forward-biased by up to 1.5 V.
      - risk

@@ -62,29 +62,35 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 <!-- results: written by tools/results_table.py from spec/values.csv of a signoff run -->
 
-Figures from the .ci/run of commit 75e3083 in a clean clone on 2026-12-24 (verdict SIGNOFF OPEN, only model_agreement open), with chop_in, chop_fb and dda_in simulated from their extracted layout (fingers merged) and the other cells as schematics with estimated wire loads.
+Figures from the .ci/run of commit 5df4c77 in a clean clone on 2026-12-24 (every configuration SIGNOFF PASS with --release), with chop_in, chop_fb and dda_in simulated from their extracted layout (fingers merged) and the other cells as schematics with estimated wire loads.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| gain_error | -0.5 to 0.5 | 0.3542 | 0.3541 | 0.3712 | % |
-| inl | at most 0.1 | 0.002986 | 0.002632 | 0.003654 | %FS |
-| offset | -60 to 60 | 17.31 | 18.37 | 26.49 | uV |
-| offset_shift | -20 to 20 | -0.06044 | -0.03992 | -0.3062 | uV |
-| phase_margin | at least 55 | 71.05 | 68.33 | 70.75 | deg |
-| noise | at most 60 | 44.03 | not a row here | not a row here | nV/rtHz |
+| gain_error | -0.5 to 0.5 | 0.2779 | 0.2766 | 0.2895 | % |
+| inl | at most 0.1 | 0.002253 | 0.002365 | 0.002064 | %FS |
+| offset | -60 to 60 | 17.3 | 18.36 | 26.47 | uV |
+| offset_shift | -20 to 20 | -0.05951 | -0.03875 | -0.3055 | uV |
+| phase_margin | at least 55 | 71.04 | 68.32 | 70.74 | deg |
+| noise | at most 60 | 44.04 | not a row here | not a row here | nV/rtHz |
 | supply_current | at most 220 | 101.3 | not a row here | not a row here | uA |
-| model_agreement | -0.2 to 0.2 | not run | not run | not run | %FS |
-| function_typical | -1 to 1 | 0.3377 | not a row here | not a row here | % |
-| function | -1 to 1 | 0.3377 | 0.3242 | 0.3524 | % |
+| model_agreement | -0.2 to 0.2 | -0.007047 | -0.00308 | -0.002736 | %FS |
+| function_typical | -1 to 1 | 0.2647 | not a row here | not a row here | % |
+| function | -1 to 1 | 0.2647 | 0.2493 | 0.2753 | % |
 | startup | at most 300 | 80 | 100 | 70 | us |
-| dynamic_range | at least 85 | not run | not run | not run | dB |
-| ripple | at most 5 | 5.606 | 5.721 | 5.741 | mVpp |
+| dynamic_range | at least 85 | 88.1 | 90 | 86.18 | dB |
+| ripple | at most 5 | 5.595 | 5.695 | 5.727 | mVpp |
+| model_gain_match | -0.05 to 0.05 | -0.02688 | -0.01645 | -0.02109 | % |
+| model_offset_match | -5 to 5 | 1.286 | 2.473 | 1.843 | uV |
+| model_offset | -60 to 60 | 6.751 | 7.25 | 10.31 | uV |
+| dc_gain | -0.5 to 0.5 | 0.04001 | 0.03836 | -0.1244 | % |
 
 <!-- results end -->
 
-The offset rows are worst values over 20 mismatch samples per corner (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. Because the extraction drops part of the switch gate overlap, the schematic is also held to 15 uV at nominal matching in signoff/csa_schematic.toml, and that run gave 7.26, 4.39 and 12.28 uV at tt, slow and fast (SIGNOFF PASS). The drawn cells alone passed DRC, LVS and their rows in signoff/core.toml (SIGNOFF PASS). In the same run the transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 100, 168 and 89 mV at tt, slow and fast, against the 20 mV that the design review asks for, and an edge step at out of 0.7 to 1.3 mV. The ripple stretch row is missed (see signoff/pending).
+The offset rows are worst values over 20 mismatch samples per corner (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. model_gain_match, model_offset_match, model_offset and dc_gain are the project's own rows in signoff/csa.toml. The first two hold the Python model's gain error and residual offset to the transistor figures that the model bench measures at the same corner, and model_offset catches the planted switch-width fault. Because the extraction drops part of the switch gate overlap, the schematic is also held to 15 uV at nominal matching in signoff/csa_schematic.toml, and that run gave 7.26, 4.38 and 12.27 uV at tt, slow and fast (SIGNOFF PASS). The drawn cells alone passed DRC, LVS and their rows in signoff/core.toml (SIGNOFF PASS). The three planted faults were caught: missing_r2_unit by dc_gain, s3_width by model_offset (102 to 139 uV) and ring_without_implant by the latch-up check.
 
-The same .ci/run took 1225 s on 8 cores and summed 5,247 core-seconds of ngspice analysis: offset 2,462 s (60 mismatch samples at 39 s on average and the three schematic-guard runs), transfer 2,241 s (722 to 794 s a corner), startup 263 s, gain 190 s and the rest under 50 s each, the fault copy's three inl runs included. doc/notes/ci_cost.md keeps the budget per deck.
+In the same run the transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 100, 168 and 89 mV at tt, slow and fast, against the 20 mV that the design review asks for, and an edge step at out of 0.71 to 1.25 mV. The ripple stretch row is missed at nominal matching, and over the mismatch samples the ripple at zero input reaches 72.5 mVpp (doc/records/ripple_mismatch.csv). doc/datasheet.md gives every figure with its minimum, typical and maximum, and signoff/pending lists what is open.
+
+The same .ci/run took 1777 s on 8 cores and summed 7,858 core-seconds of ngspice analysis: offset 2,809 s (60 mismatch samples at 44 s on average and the three schematic-guard runs), transfer 2,694 s (867 to 949 s a corner), model 1,709 s (257 to 299 s a corner, and 273 to 318 s in the fault copy), startup 314 s, gain 231 s and the rest under 50 s each. doc/notes/ci_cost.md keeps the budget per deck.
 
 ## Running
 

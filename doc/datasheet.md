@@ -55,11 +55,38 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 ## Electrical characteristics
 
-RESULTS_TABLE
+Figures from the .ci/run of commit 5df4c77 in a clean clone on 2026-12-24 (every configuration SIGNOFF PASS with `--release`). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples.
+
+| Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
+|---|---|---|---|---|---|---|
+| Gain error against 21 V/V | chopped, ±40 mV, common mode 0 and 200 mV | +0.131 % | +0.218 % (0 mV), +0.278 % (200 mV) | +0.290 % | ±0.5 % | extracted |
+| Static gain error | phase-averaged DC sweep, common mode 0 and 200 mV | -0.124 % | -0.021 % (0 mV), +0.040 % (200 mV) | +0.040 % | ±0.5 % (own row) | extracted |
+| INL | ±50 mV, both phases averaged | 0.0021 %FS | 0.0023 %FS | 0.0024 %FS | 0.1 %FS | extracted |
+| Residual input offset, one sample | 0 mV common mode | -2.5 uV | 5.2 uV (mean) | 18.8 uV | | extracted |
+| Residual input offset, abs(mean) + 3 sigma | 20 samples per corner | 17.3 uV (tt) | 17.3 uV | 26.5 uV (fast) | 60 uV | extracted |
+| Residual input offset, nominal matching | | 4.4 uV (slow) | 7.3 uV | 12.3 uV (fast) | 15 uV (own row) | schematic |
+| Offset shift, 0 to 200 mV common mode | every sample | -0.31 uV | | +0.004 uV | ±20 uV | extracted |
+| Phase margin | 10 pF, feedback network with Cf, each static phase | 68.3 deg (slow) | 71.0 deg | 71.0 deg | 55 deg | extracted |
+| Loop unity-gain frequency | same | 1.49 MHz (fast) | 1.69 MHz | 1.89 MHz (slow) | | extracted |
+| Input-referred noise at 100 kHz | .noise of the unchopped path, tt | | 44.0 nV/rtHz | | 60 nV/rtHz | extracted |
+| Folded noise density in the baseband | model | 35.3 nV/rtHz (slow) | 44.0 nV/rtHz | 54.9 nV/rtHz (fast) | | model |
+| Dynamic range, 1 kHz band | model | 86.2 dB (fast) | 88.1 dB | 90.0 dB (slow) | 85 dB (stretch) | model |
+| Supply current | 3.3 V, 27 C, chopping | | 101.3 uA | | 220 uA | extracted |
+| Gain error of the shunt transfer | DC step to +40 mV and 1 kHz burst, into 2 pF | +0.249 % | +0.265 % | +0.275 % | ±1 % | extracted |
+| Burst gain error at 1 kHz | 1 kHz, ±40 mV | -0.139 % | -0.039 % | +0.029 % | | extracted |
+| Start-up | 10 us supply ramp to within 2.1 mV at +40 mV | 70 us (fast) | 80 us | 100 us (slow) | 300 us | extracted |
+| Output ripple, nominal matching | +40 mV, transfer bench | 5.60 mVpp | 5.60 mVpp | 5.73 mVpp | 5 mVpp (stretch, missed) | extracted |
+| Output ripple over mismatch | zero input, last two periods of each offset sample | 2.9 mVpp | | 72.5 mVpp | 5 mVpp (stretch, missed) | extracted |
+| Output step at an S2 edge | +40 mV | 0.71 mV | 0.89 mV | 1.25 mV | | extracted |
+| Demodulator node spike | c1 and c2 within 100 ns of an edge | 89 mV | 100 mV | 168 mV | 20 mV (design review R3, missed) | extracted |
+| Peak vref pin current in the supply ramp | vref present before vdd | 4.7 uA (slow) | 28.9 uA | 28.9 uA (tt) | 10 uA (design review R8, missed) | extracted |
+| Model against transistors at +40 mV | | -0.0070 %FS | -0.0070 %FS | -0.0027 %FS | ±0.2 %FS | model and extracted |
+
+The drawn input stage alone passes DRC and LVS and its own rows in signoff/core.toml: S1 and S2 on-resistance, and an open-loop gmA/gmB - 1 of -0.135 to +0.031 % (limit ±0.15 %).
 
 ## Typical curves
 
-The plots are made by tools/plots.py (`make plots`) from the run folders of PLOT_RUN. The transfer, INL, offset, loop and noise plots come from the amplifier with the extracted input stage and the other cells as schematics.
+The plots are made by tools/plots.py (`make plots`) from the run folders of the .ci/run of commit 5df4c77. The transfer, INL, offset, loop and noise plots come from the amplifier with the extracted input stage and the other cells as schematics.
 
 ![Transfer of a DC step and a 1 kHz burst at tt](plots/transfer.png)
 
@@ -83,27 +110,50 @@ model/amplifier.py computes the gain error, residual offset, ripple, folded nois
 - the tap loading, from the drop of the tap when S2 and the pair B gates load the divider;
 - R1, R2, Cf, Cd and C1, the output conductance of the first stage, the gain and offset of out_amp, and the .noise spectrum of the unchopped path.
 
-The gain is (gmA/gmB)(1 + R2/R1)(1 + 2 fchop Cgg (R1 || R2))/(1 + 1/T), the residual offset is the static unchopped current plus 2 fchop Q of each group, over gm, and the noise is the unchopped density folded by the odd harmonics of the chopper, which brings the 1/f part back as 0.8525 Sw fk/fchop (Enz and Temes, "Circuit techniques for reducing the effects of op-amp imperfections", section on chopper stabilization). The same bench runs the gain, offset and noise decks of the transistors at that corner, so each model term is held against its own transistor figure.
+The gain is (gmA/gmB)(1 + R2/R1)(1 + 2 fchop Cgg (R1 || R2))/(1 + 1/T), the residual offset is the static unchopped current plus 2 fchop Q of each group, over gm, and the noise is the unchopped density folded by the odd harmonics of the chopper, which brings the 1/f part back as 0.8525 Sw fk/fchop (Enz and Temes, "Circuit techniques for reducing the effects of op-amp imperfections", section on chopper stabilization). The same bench runs the gain, offset and noise decks of the transistors at that corner, so that the model's gain error and residual offset are held against the transistors' figures of that corner.
 
-MODEL_TABLE
+The model bench of the same CI run gave these terms (nominal matching, extracted input stage). The rows model_gain_match (±0.05 %), model_offset_match (±5 uV) and model_offset (±60 uV) are held at every corner.
+
+| Term | tt | slow | fast |
+|---|---|---|---|
+| gmA/gmB - 1, static, balanced sweep at 0 V | -0.024 % | -0.015 % | -0.126 % |
+| gmA/gmB - 1, chopped, 0 mV common mode | +0.132 % | +0.143 % | +0.059 % |
+| Tap loading, 2 fchop Cgg (R1 \|\| R2) | +0.064 % | +0.071 % | +0.058 % |
+| Capacitance that S2 takes from the tap per edge and volt | 336 fF | 342 fF | 335 fF |
+| Loop gain at DC | 121 dB | 118 dB | 113 dB |
+| Gain error, model, 0 and 200 mV | +0.196, +0.251 % | +0.214, +0.260 % | +0.118, +0.268 % |
+| Gain error, transistors, 0 and 200 mV | +0.218, +0.278 % | +0.228, +0.277 % | +0.131, +0.290 % |
+| Model less transistors, worse common mode | -0.027 % | -0.016 % | -0.021 % |
+| Net charge per edge: S1, S2, S3 and S3b | -0.32, +0.05, +3.35 fC | -0.16, +0.03, +3.77 fC | -0.30, +0.10, +4.05 fC |
+| Residual offset from S1, S2, S3 and S3b | -0.70, +0.10, +7.35 uV | -0.31, +0.07, +7.50 uV | -0.79, +0.26, +10.80 uV |
+| Residual offset, model and transistors | 6.75, 5.46 uV | 7.25, 4.78 uV | 10.31, 8.47 uV |
+| White noise floor and 1/f corner of the unchopped path | 38.3 nV/rtHz, 28.8 kHz | 30.3 nV/rtHz, 32.2 kHz | 48.4 nV/rtHz, 24.2 kHz |
+| INL, model (transistors above) | 0.0023 %FS | 0.0024 %FS | 0.0034 %FS |
+| Ripple at +40 mV, model (transistors above) | 7.25 mVpp | 7.31 mVpp | 7.84 mVpp |
+| Output at +40 mV, model and transistors | 0.84178, 0.84193 V | 0.84194, 0.84200 V | 0.84120, 0.84125 V |
+| Agreement at +40 mV | -0.0070 %FS | -0.0031 %FS | -0.0027 %FS |
+
+The model shows where the gain error comes from. The static pair ratio is set slightly below 1, the tap loading adds about 0.06 %, and chopping adds +0.16 to +0.19 % to the pair ratio, which is the term left (doc/notes/gain_centring.md). The residual offset is almost entirely the net charge of the S3 and S3b group. At nominal matching the model's ripple is the edge kick alone (charge swing over C1), which reads about 30 % above the transfer bench. The model's offset reads 1.3 to 2.5 uV above the transistors'. The block runs hold out1 at a fixed level, while in the amplifier out_amp lets it move at each edge, and the difference was not looked into further.
+
+The ripple record shows the risk of review case R7: with mismatch, the raw offset of a static phase is 0.17 to 5.9 mV, and it returns as a square wave of 2 Vos (1 + (R2/R1) tanh(1/(4 fchop R2 Cf))), about 11 Vos peak to peak. The model reproduces the transistors' zero-input ripple of the 60 samples within 28 %, and no sample meets the 5 mVpp stretch row. Your ADC must therefore average over whole chopping periods (10 us) or filter at 100 kHz.
 
 model/records.py (`make records`) writes the records that are too long for CI from the same run: the model's INL curve (doc/records/inl_curve.csv), the noise spectrum with its folded density (doc/records/noise_spectrum.csv), and the model's ripple for every offset mismatch sample (doc/records/ripple_mismatch.csv, review case R7).
 
 ## Design choices
 
-**Chopping frequency.** clk runs at 200 kHz and clkgen divides it by two, so the chopping frequency is 100 kHz with phases of exactly equal length whatever the duty cycle of the pin. A raw offset Vos averages to Vos (2D - 1) when the phases follow a pin of duty D, which a 51 % clock would turn into 80 uV for a 4 mV raw offset. 100 kHz lies above the 1/f corner of the unchopped path (about 25 to 30 kHz, from the model) and keeps the tap loading by S2 near 0.06 %.
+**Chopping frequency.** clk runs at 200 kHz and clkgen divides it by two, so the chopping frequency is 100 kHz with phases of exactly equal length whatever the duty cycle of the pin. A raw offset Vos averages to Vos (2D - 1) when the phases follow a pin of duty D, which a 51 % clock would turn into 80 uV for a 4 mV raw offset. 100 kHz lies above the 1/f corner of the unchopped path (24 to 32 kHz in the model bench of the CI run) and keeps the tap loading by S2 near 0.06 %.
 
 **Cf across R2.** Cf = 53 pF (eight 6.6 pF units) sets the output bandwidth to 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple, which a raw offset Vos turns into 2 Vos |1 + Z2/R1| = 6.5 Vos peak to peak at 100 kHz. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so out_amp is compensated for nearly unity feedback.
 
-**Cd.** Cd = 26.5 pF from the tap to vref is about 85 times the Cgg of a pair B gate. It holds the charge that each S2 edge takes from the tap, so the step at out stays near 1 mV. Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
+**Cd.** Cd = 26.5 pF from the tap to vref is about 80 times the 0.34 pF that S2 and a pair B gate take from the tap at each edge (model bench). It holds the charge that each S2 edge takes from the tap, so the step at out stays near 1 mV. Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
 
 **Nested-Miller compensation with a zero resistor.** C1 = 4.5 pF from out to out1 sets the loop crossover near 2 MHz with the 100 uS of pair B and the 2/3 feedback factor. C2 = 5.4 pF splits the poles of n2 and out, and Rz = 36 kohm puts a left-half-plane zero near 800 kHz that adds phase at the crossover and damps the pole pair that Cf in series with Cd pulls down (Chan, Ng and Zhang, "A CMOS Chopper-Stabilized Differential Difference Amplifier for Biomedical Integrated Circuits", Sections II and III).
 
 **Demodulator and mirror-swap switches.** S3 and S3b are 0.3 um wide, the minimum, with L = 0.5 um for the gate rating. Their channel charge per edge sets the mean of the residual offset, which the model shows as the S3 and S3b group. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.16 V above saturation at fast. S3 and S3b take overlapping phases (make before break) that enclose every S1 and S2 edge, so no folding node floats.
 
-**Divide-by-two clock.** The divider makes both phases equal, and the non-overlapping p1/p2 and the overlapping d1b/d2b come from the same divider output, so the demodulator overlap encloses the input chopper edges at every corner (3.0 to 3.6 ns of margin).
+**Divide-by-two clock.** The divider makes both phases equal, and the non-overlapping p1/p2 and the overlapping d1b/d2b come from the same divider output, so the demodulator overlap encloses the input chopper edges at every corner.
 
-**Pair B drain bias.** Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell. This lowers gmA/gmB by about 0.08 % and cancels part of the gain that the chopper timing and the tap loading add. The chopped gain error stays at GAIN_RANGE (aim ±0.1 %), because the remaining term, the switch timing between S1 and S2, cannot be cancelled from the bias cell without leaving the ±0.15 % window of the static pair ratio.
+**Pair B drain bias.** Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell. This lowers gmA/gmB by about 0.08 % and cancels part of the gain that the chopper timing and the tap loading add. The chopped gain error stays at +0.13 to +0.29 % against an aim of ±0.1 %. The remaining term is the part that chopping adds to the pair ratio, which is partly the charge that pair B's signal current must put on its cascode source nodes at every edge. It cannot be cancelled from the bias cell without leaving the ±0.15 % window of the static pair ratio.
 
 **Gate stress at 3.6 V.** See Operating conditions: every gate that can see vdd has the rated length, and at 3.6 V those gates are 0.3 V beyond the kit's 3.3 V maximum at 27 C.
 
@@ -119,4 +169,15 @@ The input stage (chop_in, chop_fb and dda_in) is drawn by layout/core.py from th
 
 ## Open items
 
-OPEN_ITEMS
+These items are open in signoff/pending. None is a row of the specification that signoff judges, so the sign-off passes, but you should know them.
+
+| Item | Figure | Target |
+|---|---|---|
+| Ripple stretch row | 5.60 to 5.73 mVpp at nominal matching, 2.9 to 72.5 mVpp over the mismatch samples at zero input | 5 mVpp |
+| Demodulator node spike | 89 to 168 mV | 20 mV (design review R3) |
+| Peak vref pin current during the supply ramp | up to 28.9 uA at the corners, 51 uA at slow and cold with 3.6 V | 10 uA (design review R8) |
+| Gain centring | +0.13 to +0.29 % | ±0.1 % |
+| Open-loop gm ratio of dda_in at the crossing of fast transistors and slow passives | -0.353 % | ±0.15 % |
+| Extracted offset | reads low, because the extraction drops most of the S3 and S3b gate overlap, so the schematic row stands in | |
+
+The residual offset is specified for the schematic at nominal matching as well as for the extracted layout for that reason. Only the input stage is drawn, and the other cells are simulated as schematics with estimated wire loads.

@@ -4,23 +4,24 @@ One CI run may cost at most 9,000 core-seconds of ngspice analysis, so that it e
 
 ## Budget per deck
 
-The figures are analysis seconds from the .ci/run of commit 75e3083 in a clean clone on 8 cores, with the extracted input stage (fingers merged) and the clock-edge changes in place.
+The figures are analysis seconds from the .ci/run of commit 5df4c77 in a clean clone on 8 cores, with the extracted input stage (fingers merged) and the model bench in place. The same decks ran 10 to 20 % slower per run than in the .ci/run of commit 75e3083 (transfer 722 to 794 s there), and the machine was not otherwise loaded by this project's runs, so expect that much spread between runs.
 
 | Deck | Runs per CI | Seconds per run | Core-seconds | Budget |
 |---|---|---|---|---|
-| offset, 20 samples at each corner | 60 | 39 on average, 46 at most | 2,342 | 4,200 |
-| transfer | 3 | 722 to 794 | 2,241 | 2,100 |
-| gain | 3 | 60 to 68 | 190 | 450 |
-| startup | 3 | 83 to 94 | 263 | 450 |
-| supply | 1 | 20 | 20 | 50 |
-| inl, loop, noise | 7 | 2.5 to 7.5 | 34 | 150 |
-| csa_schematic offset at nominal matching | 3 | 38 to 44 | 120 | 150 |
-| core benches | 9 | 0.3 to 12 | 14 | 50 |
-| fault missing_r2_unit, on the DC gain row of inl | 3 | 6.7 to 8.5 | 22 | 600 |
-| model bench (not built yet) | 3 | | | 600 |
-| whole run | 92 | | 5,247 | 9,000 |
+| offset, 20 samples at each corner | 60 | 44 on average, 53 at most | 2,667 | 4,200 |
+| transfer | 3 | 867 to 949 | 2,694 | 2,100 |
+| model bench, every block deck and amplifier deck of one corner | 3 | 257 to 299 | 829 | 600 |
+| fault s3_width, the model bench in the fault copy | 3 | 273 to 318 | 880 | 600 (all faults) |
+| gain | 3 | 74 to 80 | 231 | 450 |
+| startup | 3 | 99 to 116 | 314 | 450 |
+| supply | 1 | 23 | 23 | 50 |
+| inl, loop, noise | 7 | 2.7 to 9.6 | 38 | 150 |
+| csa_schematic offset at nominal matching | 3 | 41 to 54 | 143 | 150 |
+| core benches | 9 | 0.1 to 6.4 | 16 | 50 |
+| fault missing_r2_unit, on the DC gain row of inl | 3 | 6.6 to 9.0 | 24 | 600 (all faults) |
+| whole run | 134 | | 7,858 | 9,000 |
 
-The transfer deck is 141 core-seconds over its own line of the budget, and the whole run is within its total.
+The transfer deck is 594 core-seconds over its own line of the budget, the model bench 229 over, and the two faults together 304 over, while the whole run stays within its total. On a 2-core machine the simulations alone take about 66 minutes of the 120.
 
 ## What brought it down
 

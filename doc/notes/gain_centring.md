@@ -77,7 +77,7 @@ At 120 um (commit of this note's last change), `signoff sim signoff/csa.toml gai
 | fast_mos_slow_passives | **-0.353**, -0.024 % | 0.0019 %FS | 73.92 deg | 8.78, -0.415 uV |
 | slow_mos_fast_passives | +0.024, +0.073 % | 0.0022 %FS | 64.47 deg | 4.49, -0.012 uV |
 
-The Python model of the amplifier (model/amplifier.py) splits the chopped gain error into its terms at each corner: the static pair ratio, the part that chopping adds to it, the tap loading and the loop gain. The part that chopping adds (+0.13 to +0.15 % in the model bench) is the term left.
+The Python model of the amplifier (model/amplifier.py) splits the chopped gain error into its terms at each corner: the static pair ratio, the part that chopping adds to it, the tap loading and the loop gain. The part that chopping adds (+0.16 to +0.19 % in the model bench of the .ci/run of commit 5df4c77, chopped less static ratio at 0 mV common mode) is the term left.
 
 ## The term that chopping adds
 
