@@ -18,7 +18,7 @@ xmb1 db1 gb1 sb sb sg13_hv_pmos w=120u l=1u ng=8 ; identical to pair A, cgg 0.25
 xmb2 db2 gb2 sb sb sg13_hv_pmos w=120u l=1u ng=8 ; matched to xmb1
 
 * Hold pair B at about 0.9 V source-drain, set by the bias cell. Its gm then sits a little below that
-* of pair A, which cancels part of the gain that the chopper timing and the tap loading add.
+* of pair A, which cancels part of the gain that chopping and the tap loading add.
 xmbc1 f1 vcb db1 db1 sg13_hv_pmos w=120u l=1u ng=12 ; wide for gm, well on its source for a low vcb
 xmbc2 f2 vcb db2 db2 sg13_hv_pmos w=120u l=1u ng=12 ; matched to xmbc1
 

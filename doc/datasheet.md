@@ -153,7 +153,7 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 **Divide-by-two clock.** The divider makes both phases equal, and the non-overlapping p1/p2 and the overlapping d1b/d2b come from the same divider output, so the demodulator overlap encloses the input chopper edges at every corner.
 
-**Pair B drain bias.** Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell. This lowers gmA/gmB by about 0.08 % and cancels part of the gain that the chopper timing and the tap loading add. The chopped gain error stays at +0.13 to +0.29 % against an aim of ±0.1 %. The remaining term is the part that chopping adds to the pair ratio, which is partly the charge that pair B's signal current must put on its cascode source nodes at every edge. It cannot be cancelled from the bias cell without leaving the ±0.15 % window of the static pair ratio.
+**Pair B drain bias.** Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell. This lowers gmA/gmB by about 0.08 % and cancels part of the gain that chopping and the tap loading add. The chopped gain error stays at +0.13 to +0.29 % against an aim of ±0.1 %. The remaining term is the part that chopping adds to the pair ratio, which is partly the charge that pair B's signal current must put on its cascode source nodes at every edge. It cannot be cancelled from the bias cell without leaving the ±0.15 % window of the static pair ratio.
 
 **Gate stress at 3.6 V.** See Operating conditions: every gate that can see vdd has the rated length, and at 3.6 V those gates are 0.3 V beyond the kit's 3.3 V maximum at 27 C.
 
