@@ -32,7 +32,7 @@ xrnc rnc vss vss rppd w=1u l=37.2u b=9 ; 99 kohm, folding nodes at 0.24 to 0.28 
 xmsb pb vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ; 5 uA
 xmsbc rs vbpc pb vdd sg13_hv_pmos w=40u l=1u ng=4 ; cascode, rs copies the pair B source
 xmbr vss vref rs rs sg13_hv_pmos w=60u l=1u ng=4 ; half of a pair B device at 2.5 uA, loads vref with a gate only
-xrcb rs rq vss rppd w=1u l=120u b=11 ; 373 kohm, about 1 V pair B source-drain voltage against the gain that chopping adds
+xrcb rs rq vss rppd w=1u l=120u b=11 ; 373 kohm, about 0.9 V pair B source-drain voltage against the gain that chopping adds
 xmcbr vcb vcb rq rq sg13_hv_pmos w=60u l=1u ng=6 ; half of a pair B cascode at 2.5 uA
 
 * mirror cascode gate
