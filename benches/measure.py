@@ -197,23 +197,30 @@ def run_folder():
     return folder
 
 
+# Settled input and output of the +40 and -40 mV runs at one common mode, and the tap when asked
+# Allow the tap 10 uV, because once settled its period means wobble by under a microvolt and do not
+# form a geometric series, which the extrapolation would reject.
+def gain_levels(folder, common, tap=True):
+    levels = {}
+    for sign in ("pos", "neg"):
+        table = read_table(os.path.join(folder, f"gain_{common}_{sign}.txt"))
+        t = column(table, "time")
+        stop = t[-1]
+        levels[sign] = [period_average(t, column(table, "vdiff"), stop, 3),
+                        extrapolated_average(t, column(table, "vout"), 20e-6)[0]]
+        if tap:
+            levels[sign].append(extrapolated_average(t, column(table, "vtap"), 10e-6)[0])
+    if abs(levels["pos"][0] - levels["neg"][0]) < 1e-3:
+        raise MeasureError("input step is too small")
+    return levels
+
+
 # Gain bench: +40 and -40 mV at both common modes, each run extrapolated to its settled value
 def bench_gain(folder):
     worst = None
     for common in ("cm0", "cm200"):
-        levels = {}
-        # Allow the tap 10 uV, because once settled its period means wobble by under a microvolt and do
-        # not form a geometric series, which the extrapolation would reject.
-        for sign in ("pos", "neg"):
-            table = read_table(os.path.join(folder, f"gain_{common}_{sign}.txt"))
-            t = column(table, "time")
-            stop = t[-1]
-            levels[sign] = [period_average(t, column(table, "vdiff"), stop, 3),
-                            extrapolated_average(t, column(table, "vout"), 20e-6)[0],
-                            extrapolated_average(t, column(table, "vtap"), 10e-6)[0]]
+        levels = gain_levels(folder, common)
         delta_in = levels["pos"][0] - levels["neg"][0]
-        if abs(delta_in) < 1e-3:
-            raise MeasureError("input step is too small")
         gain = (levels["pos"][1] - levels["neg"][1]) / delta_in
         ratio = (levels["pos"][2] - levels["neg"][2]) / delta_in
         error = (gain / GAIN - 1) * 100
@@ -266,13 +273,18 @@ def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
     return estimates[1], averages[-1]
 
 
+# Settled offset of one common mode, from a cancelled start
+def offset_level(folder, common):
+    table = read_table(os.path.join(folder, f"offset_{common}.txt"))
+    t = column(table, "time")
+    return extrapolated_average(t, column(table, "vout") / GAIN, 0.2e-6)
+
+
 # Offset bench: shorted input at two common modes, each run from a cancelled start
 def bench_offset(folder):
     offsets = []
     for common in ("cm0", "cm200"):
-        table = read_table(os.path.join(folder, f"offset_{common}.txt"))
-        t = column(table, "time")
-        final, last = extrapolated_average(t, column(table, "vout") / GAIN, 0.2e-6)
+        final, last = offset_level(folder, common)
         print(f"{common}: offset {final * 1e6:.3f} uV, last period {last * 1e6:.3f} uV")
         offsets.append(final)
     figure("offset_uv", offsets[0] * 1e6)

@@ -237,19 +237,12 @@ def reduce_noise(folder):
 def reduce_amplifier(folder):
     figures = {}
     for common in ("cm0", "cm200"):
-        levels = {}
-        for sign in ("pos", "neg"):
-            table = measure.read_table(os.path.join(folder, f"gain_{common}_{sign}.txt"))
-            t = measure.column(table, "time")
-            levels[sign] = (measure.period_average(t, measure.column(table, "vdiff"), t[-1], 3),
-                            measure.extrapolated_average(t, measure.column(table, "vout"), 20e-6)[0])
+        levels = measure.gain_levels(folder, common, tap=False)
         step = levels["pos"][0] - levels["neg"][0]
         figures[f"gain_{common}"] = (levels["pos"][1] - levels["neg"][1]) / step
         if common == "cm0":
             figures["input_pos"], figures["output_pos"] = levels["pos"]
-    table = measure.read_table(os.path.join(folder, "offset_cm0.txt"))
-    t = measure.column(table, "time")
-    figures["offset"] = measure.extrapolated_average(t, measure.column(table, "vout") / amplifier.GAIN, 0.2e-6)[0]
+    figures["offset"] = measure.offset_level(folder, "cm0")[0]
     return figures
 
 
@@ -310,10 +303,12 @@ def report_model(p):
 
 # Print the transistor figures of the same corner and the model's distance from them
 def report_agreement(p, transistors):
-    errors = {common: (transistors[f"gain_{common}"] / amplifier.GAIN - 1) * 100 for common in ("cm0", "cm200")}
-    for common, error in errors.items():
+    differences = []
+    for common in ("cm0", "cm200"):
+        error = (transistors[f"gain_{common}"] / amplifier.GAIN - 1) * 100
         figure(f"transistor_gain_error_{common}_pct", error)
-    figure("gain_error_diff_pct", amplifier.worst_gain_error_pct(p) - max(errors.values(), key=abs))
+        differences.append(amplifier.gain_error_pct(p, common) - error)
+    figure("gain_error_diff_pct", max(differences, key=abs))
     offset = amplifier.residual_offset(p)
     figure("transistor_offset_uv", transistors["offset"] * 1e6)
     figure("offset_diff_uv", (offset - transistors["offset"]) * 1e6)

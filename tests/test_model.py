@@ -275,3 +275,18 @@ def test_out_amp_crossing(tmp_path):
 def test_missing_block_run_fails(tmp_path):
     with pytest.raises(Exception, match="missing"):
         bench.reduce_out_amp(str(tmp_path))
+
+
+# The gain difference compares each common mode with its own, and keeps the larger, in either order
+@pytest.mark.parametrize("gm_a, transistor, expected", [
+    ({"cm0": GM * 1.003, "cm200": GM * 1.001}, {"cm0": 21 * 1.0029, "cm200": 21 * 1.0030}, -0.2),
+    ({"cm0": GM * 1.001, "cm200": GM * 1.003}, {"cm0": 21 * 1.0030, "cm200": 21 * 1.0029}, -0.2),
+])
+def test_gain_difference_per_common_mode(capsys, gm_a, transistor, expected):
+    p = ideal()
+    p["gm_a_chopped_s"] = gm_a
+    transistors = {"gain_cm0": transistor["cm0"], "gain_cm200": transistor["cm200"], "offset": 0.0,
+                   "input_pos": 0.04, "output_pos": 0.84}
+    bench.report_agreement(p, transistors)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["gain_error_diff_pct"]) == pytest.approx(expected, abs=2e-3)

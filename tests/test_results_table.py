@@ -53,3 +53,12 @@ def test_rows_of_two_files_are_merged(tmp_path):
     limits = results_table.read_limits(f"{locked},{config}")
     assert list(limits) == ["gain_error", "model_offset"]
     assert limits["model_offset"][:3] == (-60, 60, "uV")
+
+
+def test_file_without_rows_fails(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text('[[spec]]\nname = "gain_error"\nmax = 0.5\n')
+    empty = tmp_path / "empty.toml"
+    empty.write_text('include = "x"\n')
+    with pytest.raises(results_table.TableError, match="no"):
+        results_table.read_limits(f"{locked},{empty}")

@@ -76,8 +76,10 @@ def read_limits(paths):
     for path in paths.split(","):
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
+        if not data.get("spec"):
+            raise TableError(f"{path}: no [[spec]] rows")
         limits.update({spec["name"]: (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("corners"))
-                       for spec in data.get("spec", [])})
+                       for spec in data["spec"]})
     return limits
 
 

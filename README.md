@@ -33,10 +33,10 @@ The main design choices are these.
 - 100 kHz lies above the 1/f corner of the input pairs and keeps the tap loading by S2, 2 fchop Cgg (R1 || R2) per pair B gate, near 0.06 %.
 - Cf sets the output bandwidth to 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so the amplifier is compensated for nearly unity feedback.
 - Cd is about 85 times the 0.31 pF of a pair B gate and holds the charge that each S2 edge takes from the tap.
-- out_amp uses nested-Miller compensation. C1 (4.5 pF, out to out1) sets the loop crossover near 2 MHz, C2 (5.4 pF) splits the two output poles, and Rz (36 kohm) is sized for a left-half-plane zero near 800 kHz that adds phase at the crossover.
-- The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins, from mid-supply crossings of the phase lines, are 3.0 to 3.6 ns at the three corners.
+- out_amp uses nested-Miller compensation. C1 (4.5 pF, out to out1) sets the loop crossover near 2 MHz (1.49 to 1.89 MHz in the CI run below), C2 (5.4 pF) splits the two output poles, and Rz (36 kohm) is sized for a left-half-plane zero near 800 kHz that adds phase at the crossover.
+- The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins, from mid-supply crossings of the phase lines, are 3.0 to 3.6 ns at the three corners (doc/notes/clock_edge_timestep.md).
 - out_amp holds out1 at the DC level of the mirror diode node itself, taken through 200 kohm and 26.5 pF (a 30 kHz pole), so that no replica in the bias cell can set the offset. The low-pass keeps the loop signal that the diode node carries out of the reference, which would otherwise cost phase margin at slow.
-- S3 and S3b are 0.3 um wide, the minimum, because the channel charge that they put on out1 and the mirror at each edge sets the mean of the residual offset. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.16 V above saturation at fast. The mirror cascodes sit outside the chopper, and their threshold mismatch reaches the offset through the mains' output conductance.
+- S3 and S3b are 0.3 um wide, the minimum, because the channel charge that they put on out1 and the mirror at each edge sets the mean of the residual offset. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.15 V above saturation at fast (design review case C1). The mirror cascodes sit outside the chopper, and their threshold mismatch reaches the offset through the mains' output conductance.
 - Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell, so that its gm sits a little below that of pair A. This cancels part of the gain that chopping and the tap loading add, and an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.14 and +0.03 % over the corners and common modes. doc/notes/gain_centring.md records the tries.
 - The folding nodes sit at 0.24 to 0.28 V, because the L = 2 um sinks need 0.14 to 0.17 V to stay saturated. Pair A keeps at least 60 mV of saturation margin at fast with its gate at -25 mV.
 

@@ -145,13 +145,13 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 **Cf across R2.** Cf = 53 pF (eight 6.6 pF units) sets the output bandwidth to 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple, which a raw offset Vos turns into 2 Vos |1 + Z2/R1| = 6.5 Vos peak to peak at 100 kHz. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so out_amp is compensated for nearly unity feedback.
 
-**Cd.** Cd = 26.5 pF from the tap to vref is about 80 times the 0.34 pF that S2 and a pair B gate take from the tap at each edge (model bench). It holds the charge that each S2 edge takes from the tap, so the step at out stays near 1 mV. Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
+**Cd.** Cd = 26.5 pF from the tap to vref is about 80 times the 0.34 pF that S2 and a pair B gate take from the tap at each edge (model bench). It holds the charge that each S2 edge takes from the tap, so the step at out stays at 0.71 to 1.25 mV (transfer bench of the CI run). Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
 
-**Nested-Miller compensation with a zero resistor.** C1 = 4.5 pF from out to out1 sets the loop crossover near 2 MHz with the 100 uS of pair B and the 2/3 feedback factor. C2 = 5.4 pF splits the poles of n2 and out, and Rz = 36 kohm puts a left-half-plane zero near 800 kHz that adds phase at the crossover and damps the pole pair that Cf in series with Cd pulls down (Chan, Ng and Zhang, "A CMOS Chopper-Stabilized Differential Difference Amplifier for Biomedical Integrated Circuits", Sections II and III).
+**Nested-Miller compensation with a zero resistor.** C1 = 4.5 pF from out to out1 sets the loop crossover near 2 MHz with the 100 uS of pair B and the 2/3 feedback factor (1.49 to 1.89 MHz in the loop bench of the CI run). C2 = 5.4 pF splits the poles of n2 and out, and Rz = 36 kohm puts a left-half-plane zero near 800 kHz that adds phase at the crossover and damps the pole pair that Cf in series with Cd pulls down (Chan, Ng and Zhang, "A CMOS Chopper-Stabilized Differential Difference Amplifier for Biomedical Integrated Circuits", Sections II and III).
 
-**Demodulator and mirror-swap switches.** S3 and S3b are 0.3 um wide, the minimum, with L = 0.5 um for the gate rating. Their channel charge per edge sets the mean of the residual offset, which the model shows as the S3 and S3b group. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.16 V above saturation at fast. S3 and S3b take overlapping phases (make before break) that enclose every S1 and S2 edge, so no folding node floats.
+**Demodulator and mirror-swap switches.** S3 and S3b are 0.3 um wide, the minimum, with L = 0.5 um for the gate rating. Their channel charge per edge sets the mean of the residual offset, which the model shows as the S3 and S3b group. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.15 V above saturation at fast (design review case C1). S3 and S3b take overlapping phases (make before break) that enclose every S1 and S2 edge, so no folding node floats.
 
-**Divide-by-two clock.** The divider makes both phases equal, and the non-overlapping p1/p2 and the overlapping d1b/d2b come from the same divider output, so the demodulator overlap encloses the input chopper edges at every corner.
+**Divide-by-two clock.** The divider makes both phases equal, and the non-overlapping p1/p2 and the overlapping d1b/d2b come from the same divider output, so the demodulator overlap encloses the input chopper edges at every corner, by 3.0 to 3.6 ns in a cut of the transfer deck (doc/notes/clock_edge_timestep.md).
 
 **Pair B drain bias.** Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell. This lowers gmA/gmB by about 0.08 % and cancels part of the gain that chopping and the tap loading add. The chopped gain error stays at +0.13 to +0.29 % against an aim of ±0.1 %. The remaining term is the part that chopping adds to the pair ratio, which is partly the charge that pair B's signal current must put on its cascode source nodes at every edge. It cannot be cancelled from the bias cell without leaving the ±0.15 % window of the static pair ratio.
 
