@@ -103,16 +103,16 @@ xm65 e2 q u2 vss sg13_hv_nmos w=1.2u l=0.6u $ 2x for the series stack
 xm66 u2 p1d vss vss sg13_hv_nmos w=1.2u l=0.6u $ 2x for the series stack
 xm67 e2 q vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
 xm68 e2 p1d vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
-xm69 d2b e2 vss vss sg13_hv_nmos w=1.5u l=0.6u $ four 2u PMOS gates under 1 ns
-xm70 d2b e2 vdd vdd sg13_hv_pmos w=3u l=0.5u $ four 2u PMOS gates under 1 ns
+xm69 d2b e2 vss vss sg13_hv_nmos w=1.5u l=0.6u $ four 0.3u S3 and S3b gates, sized for 2u ones and kept for the overlap timing
+xm70 d2b e2 vdd vdd sg13_hv_pmos w=3u l=0.5u $ four 0.3u S3 and S3b gates, sized for 2u ones and kept for the overlap timing
 
 * gate dem1, off only while qb and p2d are high
 xm71 e1 qb u1 vss sg13_hv_nmos w=1.2u l=0.6u $ 2x for the series stack
 xm72 u1 p2d vss vss sg13_hv_nmos w=1.2u l=0.6u $ 2x for the series stack
 xm73 e1 qb vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
 xm74 e1 p2d vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
-xm75 d1b e1 vss vss sg13_hv_nmos w=1.5u l=0.6u $ four 2u PMOS gates under 1 ns
-xm76 d1b e1 vdd vdd sg13_hv_pmos w=3u l=0.5u $ four 2u PMOS gates under 1 ns
+xm75 d1b e1 vss vss sg13_hv_nmos w=1.5u l=0.6u $ four 0.3u S3 and S3b gates, sized for 2u ones and kept for the overlap timing
+xm76 d1b e1 vdd vdd sg13_hv_pmos w=3u l=0.5u $ four 0.3u S3 and S3b gates, sized for 2u ones and kept for the overlap timing
 
 * estimated wire loads
 cw_clk clk vss 3f

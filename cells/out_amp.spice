@@ -5,8 +5,8 @@
 * The reference is the DC level of the dda_in mirror diode, so out1 sits exactly at that level and the
 * bias mismatch no longer reaches the input offset. Low-pass it at 30 kHz, because the diode node also
 * carries the loop signal, which would otherwise take phase margin at slow.
-xrf dio ref vss rppd w=1u l=63.6u b=11 ; 200 kohm
-xcr1 ref vdd cap_cmim w=66.5u l=66.5u ; bottom plate on vdd, which the diode level follows
+xrf dio ref vss rppd w=1u l=63.6u b=11 $ 200 kohm
+xcr1 ref vdd cap_cmim w=66.5u l=66.5u $ bottom plate on vdd, which the diode level follows
 xcr2 ref vdd cap_cmim w=66.5u l=66.5u
 xcr3 ref vdd cap_cmim w=66.5u l=66.5u
 xcr4 ref vdd cap_cmim w=66.5u l=66.5u
