@@ -4,8 +4,9 @@ CORNER ?= tt
 CELLS := $(wildcard cells/*.spice)
 PDK_ROOT ?= /opt/pdk
 RUNS ?= build/signoff/csa
+SIM_JOBS ?= 3
 
-.PHONY: all netlist layout rules test signoff check transfer plots records clean
+.PHONY: all netlist layout rules test signoff check transfer range plots records ripple84 clean
 
 all: netlist layout rules
 
@@ -39,9 +40,13 @@ signoff:
 
 check: all test signoff
 
-# Run the main job: the shunt transfer bench at one corner
-transfer:
+# Run the main job: the shunt transfer bench at one corner, on the drawn input stage
+transfer: layout
 	signoff sim signoff/csa.toml transfer --corner $(CORNER)
+
+# Run the 84 V/V range deck at one corner
+range: layout
+	signoff sim signoff/csa.toml range --corner $(CORNER)
 
 # Draw the datasheet plots from the run folders of a sign-off run and from build/gds
 plots:
@@ -50,6 +55,14 @@ plots:
 # Write the model records (INL curve, noise spectrum, ripple over the mismatch samples) of a sign-off run
 records:
 	$(PYTHON) -m model.records $(RUNS) doc/records --run-name "$(RUN_NAME)"
+
+# Record the 84 V/V zero-input ripple over 20 mismatch samples at each sign-off corner, outside CI
+# MODEL_RUNS names a run folder of signoff/csa.toml whose model bench fills the model columns.
+ripple84: layout
+	signoff sim doc/records/ripple84.toml offset84 --samples 20 --corner tt,slow,fast -j $(SIM_JOBS) --out build/ripple84
+	$(PYTHON) -m model.records --ripple84 build/ripple84 doc/records \
+	  --run-name "$(or $(RUN_NAME),make ripple84 at commit $(shell git describe --always --dirty))" \
+	  $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS))
 
 clean:
 	rm -rf build

@@ -27,75 +27,64 @@ rsn sn inn 100
 cin inp inn 10n
 
 * static-offset cancel
-* The operating point holds one chopper phase, so the output starts 21 times the raw offset away from
-* its chopped value. vcan cancels that offset in the operating point and steps to zero 1 ns into the run.
+* The operating point holds one chopper phase, so the output starts the gain times the raw offset away
+* from its chopped value. vcan cancels that offset in the operating point and steps to zero 1 ns into the run.
 vcan inp inpd pwl(0 0 1n 0)
 
-xdut vdd 0 inpd inn vref out ibias clk csa
+* gain range, stepped by the control block
+vgsel gsel 0 0
+
+xdut vdd 0 inpd inn vref out ibias clk gsel csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess
 * The divider keeps either state with the clock static, so .ic holds its output q low while each operating
 * point is found.
 .ic v(xdut.xclk.q)=0
-.nodeset v(out)=1.5 v(xdut.tap)=1.5 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.d1b)={vdd} v(xdut.d2b)=0
+.nodeset v(out)=1.5 v(xdut.tap)=1.5 v(xdut.tap21)=1.5 v(xdut.tap84)=1.5 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.d1b)={vdd} v(xdut.d2b)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vref) v(inp) v(inn) v(xdut.tap)
+save v(out) v(vref) v(inp) v(inn) v(xdut.tap) v(vdd)
 
-* run both signs at both common modes, each from a cancelled start
-alter vcm dc = 0
-alter vdiff dc = 0.04
-alter @vcan[pwl] = [ 0 0 1n 0 ]
-tran 0.1n 1n
-let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
-alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 42.5u 0 250n
-let vdiff = v(inp) - v(inn)
-let vout = v(out) - v(vref)
-let vtap = v(xdut.tap) - v(vref)
-wrdata gain_cm0_pos.txt vdiff vout vtap
-let points = length(time)
-echo "points_cm0_pos = $&points"
-
-alter vcm dc = 0
-alter vdiff dc = -0.04
-alter @vcan[pwl] = [ 0 0 1n 0 ]
-tran 0.1n 1n
-let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
-alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 42.5u 0 250n
-let vdiff = v(inp) - v(inn)
-let vout = v(out) - v(vref)
-let vtap = v(xdut.tap) - v(vref)
-wrdata gain_cm0_neg.txt vdiff vout vtap
-
-alter vcm dc = 0.2
-alter vdiff dc = 0.04
-alter @vcan[pwl] = [ 0 0 1n 0 ]
-tran 0.1n 1n
-let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
-alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 42.5u 0 250n
-let vdiff = v(inp) - v(inn)
-let vout = v(out) - v(vref)
-let vtap = v(xdut.tap) - v(vref)
-wrdata gain_cm200_pos.txt vdiff vout vtap
-
-alter vcm dc = 0.2
-alter vdiff dc = -0.04
-alter @vcan[pwl] = [ 0 0 1n 0 ]
-tran 0.1n 1n
-let cancel = (v(out)[0] - v(vref)[0] - 21 * (v(inp)[0] - v(inn)[0])) / 21
-alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 42.5u 0 250n
-let vdiff = v(inp) - v(inn)
-let vout = v(out) - v(vref)
-let vtap = v(xdut.tap) - v(vref)
-wrdata gain_cm200_neg.txt vdiff vout vtap
+* run both signs at both common modes in both ranges, each from a cancelled start
+* The 84 V/V range takes a quarter of the input, so that both ranges swing the output alike.
+foreach range 21 84
+  set prefix = gain
+  set full = 0.04
+  if $range > 21
+    set prefix = gain84
+    set full = 0.01
+    alter vgsel dc = $supply
+  end
+  foreach common 0 200
+    foreach sign 1 -1
+      let level = $common / 1000
+      let step = $sign * $full
+      set name = pos
+      if step < 0
+        set name = neg
+      end
+      alter vcm dc = $&level
+      alter vdiff dc = $&step
+      alter @vcan[pwl] = [ 0 0 1n 0 ]
+      tran 0.1n 1n
+      let rail = v(vdd)[0]
+      set supply = "$&rail"
+      let cancel = (v(out)[0] - v(vref)[0] - $range * (v(inp)[0] - v(inn)[0])) / $range
+      alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+      tran 20n 42.5u 0 250n
+      let vdiff = v(inp) - v(inn)
+      let vout = v(out) - v(vref)
+      let vtap = v(xdut.tap) - v(vref)
+      wrdata {$prefix}_cm{$common}_{$name}.txt vdiff vout vtap
+      let points = length(time)
+      echo "points_{$prefix}_cm{$common}_{$name} = $&points"
+    end
+  end
+end
 
 rusage time
 .endc

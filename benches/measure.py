@@ -8,6 +8,7 @@ import numpy as np
 CHOP_PERIOD = 10e-6
 CLOCK_START = 1e-6
 GAIN = 21.0
+GAIN_HIGH = 84.0
 SPAN = 2.1
 
 
@@ -169,12 +170,14 @@ def tian_loop_gain(v1, i1, v2, i2):
     return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
-# Settling time from whole-period averages
-def settle_time(t, v, band, period=CHOP_PERIOD, final_periods=5):
-    count = int(math.floor((t[-1] - t[0]) / period + 1e-9))
+# Settling time from whole-period averages between start and stop
+def settle_time(t, v, band, period=CHOP_PERIOD, final_periods=5, start=None, stop=None):
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    count = int(math.floor((stop - start) / period + 1e-9))
     if count < 3 * final_periods:
         raise MeasureError("run too short to find the final value")
-    averages = [period_average(t, v, t[0] + (k + 1) * period, 1, period) for k in range(count)]
+    averages = [period_average(t, v, start + (k + 1) * period, 1, period) for k in range(count)]
     final = float(np.mean(averages[-final_periods:]))
     earlier = float(np.mean(averages[-2 * final_periods:-final_periods]))
     if abs(final - earlier) > band / 4:
@@ -197,65 +200,67 @@ def run_folder():
     return folder
 
 
-# Settled input and output of the +40 and -40 mV runs at one common mode, and the tap when asked
-# Allow the tap 10 uV, because once settled its period means wobble by under a microvolt and do not
-# form a geometric series, which the extrapolation would reject.
-def gain_levels(folder, common, tap=True):
+# Settled input and output of the full-scale runs of one range at one common mode, and the tap when asked
+def gain_levels(folder, common, tap=True, prefix="gain"):
     levels = {}
     for sign in ("pos", "neg"):
-        table = read_table(os.path.join(folder, f"gain_{common}_{sign}.txt"))
+        table = read_table(os.path.join(folder, f"{prefix}_{common}_{sign}.txt"))
         t = column(table, "time")
         stop = t[-1]
         levels[sign] = [period_average(t, column(table, "vdiff"), stop, 3),
                         extrapolated_average(t, column(table, "vout"), 20e-6)[0]]
         if tap:
-            levels[sign].append(extrapolated_average(t, column(table, "vtap"), 10e-6)[0])
+            levels[sign].append(extrapolated_average(t, column(table, "vtap"), 1e-6)[0])
     if abs(levels["pos"][0] - levels["neg"][0]) < 1e-3:
         raise MeasureError("input step is too small")
     return levels
 
 
-# Gain bench: +40 and -40 mV at both common modes, each run extrapolated to its settled value
+# Gain bench: full scale of each range at both common modes, each run extrapolated to its settled value
 def bench_gain(folder):
-    worst = None
-    for common in ("cm0", "cm200"):
-        levels = gain_levels(folder, common)
-        delta_in = levels["pos"][0] - levels["neg"][0]
-        gain = (levels["pos"][1] - levels["neg"][1]) / delta_in
-        ratio = (levels["pos"][2] - levels["neg"][2]) / delta_in
-        error = (gain / GAIN - 1) * 100
-        print(f"{common}: gain {gain:.5f} V/V, error {error:+.4f} %, gmA/gmB {ratio:.5f}")
-        figure(f"error_{common}_pct", error)
-        figure(f"gm_ratio_{common}_pct", (ratio - 1) * 100)
-        if worst is None or abs(error) > abs(worst):
-            worst = error
-    figure("error_pct", worst)
+    for prefix, nominal, suffix in (("gain", GAIN, ""), ("gain84", GAIN_HIGH, "_84")):
+        worst = None
+        for common in ("cm0", "cm200"):
+            levels = gain_levels(folder, common, prefix=prefix)
+            delta_in = levels["pos"][0] - levels["neg"][0]
+            gain = (levels["pos"][1] - levels["neg"][1]) / delta_in
+            ratio = (levels["pos"][2] - levels["neg"][2]) / delta_in
+            error = (gain / nominal - 1) * 100
+            print(f"{common}: gain {gain:.5f} V/V, error {error:+.4f} % against {nominal:g}, gmA/gmB {ratio:.5f}")
+            figure(f"error{suffix}_{common}_pct", error)
+            figure(f"gm_ratio{suffix}_{common}_pct", (ratio - 1) * 100)
+            if worst is None or abs(error) > abs(worst):
+                worst = error
+        figure(f"error{suffix}_pct", worst)
 
 
-# INL bench: DC sweeps in each static phase
+# INL bench: DC sweeps in each static phase, in both ranges
 def bench_inl(folder):
-    worst = worst_gain = None
-    for common in ("cm0", "cm200"):
-        sweeps = []
-        for phase in ("ph1", "ph2"):
-            table = read_table(os.path.join(folder, f"inl_{common}_{phase}.txt"))
-            sweeps.append((column(table, "vdiff"), column(table, "vout")))
-        if not np.allclose(sweeps[0][0], sweeps[1][0], atol=1e-6):
-            raise MeasureError("the two phase sweeps have different inputs")
-        inl, slope = inl_pct_fs(sweeps[0][0], sweeps[0][1], sweeps[1][1])
-        error = (slope / GAIN - 1) * 100
-        print(f"{common}: INL {inl:.5f} %FS, DC gain {slope:.5f} V/V ({error:+.4f} %)")
-        figure(f"inl_{common}_pct_fs", inl)
-        figure(f"dc_gain_err_{common}_pct", error)
-        worst = inl if worst is None else max(worst, inl)
-        worst_gain = error if worst_gain is None else max(worst_gain, error, key=abs)
-    figure("inl_pct_fs", worst)
-    figure("dc_gain_err_pct", worst_gain)
+    for prefix, nominal, suffix in (("inl", GAIN, ""), ("inl84", GAIN_HIGH, "_84")):
+        worst = worst_gain = None
+        for common in ("cm0", "cm200"):
+            sweeps = []
+            for phase in ("ph1", "ph2"):
+                table = read_table(os.path.join(folder, f"{prefix}_{common}_{phase}.txt"))
+                sweeps.append((column(table, "vdiff"), column(table, "vout")))
+            if not np.allclose(sweeps[0][0], sweeps[1][0], atol=1e-6):
+                raise MeasureError("the two phase sweeps have different inputs")
+            inl, slope = inl_pct_fs(sweeps[0][0], sweeps[0][1], sweeps[1][1])
+            error = (slope / nominal - 1) * 100
+            print(f"{common}: INL {inl:.5f} %FS, DC gain {slope:.5f} V/V ({error:+.4f} % against {nominal:g})")
+            figure(f"inl{suffix}_{common}_pct_fs", inl)
+            figure(f"dc_gain_err{suffix}_{common}_pct", error)
+            worst = inl if worst is None else max(worst, inl)
+            worst_gain = error if worst_gain is None else max(worst_gain, error, key=abs)
+        figure(f"inl{suffix}_pct_fs", worst)
+        figure(f"dc_gain_err{suffix}_pct", worst_gain)
 
 
 # Final value of a geometric settling from its last whole-period averages
 # The loop settles by a near-constant ratio per chopping period, so Aitken's extrapolation of three
-# successive averages gives the final value. Two overlapping triples must agree within tolerance.
+# successive averages gives the final value. Two overlapping triples must agree within tolerance. A
+# triple whose two steps both lie within tolerance has settled already, and its last average stands
+# even where a wobble of the period means breaks the ratio test.
 def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
     averages = [period_average(t, v, t[-1] - k * period, 1, period) for k in (3, 2, 1, 0)]
     estimates = []
@@ -266,6 +271,9 @@ def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
             continue
         ratio = step / previous
         if not 0 < ratio < 0.8:
+            if abs(step) < tolerance and abs(previous) < tolerance:
+                estimates.append(last)
+                continue
             raise MeasureError(f"not a settling: successive period averages change by a ratio of {ratio:.3f}")
         estimates.append(last + step * ratio / (1 - ratio))
     if abs(estimates[1] - estimates[0]) > tolerance:
@@ -274,22 +282,25 @@ def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
 
 
 # Settled offset of one common mode, from a cancelled start
-def offset_level(folder, common):
+def offset_level(folder, common, gain=GAIN):
     table = read_table(os.path.join(folder, f"offset_{common}.txt"))
     t = column(table, "time")
-    return extrapolated_average(t, column(table, "vout") / GAIN, 0.2e-6)
+    return extrapolated_average(t, column(table, "vout") / gain, 0.2e-6)
 
 
 # Offset bench: shorted input at two common modes, each run from a cancelled start
-def bench_offset(folder):
+def bench_offset(folder, gain=GAIN):
     offsets = []
     for common in ("cm0", "cm200"):
-        final, last = offset_level(folder, common)
+        final, last = offset_level(folder, common, gain)
         print(f"{common}: offset {final * 1e6:.3f} uV, last period {last * 1e6:.3f} uV")
         offsets.append(final)
     figure("offset_uv", offsets[0] * 1e6)
     figure("offset_cm200_uv", offsets[1] * 1e6)
+    figure("offset_worst_uv", max(offsets, key=abs) * 1e6)
     figure("shift_uv", (offsets[1] - offsets[0]) * 1e6)
+    table = read_table(os.path.join(folder, "offset_cm0.txt"))
+    figure("ripple_mvpp", ripple_pp(column(table, "time"), column(table, "vout"), column(table, "time")[-1], 2) * 1e3)
 
 
 # Supply bench: average current over whole periods
@@ -299,33 +310,79 @@ def bench_supply(folder):
     figure("idd_ua", period_average(t, column(table, "idd"), t[-1], 5) * 1e6)
 
 
-# Transfer bench: DC step, then a burst at burst_freq from burst_start to the end
-def bench_transfer(folder, step_end, burst_start, burst_freq):
-    table = read_table(os.path.join(folder, "transfer.txt"))
-    t = column(table, "time")
-    vdiff = column(table, "vshunt")
-    vout = column(table, "vout")
+# The nine chopping edges of the last five periods before a time
+def chopping_edges(end, periods=5):
+    first = math.ceil((end - periods * CHOP_PERIOD - CLOCK_START) / (CHOP_PERIOD / 2))
+    return [CLOCK_START + k * CHOP_PERIOD / 2 for k in range(first, first + 2 * periods - 1)]
+
+
+# Step and burst gain errors, ripple and edge steps of a shunt transfer run
+def shunt_figures(t, vdiff, vout, step_end, burst_freq, fit_start, fit_stop, gain):
     step_in = period_average(t, vdiff, step_end, 5)
     step_out = period_average(t, vout, step_end, 5)
-    step_error = (step_out / step_in / GAIN - 1) * 100
-    cycles = math.floor((t[-1] - burst_start) * burst_freq + 1e-9)
-    fit_start = t[-1] - (cycles - 1) * (1 / burst_freq)
-    burst_in = sine_amplitude(t, vdiff, burst_freq, fit_start, t[-1])
-    burst_out = sine_amplitude(t, vout, burst_freq, fit_start, t[-1])
-    burst_error = (burst_out / burst_in / GAIN - 1) * 100
+    burst_in = sine_amplitude(t, vdiff, burst_freq, fit_start, fit_stop)
+    burst_out = sine_amplitude(t, vout, burst_freq, fit_start, fit_stop)
+    if abs(step_in) < 1e-3 or burst_in < 1e-3:
+        raise MeasureError("input step or burst is too small")
+    step_error = (step_out / step_in / gain - 1) * 100
+    burst_error = (burst_out / burst_in / gain - 1) * 100
     print(f"step: in {step_in * 1e3:.4f} mV, out {step_out:.5f} V, error {step_error:+.4f} %")
     print(f"burst: in {burst_in * 1e3:.4f} mV, out {burst_out:.5f} V, error {burst_error:+.4f} %")
     figure("step_err_pct", step_error)
     figure("burst_err_pct", burst_error)
     figure("gain_err_pct", max(step_error, burst_error, key=abs))
     figure("ripple_mvpp", ripple_pp(t, vout, step_end, 5) * 1e3)
-    first = math.ceil((step_end - 5 * CHOP_PERIOD - CLOCK_START) / (CHOP_PERIOD / 2))
-    edges = [CLOCK_START + k * CHOP_PERIOD / 2 for k in range(first, first + 9)]
+    edges = chopping_edges(step_end)
     figure("edge_step_mv", edge_step(t, vout, edges) * 1e3)
+    return step_in, edges
+
+
+# Transfer bench: DC step, then a burst at burst_freq from burst_start to the end
+def bench_transfer(folder, step_end, burst_start, burst_freq):
+    table = read_table(os.path.join(folder, "transfer.txt"))
+    t = column(table, "time")
+    vdiff = column(table, "vshunt")
+    vout = column(table, "vout")
+    cycles = math.floor((t[-1] - burst_start) * burst_freq + 1e-9)
+    fit_start = t[-1] - (cycles - 1) * (1 / burst_freq)
+    _, edges = shunt_figures(t, vdiff, vout, step_end, burst_freq, fit_start, t[-1], GAIN)
     swings = [ripple_pp(t, column(table, name), step_end, 5) for name in ("vc1", "vc2")]
     figure("dem_swing_mv", max(swings) * 1e3)
     spikes = [edge_excursion(t, column(table, name), edges) for name in ("vc1", "vc2")]
     figure("dem_spike_mv", max(spikes) * 1e3)
+
+
+# Range bench: DC step and one burst period at 84 V/V, then gsel low and high again at the step level
+def bench_range(folder, step_end=160e-6, burst_freq=1e3, down=1.16e-3, up=1.36e-3, stop=1.56e-3):
+    table = read_table(os.path.join(folder, "range.txt"))
+    t = column(table, "time")
+    vdiff = column(table, "vshunt")
+    vout = column(table, "vout")
+    gsel = column(table, "vgsel")
+
+    # check the gsel levels around both edges
+    high = float(np.max(gsel))
+    for first, last, selected in ((t[0], down, True), (down + 1e-6, up, False), (up + 1e-6, stop, True)):
+        _, values = window(t, gsel, first, last)
+        if np.any((values > high / 2) != selected):
+            state = "high" if selected else "low"
+            raise MeasureError(f"gsel is not {state} from {first * 1e6:.0f} to {last * 1e6:.0f} us")
+
+    # gain of the step and of the burst, ripple and edge steps
+    step_in, _ = shunt_figures(t, vdiff, vout, step_end, burst_freq, step_end, step_end + 1 / burst_freq, GAIN_HIGH)
+
+    # settling after each gsel edge
+    # Each final level must also give the gain of its range, because a hold in the wrong range passes the band.
+    changes = []
+    for name, edge, end, gain in (("down", down, up, GAIN), ("up", up, stop, GAIN_HIGH)):
+        settled, final = settle_time(t, vout, 2.1e-3, start=edge, stop=end)
+        held = final / step_in
+        print(f"range {name}: final output {final:.5f} V against vref, {held:.3f} V/V, settled {settled * 1e6:.0f} us")
+        if abs(held / gain - 1) > 0.1:
+            raise MeasureError(f"gsel {name} gives {held:.3f} V/V, not {gain:g} V/V")
+        figure(f"change_{name}_us", settled * 1e6)
+        changes.append(settled)
+    figure("change_us", max(changes) * 1e6)
 
 
 # Start-up bench: settling from a supply ramp that starts at 0 with vref present
@@ -342,21 +399,22 @@ def bench_startup(folder, low_supply_end=3e-6):
     figure("iref_avg_ua", period_average(t, current, t[-1], 10) * 1e6)
 
 
-# Loop bench: probe runs in each static phase
+# Loop bench: probe runs in each static phase, in both ranges
 def bench_loop(folder):
-    worst = None
-    for phase in ("ph1", "ph2"):
-        table = read_table(os.path.join(folder, f"loop_{phase}.txt"))
-        frequency = column(table, "frequency")
-        runs = [column(table, f"{name}_re") + 1j * column(table, f"{name}_im") for name in ("v1", "i1", "v2", "i2")]
-        loop_gain = tian_loop_gain(*runs)
-        margin, unity = phase_margin(frequency, loop_gain)
-        print(f"{phase}: loop gain {20 * math.log10(abs(loop_gain[0])):.1f} dB at {frequency[0]:g} Hz, "
-              f"unity at {unity / 1e6:.3f} MHz, margin {margin:.2f} deg")
-        figure(f"pm_{phase}_deg", margin)
-        figure(f"ugf_{phase}_mhz", unity / 1e6)
-        worst = margin if worst is None else min(worst, margin)
-    figure("pm_deg", worst)
+    for prefix, suffix in (("loop", ""), ("loop84", "_84")):
+        worst = None
+        for phase in ("ph1", "ph2"):
+            table = read_table(os.path.join(folder, f"{prefix}_{phase}.txt"))
+            frequency = column(table, "frequency")
+            runs = [column(table, f"{name}_re") + 1j * column(table, f"{name}_im") for name in ("v1", "i1", "v2", "i2")]
+            loop_gain = tian_loop_gain(*runs)
+            margin, unity = phase_margin(frequency, loop_gain)
+            print(f"{prefix} {phase}: loop gain {20 * math.log10(abs(loop_gain[0])):.1f} dB at {frequency[0]:g} Hz, "
+                  f"unity at {unity / 1e6:.3f} MHz, margin {margin:.2f} deg")
+            figure(f"pm{suffix}_{phase}_deg", margin)
+            figure(f"ugf{suffix}_{phase}_mhz", unity / 1e6)
+            worst = margin if worst is None else min(worst, margin)
+        figure(f"pm{suffix}_deg", worst)
 
 
 def main(argv):
@@ -370,6 +428,7 @@ def main(argv):
         "supply": bench_supply,
         "transfer": bench_transfer,
         "startup": bench_startup,
+        "range": bench_range,
         "loop": bench_loop,
     }
     if bench not in benches:

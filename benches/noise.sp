@@ -10,8 +10,9 @@ rib1 ibias1 0 20meg
 iib2 0 ibias2 10u
 rib2 ibias2 0 20meg
 
-* clock pins held low
+* clock pins held low, 21 V/V range
 vclk clk 0 0
+vgsel gsel 0 0
 
 * input at 100 mV common mode through 2 x 100 ohm, with no filter capacitor
 * The shunt filter is left out because it would attenuate the signal at 100 kHz and inflate the input-referred figure.
@@ -23,13 +24,13 @@ en cm sn vd 0 0.5
 * one amplifier held in each chopper phase by the divider state
 rsp1 sp inp1 100
 rsn1 sn inn1 100
-xdut1 vdd 0 inp1 inn1 vref out1 ibias1 clk1 csa
+xdut1 vdd 0 inp1 inn1 vref out1 ibias1 clk1 gsel csa
 rclk1 clk clk1 1k
 cclk1 clk1 0 0.2p
 cload1 out1 0 2p
 rsp2 sp inp2 100
 rsn2 sn inn2 100
-xdut2 vdd 0 inp2 inn2 vref out2 ibias2 clk2 csa
+xdut2 vdd 0 inp2 inn2 vref out2 ibias2 clk2 gsel csa
 rclk2 clk clk2 1k
 cclk2 clk2 0 0.2p
 cload2 out2 0 2p
@@ -37,8 +38,8 @@ cload2 out2 0 2p
 * the solver. The pull carries no current once the latch holds that state.
 rtip1 xdut1.xclk.q vdd 10k
 rtip2 xdut2.xclk.q 0 10k
-.nodeset v(out1)=1.5 v(xdut1.tap)=1.5 v(xdut1.p1)={vdd} v(xdut1.p1b)=0 v(xdut1.p2)=0 v(xdut1.p2b)={vdd} v(xdut1.d1b)=0 v(xdut1.d2b)={vdd}
-.nodeset v(out2)=1.5 v(xdut2.tap)=1.5 v(xdut2.p1)=0 v(xdut2.p1b)={vdd} v(xdut2.p2)={vdd} v(xdut2.p2b)=0 v(xdut2.d1b)={vdd} v(xdut2.d2b)=0
+.nodeset v(out1)=1.5 v(xdut1.tap)=1.5 v(xdut1.tap21)=1.5 v(xdut1.tap84)=1.5 v(xdut1.p1)={vdd} v(xdut1.p1b)=0 v(xdut1.p2)=0 v(xdut1.p2b)={vdd} v(xdut1.d1b)=0 v(xdut1.d2b)={vdd}
+.nodeset v(out2)=1.5 v(xdut2.tap)=1.5 v(xdut2.tap21)=1.5 v(xdut2.tap84)=1.5 v(xdut2.p1)=0 v(xdut2.p1b)={vdd} v(xdut2.p2)={vdd} v(xdut2.p2b)=0 v(xdut2.d1b)={vdd} v(xdut2.d2b)=0
 
 .control
 set num_threads=1

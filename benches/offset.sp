@@ -30,14 +30,17 @@ cin inp inn 10n
 * and steps to zero 1 ns after it, so the loop starts near its chopped state.
 vcan inp inpd pwl(0 0 1n 0)
 
-xdut vdd 0 inpd inn vref out ibias clk csa
+* 21 V/V range
+vgsel gsel 0 0
+
+xdut vdd 0 inpd inn vref out ibias clk gsel csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess
 * The divider keeps either state with the clock static, so .ic holds its output q low while each operating
 * point is found, and every run of the deck starts in the same phase.
 .ic v(xdut.xclk.q)=0
-.nodeset v(out)=1.5 v(xdut.tap)=1.5 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.d1b)={vdd} v(xdut.d2b)=0
+.nodeset v(out)=1.5 v(xdut.tap)=1.5 v(xdut.tap21)=1.5 v(xdut.tap84)=1.5 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.d1b)={vdd} v(xdut.d2b)=0
 
 .control
 set num_threads=1
@@ -52,12 +55,13 @@ let cancel = (v(out)[0] - v(vref)[0]) / 21
 let static = cancel * 1e6
 echo "static_cm0_uv = $&static"
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 52.5u 0 250n
+tran 20n 47.5u 0 250n
 let vout = v(out) - v(vref)
 wrdata offset_cm0.txt vout
 let points = length(time)
 echo "points_cm0 = $&points"
 
+* 200 mV common mode
 alter vcm dc = 0.2
 alter @vcan[pwl] = [ 0 0 1n 0 ]
 tran 0.1n 1n
@@ -65,7 +69,7 @@ let cancel = (v(out)[0] - v(vref)[0]) / 21
 let static = cancel * 1e6
 echo "static_cm200_uv = $&static"
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 52.5u 0 250n
+tran 20n 47.5u 0 250n
 let vout = v(out) - v(vref)
 wrdata offset_cm200.txt vout
 let points = length(time)

@@ -25,7 +25,10 @@ rsp sp inp 100
 rsn sn inn 100
 cin inp inn 10n
 
-xdut vdd 0 inp inn vref out ibias clk csa
+* 21 V/V range
+vgsel gsel 0 0
+
+xdut vdd 0 inp inn vref out ibias clk gsel csa
 cload out 0 2p
 
 .control

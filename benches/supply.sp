@@ -22,11 +22,14 @@ rsp cm inp 100
 rsn cm inn 100
 cin inp inn 10n
 
-xdut vdd 0 inp inn vref out ibias clk csa
+* 21 V/V range
+vgsel gsel 0 0
+
+xdut vdd 0 inp inn vref out ibias clk gsel csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess
-.nodeset v(out)=1.5 v(xdut.tap)=1.5 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.d1b)={vdd} v(xdut.d2b)=0
+.nodeset v(out)=1.5 v(xdut.tap)=1.5 v(xdut.tap21)=1.5 v(xdut.tap84)=1.5 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.d1b)={vdd} v(xdut.d2b)=0
 
 .control
 set num_threads=1

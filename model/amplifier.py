@@ -1,12 +1,23 @@
 # Chopper DDA amplifier model
+import copy
 import math
 
 import numpy as np
 
+# Nominal gains 1 + R2/R1 of the 84-unit string, 80/4 units at the 21 V/V tap and 83/1 at the 84 V/V tap
 GAIN = 21.0
+GAIN_84 = 84.0
+NOMINAL = {21: GAIN, 84: GAIN_84}
 SPAN = 2.1
 FULL_SCALE = 0.05
+FULL_SCALE_84 = 0.0125
+FULL_SCALES = {21: FULL_SCALE, 84: FULL_SCALE_84}
 BAND = 1e3
+BOLTZMANN = 1.380649e-23
+
+# Cf and Cd hang on the 21 V/V tap, 4 of the 84 equal units above vref, in both ranges
+UNITS = 84
+CF_TAP_UNITS = 4
 
 
 class ModelError(Exception):
@@ -15,6 +26,14 @@ class ModelError(Exception):
 
 def parallel(first, second):
     return first * second / (first + second)
+
+
+def nominal_gain(p):
+    return NOMINAL[p["gain_range"]]
+
+
+def full_scale(p):
+    return FULL_SCALES[p["gain_range"]]
 
 
 # Feedback divider
@@ -26,16 +45,74 @@ def divider_source_ohm(p):
     return parallel(p["r1_ohm"], p["r2_ohm"])
 
 
+# Units from vref up to the Cf node, the 21 V/V tap
+def cf_node_ohm(p):
+    return (p["r1_ohm"] + p["r2_ohm"]) * CF_TAP_UNITS / UNITS
+
+
+# Source resistance of the tap, the divider and the closed tapsel gate in series
+def tap_source_ohm(p):
+    return divider_source_ohm(p) + p["rtg_ohm"]
+
+
 # Tap loading by S2 and the pair B gates
 # Each S2 edge moves a pair B gate from vref onto the tap and takes Cgg (Vtap - Vref), so the tap sees
-# a conductance of 2 fchop Cgg towards vref. Its source resistance R1 || R2 turns that into a gain error.
+# a conductance of 2 fchop Cgg towards vref. Its source resistance R1 || R2 + Rtg turns that into a gain
+# error. The charge passes the tapsel gate on its way, so Rtg adds 2 fchop Cgg Rtg like a divider
+# resistance, not 4 fchop Cgg Rtg. A 20 kohm resistor in series with the chop_fb tap input moved the
+# out1 current of the tt edge runs by 1.93 fchop Cgg R. The edge runs measure the drop at the tap pin.
 def tap_capacitance(p):
-    current = p["tap_drop_v"] / divider_source_ohm(p)
+    current = p["tap_drop_v"] / tap_source_ohm(p)
     return current / (2 * p["fchop_hz"] * p["tap_input_v"])
 
 
 def tap_loading(p):
-    return 2 * p["fchop_hz"] * tap_capacitance(p) * divider_source_ohm(p)
+    return 2 * p["fchop_hz"] * tap_capacitance(p) * tap_source_ohm(p)
+
+
+# Impedance of the string at the tap with out held by the loop
+# The chosen tap has R1 to vref and the rest of the bottom units up to the Cf node, where Cd and Cf go
+# to AC ground in parallel with the units up to out.
+def tap_impedance(p, frequency):
+    upper = p["r1_ohm"] + p["r2_ohm"] - cf_node_ohm(p)
+    node = 1 / (1 / upper + 2j * math.pi * frequency * (p["cf_f"] + p["cd_f"]))
+    return 1 / (1 / p["r1_ohm"] + 1 / (cf_node_ohm(p) - p["r1_ohm"] + node))
+
+
+# Thermal noise of the tap source, 4kT (Re Ztap + Rtg), which port B takes as an input
+def tap_noise_power(p, frequency):
+    return 4 * BOLTZMANN * p["temperature_k"] * (tap_impedance(p, frequency).real + p["rtg_ohm"])
+
+
+# Input-referred density of the chosen tap, S^2 = S21^2 - 4kT Re Z21 + 4kT Re Z
+def tap_noise_density(measured, chosen, frequency, density):
+    power = density ** 2 - tap_noise_power(measured, frequency) + tap_noise_power(chosen, frequency)
+    if np.any(power <= 0):
+        raise ModelError("the noise spectrum lies below the thermal noise of its own tap")
+    return np.sqrt(power)
+
+
+# Parameters of one gain range
+# The file holds the 21 V/V range. The edge runs drove its tap with gsel low, and the same gate charge
+# leaves a drop at the 84 V/V tap in proportion to that tap's source resistance, so the drop is scaled
+# by it. The noise run also held the 21 V/V tap, whose thermal noise is swapped for the chosen one.
+# The edge kick grows with the tap signal, so each range takes it from an edge run at its own input.
+def range_parameters(p, gain_range):
+    if gain_range not in NOMINAL:
+        raise ModelError(f"no {gain_range} V/V range, only 21 and 84")
+    if p["gain_range"] != 21:
+        raise ModelError("choose a range from the parameters of the 21 V/V range")
+    chosen = copy.deepcopy(p)
+    chosen["gain_range"] = gain_range
+    if gain_range == 21:
+        return chosen
+    chosen.update(r1_ohm=p["r1_84_ohm"], r2_ohm=p["r2_84_ohm"], rtg_ohm=p["rtg_84_ohm"],
+                  edge_swing_c=p["edge_swing_84_c"])
+    chosen["tap_drop_v"] = p["tap_drop_v"] * tap_source_ohm(chosen) / tap_source_ohm(p)
+    frequency = np.asarray(p["noise"]["frequency_hz"], dtype=float)
+    density = np.asarray(p["noise"]["density_v"], dtype=float)
+    chosen["noise"]["density_v"] = tap_noise_density(p, chosen, frequency, density).tolist()
+    return chosen
 
 
 # Loop gain through port B at DC
@@ -47,14 +124,14 @@ def loop_gain(p):
     return first_stage_gain(p) * p["out_amp_gain"] / divider_gain(p)
 
 
-# Closed-loop gain, G = (gmA/gmB)(1 + R2/R1)(1 + 2 fchop Cgg (R1 || R2)) / (1 + 1/T)
+# Closed-loop gain, G = (gmA/gmB)(1 + R2/R1)(1 + 2 fchop Cgg (R1 || R2 + Rtg)) / (1 + 1/T)
 def gain(p, common):
     ratio = p["gm_a_chopped_s"][common] / p["gm_b_chopped_s"]
     return ratio * divider_gain(p) * (1 + tap_loading(p)) / (1 + 1 / loop_gain(p))
 
 
 def gain_error_pct(p, common):
-    return (gain(p, common) / GAIN - 1) * 100
+    return (gain(p, common) / nominal_gain(p) - 1) * 100
 
 
 # Worst gain error over the common modes, as the gain bench picks it
@@ -86,14 +163,14 @@ def residual_current(p):
     return static + 2 * p["fchop_hz"] * charge + p["out1_conductance_s"] * p["out_amp_offset_v"]
 
 
-# Residual offset as the offset bench reads it, the output at zero input over 21
+# Residual offset as the offset bench reads it, the output at zero input over the nominal gain
 def residual_offset(p):
     port_b = residual_current(p) / p["gm_b_chopped_s"]
-    return divider_gain(p) * (1 + tap_loading(p)) / (1 + 1 / loop_gain(p)) * port_b / GAIN
+    return divider_gain(p) * (1 + tap_loading(p)) / (1 + 1 / loop_gain(p)) * port_b / nominal_gain(p)
 
 
 def group_offsets(p):
-    scale = divider_gain(p) * (1 + tap_loading(p)) / GAIN / p["gm_b_chopped_s"]
+    scale = divider_gain(p) * (1 + tap_loading(p)) / nominal_gain(p) / p["gm_b_chopped_s"]
     two_f = 2 * p["fchop_hz"]
     return {name: two_f * charge * scale for name, charge in edge_charges(p).items()}
 
@@ -105,13 +182,18 @@ def raw_offset(p):
 
 
 # Output ripple from the raw offset and the charge of each edge
-# The raw offset returns as a square wave at fchop. Each of its steps passes at once through Cf, and
-# the output then moves towards the DC gain with the time constant R2 Cf for half a period, so the
-# square wave reaches 2 Vos (1 + (R2/R1) tanh(1 / (4 fchop R2 Cf))) peak to peak, about 11 Vos here.
+# The raw offset returns as a square wave at fchop. Each of its steps moves the Cf node at once by k
+# times the step, k = Rcf/R1 with Rcf the units from vref up to that node, and Cf carries it to out.
+# The output then moves towards the DC gain with the time constant Ru Cf of the units above the node
+# for half a period, so the square wave reaches 2 Vos (k + (1 + R2/R1 - k) tanh(1 / (4 fchop Ru Cf)))
+# peak to peak. That is about 11 Vos at 21 V/V, where k = 1 and Ru = R2, and 43 Vos at 84 V/V, where
+# k = 4. The step leaves out the charge of Cd, which raises k by Cd/Cf. The tt string behind an ideal
+# loop gives 12.2 Vos and 46.5 Vos, so the model is 12 % and 7 % low.
 # Each edge also kicks out1 by its charge swing, which the outer Miller capacitor C1 passes to out.
 def square_ripple_pp(p, raw):
-    tau = p["r2_ohm"] * p["cf_f"]
-    return 2 * abs(raw) * (1 + p["r2_ohm"] / p["r1_ohm"] * math.tanh(1 / (4 * p["fchop_hz"] * tau)))
+    step = cf_node_ohm(p) / p["r1_ohm"]
+    tau = (p["r1_ohm"] + p["r2_ohm"] - cf_node_ohm(p)) * p["cf_f"]
+    return 2 * abs(raw) * (step + (divider_gain(p) - step) * math.tanh(1 / (4 * p["fchop_hz"] * tau)))
 
 
 def ripple_pp(p, raw=None):
@@ -167,10 +249,10 @@ def flicker_corner(p):
 # Dynamic range of a full-scale sine against the folded noise in the band
 def dynamic_range_db(p):
     noise = folded_density(p) * math.sqrt(BAND)
-    return 20 * math.log10(FULL_SCALE / math.sqrt(2) / noise)
+    return 20 * math.log10(full_scale(p) / math.sqrt(2) / noise)
 
 
-# Static transfer from the gm curves of the two pairs
+# Static transfer from the gm curves of the two pairs over the full scale of the range
 # The loop holds the two pair currents equal, so dVb/dVa = gmA(Va) / gmB(Vb) along the input range.
 # Integrate it outwards from zero on a fine grid (midpoint rule), with both curves from the balanced sweep.
 def transfer_curve(p, common, points=401):
@@ -182,7 +264,10 @@ def transfer_curve(p, common, points=401):
         raise ModelError("the gm curves need a rising input")
     if np.any(gm_a <= 0) or np.any(gm_b <= 0):
         raise ModelError("the gm curves must be positive")
-    vin = np.linspace(grid[0], grid[-1], points)
+    low, high = max(grid[0], -full_scale(p)), min(grid[-1], full_scale(p))
+    if low > -full_scale(p) + 1e-9 or high < full_scale(p) - 1e-9:
+        raise ModelError(f"the gm curves do not cover ±{full_scale(p) * 1e3:g} mV")
+    vin = np.linspace(low, high, points)
     if not np.any(np.isclose(vin, 0.0, atol=1e-12)):
         raise ModelError("the gm curves must span zero input symmetrically")
     start = int(np.argmin(np.abs(vin)))
@@ -217,7 +302,7 @@ def worst_inl_pct_fs(p):
 
 # Output against vref for an input at the common mode of 0 V
 def output(p, vin):
-    return gain(p, "cm0") * vin + GAIN * residual_offset(p)
+    return gain(p, "cm0") * vin + nominal_gain(p) * residual_offset(p)
 
 
 def agreement_pct_fs(p, vin, measured):

@@ -18,10 +18,14 @@ FCHOP = 1e5
 PERIOD = 1 / FCHOP
 EDGE_STOP = 32.5e-6
 PORT_INPUT = 0.04
-EDGE_RUNS = 10
+EDGE_RUNS = 11
+# Demodulator alone, with S1, with S2, the balanced pair at cm0 and port B alone
+OFFSET_EDGE_RUNS = (1, 2, 3, 4, 5, 8, 9)
 STEP = 1e-4
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/csa\.spice\s*$", re.IGNORECASE)
 ECHO = re.compile(r"^(\w+) = (\S+)$")
+TEMPERATURE = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE)
+PASSIVES = ("r1_ohm", "r2_ohm", "r1_84_ohm", "r2_84_ohm", "rtg_ohm", "rtg_84_ohm", "cf_f", "ctap_f", "c1_f")
 
 
 def log(message):
@@ -56,14 +60,31 @@ def prepare(folder, netlist):
 
 
 # Copy a deck into the run folder, pointing an amplifier deck at the corner's netlist
-def copy_deck(source, folder, name):
+# A run list replaces the deck's own "foreach run" list, and a pair of lines (drop) leaves out the
+# lines from the first up to the second, so that a bench can take some runs of a deck alone.
+def copy_deck(source, folder, name, runs=None, drop=None):
     lines = []
+    loops = 0
+    dropping = False
+    found = []
     with open(source) as handle:
         for line in handle:
+            if drop is not None and line.strip() in drop:
+                found.append(line.strip())
+                dropping = line.strip() == drop[0]
+            if dropping:
+                continue
             if CELL_INCLUDE.match(line.strip()):
                 lines += [".include header.spice\n", ".include cells.spice\n", ".include csa_top.spice\n"]
+            elif runs is not None and line.strip().startswith("foreach run "):
+                lines.append("foreach run " + " ".join(str(run) for run in runs) + "\n")
+                loops += 1
             else:
                 lines.append(line)
+    if runs is not None and loops != 1:
+        raise ModelError(f"{source}: {loops} 'foreach run' lines, one expected")
+    if drop is not None and found != list(drop):
+        raise ModelError(f"{source}: the lines '{drop[0]}' and then '{drop[1]}' are not there once each")
     with open(os.path.join(folder, name), "w") as handle:
         handle.writelines(lines)
 
@@ -98,14 +119,19 @@ def echoed(echoes, name, deck):
     return echoes[name]
 
 
-# Mean of a column over the last whole chopping periods, checked against the period before
+# Mean of a column over the last whole chopping period, checked against the period before
+# A period mean that wobbles from one period to the next brackets the settled mean between its last two
+# values, so an alternating pair counts as settled when half its step lies within tolerance.
 def settled_mean(t, v, periods, tolerance):
     stop = t[-1]
     last = measure.period_average(t, v, stop, periods)
     before = measure.period_average(t, v, stop - PERIOD, periods)
-    if abs(last - before) > tolerance:
-        raise ModelError(f"not settled: period means {before:.4g} and {last:.4g}")
-    return last
+    if abs(last - before) <= tolerance:
+        return last
+    earlier = measure.period_average(t, v, stop - 2 * PERIOD, periods)
+    if (last - before) * (before - earlier) < 0 and abs(last - before) / 2 <= tolerance:
+        return (last + before) / 2
+    raise ModelError(f"not settled: period means {before:.6g} and {last:.6g}")
 
 
 # Largest swing of the charge that flows into out1 around an edge, beyond its mean current
@@ -127,48 +153,71 @@ def slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
-def reduce_edges(folder):
-    runs = []
-    for index in range(EDGE_RUNS):
-        table = measure.read_table(os.path.join(folder, f"edge_{index}"))
-        t = measure.column(table, "time")
-        if abs(t[-1] - EDGE_STOP) > 1e-9:
-            raise ModelError(f"edge run {index} stops at {t[-1]:g} s")
-        current = -measure.column(table, "iout1")
-        runs.append({
-            "current": settled_mean(t, current, 1, 10e-12),
-            "tap": measure.period_average(t, measure.column(table, "vtap"), t[-1], 1),
-            "input": measure.period_average(t, measure.column(table, "vdiff"), t[-1], 1),
-            "t": t,
-            "raw": current,
-        })
+def read_edge_run(folder, index):
+    table = measure.read_table(os.path.join(folder, f"edge_{index}"))
+    t = measure.column(table, "time")
+    if abs(t[-1] - EDGE_STOP) > 1e-9:
+        raise ModelError(f"edge run {index} stops at {t[-1]:g} s")
+    current = -measure.column(table, "iout1")
+    return {
+        "current": settled_mean(t, current, 1, 10e-12),
+        "tap": measure.period_average(t, measure.column(table, "vtap"), t[-1], 1),
+        "input": measure.period_average(t, measure.column(table, "vdiff"), t[-1], 1),
+        "t": t,
+        "raw": current,
+    }
 
-    def difference(plus, minus, key):
-        return runs[plus][key] - runs[minus][key]
 
-    # Take gmB from port B alone, and gmA from the balanced runs, where the out1 current is small and
-    # gmB only corrects it: gmA = (dJ + gmB dVtap) / dVin.
-    step_b = difference(8, 9, "tap")
+def read_edge_runs(folder, indices):
+    return {index: read_edge_run(folder, index) for index in indices}
+
+
+def difference(runs, plus, minus, key):
+    return runs[plus][key] - runs[minus][key]
+
+
+# Take gmB from port B alone
+def port_b_gm(runs):
+    step_b = difference(runs, 8, 9, "tap")
     if abs(step_b) < PORT_INPUT:
         raise ModelError(f"the port B runs differ by only {step_b:g} V at the tap")
-    gm_b = -difference(8, 9, "current") / step_b
+    return -difference(runs, 8, 9, "current") / step_b
+
+
+# Edge figures that the residual offset needs
+def offset_edges(runs):
+    return {
+        "gm_b_chopped_s": port_b_gm(runs),
+        "edge_currents": {"dem": runs[1]["current"], "dem_s1": runs[2]["current"], "dem_s2": runs[3]["current"]},
+        "tap_unloaded_gain": PORT_INPUT * amplifier.GAIN,
+        "tap_measured": difference(runs, 4, 5, "tap") / 2,
+    }
+
+
+def reduce_offset_edges(folder):
+    return offset_edges(read_edge_runs(folder, OFFSET_EDGE_RUNS))
+
+
+def reduce_edges(folder):
+    runs = read_edge_runs(folder, range(EDGE_RUNS))
+    figures = offset_edges(runs)
+
+    # Take gmA from the balanced runs, where the out1 current is small and gmB only corrects it:
+    # gmA = (dJ + gmB dVtap) / dVin.
+    gm_b = figures["gm_b_chopped_s"]
     gm_a = {}
     for common, (plus, minus) in (("cm0", (4, 5)), ("cm200", (6, 7))):
-        step_a = difference(plus, minus, "input")
+        step_a = difference(runs, plus, minus, "input")
         if abs(step_a) < PORT_INPUT:
             raise ModelError(f"the balanced runs {plus} and {minus} differ by only {step_a:g} V at port A")
-        gm_a[common] = (difference(plus, minus, "current") + gm_b * difference(plus, minus, "tap")) / step_a
+        gm_a[common] = (difference(runs, plus, minus, "current") + gm_b * difference(runs, plus, minus, "tap")) / step_a
 
     edges = [12.5e-6, 17.5e-6, 22.5e-6, 27.5e-6]
-    return {
-        "gm_a_chopped_s": gm_a,
-        "gm_b_chopped_s": gm_b,
-        "edge_currents": {"all": runs[0]["current"], "dem": runs[1]["current"],
-                          "dem_s1": runs[2]["current"], "dem_s2": runs[3]["current"]},
-        "tap_unloaded_gain": PORT_INPUT * amplifier.GAIN,
-        "tap_measured": difference(4, 5, "tap") / 2,
-        "edge_swing_c": edge_swing(runs[4]["t"], runs[4]["raw"], edges),
-    }
+    figures["gm_a_chopped_s"] = gm_a
+    figures["edge_currents"]["all"] = runs[0]["current"]
+    figures["edge_swing_c"] = edge_swing(runs[4]["t"], runs[4]["raw"], edges)
+    figures["edge_swing_84_c"] = edge_swing(runs[10]["t"], runs[10]["raw"], edges)
+    return figures
 
 
 # Small-signal gm of each pair along the balanced sweep, both static phases averaged
@@ -233,27 +282,42 @@ def reduce_noise(folder):
     return {"frequency_hz": table["frequency"].tolist(), "density_v": table[names[0]].tolist()}
 
 
-# Transistor figures of the amplifier decks, reduced as the gain and offset benches reduce them
-def reduce_amplifier(folder):
+# Circuit temperature of the corner header in kelvin
+def header_temperature(path):
+    with open(path) as handle:
+        values = [match.group(1) for match in map(TEMPERATURE.match, (line.strip() for line in handle)) if match]
+    if len(values) != 1:
+        raise ModelError(f"{path}: {len(values)} .temp lines, one expected")
+    try:
+        return float(values[0]) + 273.15
+    except ValueError:
+        raise ModelError(f"{path}: unreadable .temp '{values[0]}'") from None
+
+
+# Transistor gains of one range, reduced as the gain bench reduces them
+def reduce_gains(folder, prefix):
     figures = {}
     for common in ("cm0", "cm200"):
-        levels = measure.gain_levels(folder, common, tap=False)
+        levels = measure.gain_levels(folder, common, tap=False, prefix=prefix)
         step = levels["pos"][0] - levels["neg"][0]
         figures[f"gain_{common}"] = (levels["pos"][1] - levels["neg"][1]) / step
         if common == "cm0":
             figures["input_pos"], figures["output_pos"] = levels["pos"]
-    figures["offset"] = measure.offset_level(folder, "cm0")[0]
     return figures
 
 
-def build_parameters(corner, edges, static, out_amp, passives, noise):
+# Transistor offset at 0 V common mode, reduced as the offset bench reduces it
+def reduce_offset(folder):
+    return measure.offset_level(folder, "cm0")[0]
+
+
+# Parameters that the residual offset needs, common to both benches
+def offset_fields(edges, static, out_amp, passives):
     r1, r2 = passives["r1_ohm"], passives["r2_ohm"]
     tap_input = edges["tap_unloaded_gain"] / (1 + r2 / r1)
     phase1, phase2 = static["phase_currents"]
     return {
-        "corner": corner,
         "fchop_hz": FCHOP,
-        "gm_a_chopped_s": edges["gm_a_chopped_s"],
         "gm_b_chopped_s": edges["gm_b_chopped_s"],
         "gm_a_static_s": static["gm_a_static_s"],
         "out1_conductance_s": static["out1_conductance_s"],
@@ -262,12 +326,26 @@ def build_parameters(corner, edges, static, out_amp, passives, noise):
         "out_amp_offset_v": out_amp["out_amp_offset_v"],
         "r1_ohm": r1,
         "r2_ohm": r2,
+        "rtg_ohm": passives["rtg_ohm"],
+        "tap_input_v": tap_input,
+        "tap_drop_v": tap_input - edges["tap_measured"],
+    }
+
+
+def build_parameters(corner, temperature, edges, static, out_amp, passives, noise):
+    return {
+        **offset_fields(edges, static, out_amp, passives),
+        "corner": corner,
+        "temperature_k": temperature,
+        "gm_a_chopped_s": edges["gm_a_chopped_s"],
+        "r1_84_ohm": passives["r1_84_ohm"],
+        "r2_84_ohm": passives["r2_84_ohm"],
+        "rtg_84_ohm": passives["rtg_84_ohm"],
         "cf_f": passives["cf_f"],
         "cd_f": passives["ctap_f"] - passives["cf_f"],
         "c1_f": passives["c1_f"],
-        "tap_input_v": tap_input,
-        "tap_drop_v": tap_input - edges["tap_measured"],
         "edge_swing_c": edges["edge_swing_c"],
+        "edge_swing_84_c": edges["edge_swing_84_c"],
         "curves": static["curves"],
         "noise": noise,
     }
@@ -277,6 +355,18 @@ def figure(name, value):
     measure.figure(name, value)
 
 
+# Print the model's residual offset and its terms, and return the offset
+def report_offset_terms(p):
+    offset = amplifier.residual_offset(p)
+    figure("offset_uv", offset * 1e6)
+    for name, charge in amplifier.edge_charges(p).items():
+        figure(f"charge_{name}_fc", charge * 1e15)
+    for name, value in amplifier.group_offsets(p).items():
+        figure(f"offset_{name}_uv", value * 1e6)
+    figure("raw_offset_uv", amplifier.raw_offset(p) * 1e6)
+    return offset
+
+
 # Print the model's own figures
 def report_model(p):
     figure("gain_error_pct", amplifier.worst_gain_error_pct(p))
@@ -284,15 +374,11 @@ def report_model(p):
         figure(f"gain_error_{common}_pct", amplifier.gain_error_pct(p, common))
     figure("gm_ratio_chopped_pct", (p["gm_a_chopped_s"]["cm0"] / p["gm_b_chopped_s"] - 1) * 100)
     figure("gm_ratio_static_pct", (p["gm_a_static_s"]["cm0"] / p["curves"]["gm_b_cm0"][len(p["curves"]["vin"]) // 2] - 1) * 100)
+    figure("rtg_ohm", p["rtg_ohm"])
     figure("tap_loading_pct", amplifier.tap_loading(p) * 100)
     figure("tap_capacitance_ff", amplifier.tap_capacitance(p) * 1e15)
     figure("loop_gain_db", 20 * np.log10(amplifier.loop_gain(p)))
-    figure("offset_uv", amplifier.residual_offset(p) * 1e6)
-    for name, charge in amplifier.edge_charges(p).items():
-        figure(f"charge_{name}_fc", charge * 1e15)
-    for name, value in amplifier.group_offsets(p).items():
-        figure(f"offset_{name}_uv", value * 1e6)
-    figure("raw_offset_uv", amplifier.raw_offset(p) * 1e6)
+    report_offset_terms(p)
     figure("ripple_mvpp", amplifier.ripple_pp(p) * 1e3)
     figure("inl_pct_fs", amplifier.worst_inl_pct_fs(p))
     figure("white_noise_nv", amplifier.white_floor(p) * 1e9)
@@ -301,27 +387,66 @@ def report_model(p):
     figure("dr_db", amplifier.dynamic_range_db(p))
 
 
-# Print the transistor figures of the same corner and the model's distance from them
-def report_agreement(p, transistors):
+# Print the model's figures of the 84 V/V range
+def report_range(p):
+    figure("r1_84_ohm", p["r1_ohm"])
+    figure("r2_84_ohm", p["r2_ohm"])
+    figure("rtg_84_ohm", p["rtg_ohm"])
+    figure("gain_error_84_pct", amplifier.worst_gain_error_pct(p))
+    for common in ("cm0", "cm200"):
+        figure(f"gain_error_84_{common}_pct", amplifier.gain_error_pct(p, common))
+    figure("tap_loading_84_pct", amplifier.tap_loading(p) * 100)
+    figure("loop_gain_84_db", 20 * np.log10(amplifier.loop_gain(p)))
+    figure("offset_84_uv", amplifier.residual_offset(p) * 1e6)
+    figure("ripple_84_mvpp", amplifier.ripple_pp(p) * 1e3)
+    figure("inl_84_pct_fs", amplifier.worst_inl_pct_fs(p))
+    figure("white_noise_84_nv", amplifier.white_floor(p) * 1e9)
+    figure("folded_noise_84_nv", amplifier.folded_density(p) * 1e9)
+    figure("dr_84_db", amplifier.dynamic_range_db(p))
+
+
+# Print the transistor gain errors of one range and return the larger model difference
+def gain_difference(p, transistors, suffix):
     differences = []
     for common in ("cm0", "cm200"):
-        error = (transistors[f"gain_{common}"] / amplifier.GAIN - 1) * 100
-        figure(f"transistor_gain_error_{common}_pct", error)
+        error = (transistors[f"gain_{common}"] / amplifier.nominal_gain(p) - 1) * 100
+        figure(f"transistor_gain_error{suffix}_{common}_pct", error)
         differences.append(amplifier.gain_error_pct(p, common) - error)
-    figure("gain_error_diff_pct", max(differences, key=abs))
-    offset = amplifier.residual_offset(p)
-    figure("transistor_offset_uv", transistors["offset"] * 1e6)
-    figure("offset_diff_uv", (offset - transistors["offset"]) * 1e6)
+    return max(differences, key=abs)
+
+
+# Print the transistor figures of the same corner and the model's distance from them
+def report_agreement(p, transistors):
+    figure("gain_error_diff_pct", gain_difference(p, transistors, ""))
     figure("output_pos_v", amplifier.output(p, transistors["input_pos"]))
     figure("transistor_output_pos_v", transistors["output_pos"])
     figure("agreement_pct_fs", amplifier.agreement_pct_fs(p, transistors["input_pos"], transistors["output_pos"]))
 
 
-def main():
+# The same for the 84 V/V range, where the offset has no run of its own here
+def report_agreement_84(p, transistors):
+    figure("gain_error_diff_84_pct", gain_difference(p, transistors, "_84"))
+    figure("output_pos_84_v", amplifier.output(p, transistors["input_pos"]))
+    figure("transistor_output_pos_84_v", transistors["output_pos"])
+    figure("agreement_84_pct_fs", amplifier.agreement_pct_fs(p, transistors["input_pos"], transistors["output_pos"]))
+
+
+# Reduce the transistor runs of one range, or leave its comparison out when they do not settle
+# The comparison rows then fail as not measured, while the model's own figures still stand.
+def transistor_figures(name, reduce, *arguments):
+    try:
+        return reduce(*arguments)
+    except measure.MeasureError as error:
+        log(f"no {name} comparison with the transistors, their waveforms could not be reduced: {error}")
+        print(f"model: error: {name} transistor figures not reduced: {error}", file=sys.stderr)
+        return None
+
+
+# Copy the corner's header and netlist into the run folder
+def start():
     folder = os.environ.get("SIGNOFF_DIR")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     header = os.environ.get("SIGNOFF_HEADER")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     if not folder or not netlist or not header:
         raise ModelError("SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER must be set")
     for path, name in ((header, "header.spice"), (netlist, "cells.spice")):
@@ -329,9 +454,13 @@ def main():
             with open(path) as source, open(os.path.join(folder, name), "w") as target:
                 target.write(source.read())
     prepare(folder, netlist)
+    return folder
 
-    # run the block decks
-    for deck in ("edge", "static", "passives"):
+
+# Run the block decks, the edge deck with the given runs
+def run_blocks(folder, edge_runs):
+    copy_deck(os.path.join(ROOT, "benches", "model", "edge.sp"), folder, "edge.sp", edge_runs)
+    for deck in ("static", "passives"):
         copy_deck(os.path.join(ROOT, "benches", "model", f"{deck}.sp"), folder, f"{deck}.sp")
     edge_echoes = simulate(folder, "edge.sp")
     held = echoed(edge_echoes, "held_out1_v", "edge.sp")
@@ -341,35 +470,71 @@ def main():
     simulate(folder, "static.sp")
     passive_echoes = simulate(folder, "passives.sp")
     simulate(folder, "out_amp.sp")
+    return {name: echoed(passive_echoes, name, "passives.sp") for name in PASSIVES}
 
-    # run the amplifier decks of the gain, offset and noise rows
-    for deck in ("gain", "offset", "noise"):
-        copy_deck(os.path.join(ROOT, "benches", f"{deck}.sp"), folder, f"amplifier_{deck}.sp")
-        simulate(folder, f"amplifier_{deck}.sp")
 
-    passives = {name: echoed(passive_echoes, name, "passives.sp") for name in ("r1_ohm", "r2_ohm", "cf_f", "ctap_f", "c1_f")}
-    parameters = build_parameters(corner, reduce_edges(folder), reduce_static(folder), reduce_out_amp(folder),
+# Run an amplifier deck of the sign-off benches
+def run_amplifier(folder, deck, drop=None):
+    copy_deck(os.path.join(ROOT, "benches", f"{deck}.sp"), folder, f"amplifier_{deck}.sp", drop=drop)
+    simulate(folder, f"amplifier_{deck}.sp")
+
+
+# Whole model, compared with the transistors' gain in both ranges
+def main():
+    folder = start()
+    passives = run_blocks(folder, range(EDGE_RUNS))
+    for deck in ("gain", "noise"):
+        run_amplifier(folder, deck)
+
+    parameters = build_parameters(os.environ.get("SIGNOFF_CORNER", ""),
+                                  header_temperature(os.path.join(folder, "header.spice")),
+                                  reduce_edges(folder), reduce_static(folder), reduce_out_amp(folder),
                                   passives, reduce_noise(folder))
     path = os.path.join(folder, "params.json")
     params.save(path, parameters)
     log(f"parameters written to {path}")
     model = params.load(path)
     report_model(model)
+    transistors = transistor_figures("21 V/V", reduce_gains, folder, "gain")
+    if transistors:
+        report_agreement(model, transistors)
 
-    # Leave the comparison out when the transistor waveforms do not settle, so that its rows fail as not
-    # measured while the model's own figures still stand.
-    try:
-        transistors = reduce_amplifier(folder)
-    except measure.MeasureError as error:
-        log(f"no comparison with the transistors, their waveforms could not be reduced: {error}")
-        print(f"model: error: transistor figures not reduced: {error}", file=sys.stderr)
-        return
-    report_agreement(model, transistors)
+    # model and comparison of the 84 V/V range
+    high = amplifier.range_parameters(model, 84)
+    report_range(high)
+    transistors = transistor_figures("84 V/V", reduce_gains, folder, "gain84")
+    if transistors:
+        report_agreement_84(high, transistors)
+
+
+# Print the model's residual offset and its distance from the transistors' offset
+def report_offset(p, transistor):
+    offset = report_offset_terms(p)
+    if transistor is not None:
+        figure("transistor_offset_uv", transistor * 1e6)
+        figure("offset_diff_uv", (offset - transistor) * 1e6)
+
+
+# Residual offset of the model alone, a short bench for the offset rows
+# It runs the edge runs that the offset needs, the static sweeps, out_amp and the offset deck at 0 V
+# common mode.
+def main_offset():
+    folder = start()
+    passives = run_blocks(folder, OFFSET_EDGE_RUNS)
+    run_amplifier(folder, "offset", drop=("* 200 mV common mode", "rusage time"))
+    p = params.validate_offset(offset_fields(reduce_offset_edges(folder), reduce_static(folder),
+                                             reduce_out_amp(folder), passives))
+    report_offset(p, transistor_figures("offset", reduce_offset, folder))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["offset"]:
+            main_offset()
+        elif sys.argv[1:]:
+            raise ModelError(f"unknown argument {' '.join(sys.argv[1:])}, only 'offset'")
+        else:
+            main()
     except (ModelError, measure.MeasureError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         sys.exit(1)

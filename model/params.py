@@ -14,12 +14,18 @@ SCALARS = {
     "out_amp_offset_v": (-0.1, 0.1),
     "r1_ohm": (1.0, 1e9),
     "r2_ohm": (1.0, 1e9),
+    "r1_84_ohm": (1.0, 1e9),
+    "r2_84_ohm": (1.0, 1e9),
+    "rtg_ohm": (0.0, 1e6),
+    "rtg_84_ohm": (0.0, 1e6),
+    "temperature_k": (200.0, 450.0),
     "cf_f": (1e-15, 1e-9),
     "cd_f": (1e-15, 1e-9),
     "c1_f": (1e-15, 1e-9),
     "tap_drop_v": (-0.01, 0.01),
     "tap_input_v": (1e-3, 1.0),
     "edge_swing_c": (0.0, 1e-9),
+    "edge_swing_84_c": (0.0, 1e-9),
 }
 COMMON_MODES = ("cm0", "cm200")
 CURRENTS = ("phase1", "phase2", "all", "dem", "dem_s1", "dem_s2")
@@ -48,6 +54,7 @@ def group(name, values, keys, low=-math.inf, high=math.inf):
 
 
 # Check every field, so that a garbled file stops the model before any figure
+# The file describes the 21 V/V range, and amplifier.range_parameters derives the 84 V/V one from it.
 def validate(raw):
     if not isinstance(raw, dict):
         raise ModelError("the parameter file does not hold an object")
@@ -57,6 +64,7 @@ def validate(raw):
         raise ModelError(f"parameters missing: {', '.join(missing)}")
     p = {name: scalar(name, raw[name], *limits) for name, limits in SCALARS.items()}
     p["corner"] = str(raw["corner"])
+    p["gain_range"] = 21
     p["gm_a_chopped_s"] = group("gm_a_chopped_s", raw["gm_a_chopped_s"], COMMON_MODES, 1e-7, 1e-1)
     p["gm_a_static_s"] = group("gm_a_static_s", raw["gm_a_static_s"], COMMON_MODES, 1e-7, 1e-1)
     p["out1_current_a"] = group("out1_current_a", raw["out1_current_a"], CURRENTS, -1e-3, 1e-3)
@@ -77,6 +85,23 @@ def validate(raw):
     frequency = series("noise.frequency_hz", noise["frequency_hz"])
     p["noise"] = {"frequency_hz": frequency,
                   "density_v": series("noise.density_v", noise["density_v"], len(frequency))}
+    return p
+
+
+# Check the parameters of the residual offset alone, from the short offset bench
+OFFSET_SCALARS = ("fchop_hz", "gm_b_chopped_s", "out1_conductance_s", "out_amp_gain", "out_amp_offset_v",
+                  "r1_ohm", "r2_ohm", "rtg_ohm", "tap_drop_v", "tap_input_v")
+OFFSET_CURRENTS = ("phase1", "phase2", "dem", "dem_s1", "dem_s2")
+
+
+def validate_offset(raw):
+    missing = [name for name in OFFSET_SCALARS + ("gm_a_static_s", "out1_current_a") if name not in raw]
+    if missing:
+        raise ModelError(f"parameters missing: {', '.join(missing)}")
+    p = {name: scalar(name, raw[name], *SCALARS[name]) for name in OFFSET_SCALARS}
+    p["gain_range"] = 21
+    p["gm_a_static_s"] = group("gm_a_static_s", raw["gm_a_static_s"], COMMON_MODES, 1e-7, 1e-1)
+    p["out1_current_a"] = group("out1_current_a", raw["out1_current_a"], OFFSET_CURRENTS, -1e-3, 1e-3)
     return p
 
 

@@ -179,17 +179,33 @@ def test_inl_slope_of_both_phases():
     assert slope == pytest.approx(21.05, rel=1e-9)
 
 
-# Worst DC gain error of the two common modes, in both orders
+# Worst DC gain error of the two common modes in each range, in both orders
 @pytest.mark.parametrize("gains", [(21.1, 20.8), (20.8, 21.1)])
 def test_bench_inl_dc_gain(tmp_path, capsys, gains):
-    vin = np.linspace(-0.05, 0.05, 51)
-    for common, gain in zip(("cm0", "cm200"), gains):
-        for phase, shift in (("ph1", 1e-3), ("ph2", -1e-3)):
-            write_table(tmp_path / f"inl_{common}_{phase}.txt", ["vdiff", "vout"], [vin, gain * vin + shift])
+    for prefix, full, scale in (("inl", 0.05, 1), ("inl84", 0.0125, 4)):
+        vin = np.linspace(-full, full, 51)
+        for common, gain in zip(("cm0", "cm200"), gains):
+            for phase, shift in (("ph1", 1e-3), ("ph2", -1e-3)):
+                bow = 0.01 * (scale > 1) * (vin / full) ** 2
+                write_table(tmp_path / f"{prefix}_{common}_{phase}.txt", ["vdiff", "vout"],
+                            [vin, scale * gain * vin + shift + bow])
     measure.bench_inl(str(tmp_path))
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(lines["dc_gain_err_pct"]) == pytest.approx((20.8 / 21 - 1) * 100, rel=1e-6)
     assert float(lines["inl_pct_fs"]) == pytest.approx(0, abs=1e-6)
+    assert float(lines["dc_gain_err_84_pct"]) == pytest.approx((4 * 20.8 / 84 - 1) * 100, rel=1e-6)
+    # a bow of 10 mV at the ends leaves 1 - mean(u^2) of it about the best line, in % of 2.1 V
+    u = np.linspace(-1, 1, 51)
+    assert float(lines["inl_84_pct_fs"]) == pytest.approx(0.01 * (1 - np.mean(u ** 2)) / 2.1 * 100, rel=1e-6)
+
+
+def test_bench_inl_missing_range(tmp_path):
+    vin = np.linspace(-0.05, 0.05, 11)
+    for common in ("cm0", "cm200"):
+        for phase in ("ph1", "ph2"):
+            write_table(tmp_path / f"inl_{common}_{phase}.txt", ["vdiff", "vout"], [vin, 21 * vin])
+    with pytest.raises(MeasureError, match="missing"):
+        measure.bench_inl(str(tmp_path))
 
 
 def test_inl_negative_slope():
@@ -260,8 +276,7 @@ def test_tian_sign():
     assert measure.tian_loop_gain(v1, -i1, v2, -i2).real[0] != pytest.approx(100 * 1e4 / 1.1e4)
 
 
-@pytest.mark.parametrize("poles", [(3e6, 1.5e6), (1.5e6, 3e6)])
-def test_bench_loop(tmp_path, capsys, poles):
+def loop_runs(folder, prefix, poles):
     frequency = np.logspace(0, 9, 451)
     s = 2j * np.pi * frequency
     margins = {}
@@ -272,12 +287,27 @@ def test_bench_loop(tmp_path, capsys, poles):
         for name, run in zip(("v1", "i1", "v2", "i2"), runs):
             names += [f"{name}_re", f"{name}_im"]
             columns += [run.real, run.imag]
-        write_table(tmp_path / f"loop_{phase}.txt", names, columns)
+        write_table(folder / f"{prefix}_{phase}.txt", names, columns)
         margins[phase] = measure.phase_margin(frequency, gain * 1e9 / (1e9 + 1e3))[0]
+    return margins
+
+
+@pytest.mark.parametrize("poles", [(3e6, 1.5e6), (1.5e6, 3e6)])
+def test_bench_loop(tmp_path, capsys, poles):
+    margins = loop_runs(tmp_path, "loop", poles)
+    margins_84 = loop_runs(tmp_path, "loop84", (poles[0] * 4, poles[1] * 4))
     measure.bench_loop(str(tmp_path))
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(lines["pm_deg"]) == pytest.approx(min(margins.values()), abs=0.01)
+    assert float(lines["pm_84_deg"]) == pytest.approx(min(margins_84.values()), abs=0.01)
     assert abs(margins["ph2"] - margins["ph1"]) > 5
+    assert min(margins_84.values()) > min(margins.values()) + 5
+
+
+def test_bench_loop_missing_range(tmp_path):
+    loop_runs(tmp_path, "loop", (3e6, 1.5e6))
+    with pytest.raises(MeasureError, match="missing"):
+        measure.bench_loop(str(tmp_path))
 
 
 # Settling
@@ -297,30 +327,48 @@ def test_settle_time_not_settled():
 
 
 # Bench scripts on made-up runs
-def gain_runs(folder, errors):
+def gain_runs(folder, errors, prefix="gain", full=0.04, nominal=21):
     t = np.linspace(0, 42.5e-6, 8501)
     settling = np.exp(-t * math.log(1 / 0.42) / PERIOD)
     for common, error in errors.items():
-        for sign, level in (("pos", 0.04), ("neg", -0.04)):
+        for sign, level in (("pos", full), ("neg", -full)):
             vdiff = level + 0 * t
-            final = 21 * (1 + error / 100) * level
+            final = nominal * (1 + error / 100) * level
             vout = final - 2e-3 * np.sign(level) * settling + 1e-3 * np.sign(np.sin(2 * np.pi * t / PERIOD))
-            vtap = vout / 21
-            write_table(folder / f"gain_{common}_{sign}.txt", ["time", "vdiff", "vout", "vtap"], [t, vdiff, vout, vtap])
+            vtap = vout / nominal
+            write_table(folder / f"{prefix}_{common}_{sign}.txt", ["time", "vdiff", "vout", "vtap"], [t, vdiff, vout, vtap])
 
 
 @pytest.mark.parametrize("errors,worst", [({"cm0": 0.3, "cm200": -0.45}, -0.45), ({"cm0": -0.45, "cm200": 0.3}, -0.45)])
 def test_bench_gain(tmp_path, capsys, errors, worst):
     gain_runs(tmp_path, errors)
+    gain_runs(tmp_path, {common: error / 2 for common, error in errors.items()}, "gain84", 0.01, 84)
     measure.bench_gain(str(tmp_path))
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(lines["error_pct"]) == pytest.approx(worst, abs=1e-3)
+    assert float(lines["error_84_pct"]) == pytest.approx(worst / 2, abs=1e-3)
 
 
 def test_bench_gain_missing_run(tmp_path):
     gain_runs(tmp_path, {"cm0": 0.1})
     with pytest.raises(MeasureError, match="missing"):
         measure.bench_gain(str(tmp_path))
+
+
+def test_bench_gain_missing_range(tmp_path):
+    gain_runs(tmp_path, {"cm0": 0.1, "cm200": 0.2})
+    with pytest.raises(MeasureError, match="gain84_cm0_pos.txt: missing"):
+        measure.bench_gain(str(tmp_path))
+
+
+# A settled tap whose period means wobble within the tolerance stands, one still moving by more does not
+def test_extrapolated_average_settled_wobble():
+    t = np.linspace(0, 42.5e-6, 8501)
+    wobble = 0.3e-6 * (-1.0) ** np.floor((t[-1] - t) / PERIOD)
+    estimate, _ = measure.extrapolated_average(t, 2e-3 + wobble, 1e-6)
+    assert estimate == pytest.approx(2e-3, abs=1e-6)
+    with pytest.raises(MeasureError, match="not a settling"):
+        measure.extrapolated_average(t, 2e-3 + 5 * wobble, 1e-6)
 
 
 # Geometric settling with a square chopping ripple on top
@@ -367,6 +415,18 @@ def test_bench_offset(tmp_path, capsys, finals):
     assert float(lines["offset_uv"]) == pytest.approx(finals[0] * 1e6, abs=0.05)
     assert float(lines["offset_cm200_uv"]) == pytest.approx(finals[1] * 1e6, abs=0.05)
     assert float(lines["shift_uv"]) == pytest.approx((finals[1] - finals[0]) * 1e6, abs=0.05)
+
+
+def test_bench_offset_84_and_ripple(tmp_path, capsys):
+    for common, final in (("cm0", 6e-6), ("cm200", 5e-6)):
+        t, v = settling_run(final, 0.0, stop=62.5e-6)
+        write_table(tmp_path / f"offset_{common}.txt", ["time", "vout"], [t, 84 * v])
+    measure.bench_offset(str(tmp_path), 84)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["offset_worst_uv"]) == pytest.approx(6.0, abs=0.05)
+
+    # a 2 mV square at the input swings the output by 2 x 84 x 2 mV
+    assert float(lines["ripple_mvpp"]) == pytest.approx(336.0, rel=1e-3)
 
 
 def test_bench_offset_missing_run(tmp_path):

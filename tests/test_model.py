@@ -21,6 +21,8 @@ def ideal():
     vin = np.linspace(-0.05, 0.05, 41)
     return {
         "corner": "tt",
+        "gain_range": 21,
+        "temperature_k": 300.0,
         "fchop_hz": FCHOP,
         "gm_a_chopped_s": {"cm0": GM, "cm200": GM},
         "gm_a_static_s": {"cm0": GM, "cm200": GM},
@@ -31,12 +33,17 @@ def ideal():
         "out_amp_offset_v": 0.0,
         "r1_ohm": 10e3,
         "r2_ohm": 200e3,
+        "r1_84_ohm": 2.5e3,
+        "r2_84_ohm": 207.5e3,
+        "rtg_ohm": 0.0,
+        "rtg_84_ohm": 0.0,
         "cf_f": 53e-12,
         "cd_f": 26.5e-12,
         "c1_f": 4.5e-12,
         "tap_drop_v": 0.0,
         "tap_input_v": 0.04,
         "edge_swing_c": 0.0,
+        "edge_swing_84_c": 0.0,
         "curves": {"vin": vin.tolist(), "gm_a_cm0": [GM] * 41, "gm_b_cm0": [GM] * 41,
                    "gm_a_cm200": [GM] * 41, "gm_b_cm200": [GM] * 41},
         "noise": {"frequency_hz": [1e3, 1e4, 1e5, 1e6, 1e7], "density_v": [40e-9] * 5},
@@ -218,6 +225,13 @@ def test_parameter_file_round_trip(tmp_path):
     (lambda raw: raw["curves"].pop("gm_a_cm200"), "curves.gm_a_cm200 missing"),
     (lambda raw: raw["noise"].pop("density_v"), "frequency_hz and density_v"),
     (lambda raw: raw.update(gm_b_chopped_s=float("nan")), "outside"),
+    (lambda raw: raw.pop("r1_84_ohm"), "missing: r1_84_ohm"),
+    (lambda raw: raw.update(r1_84_ohm="2.5k"), "not a number"),
+    (lambda raw: raw.update(r2_84_ohm=None), "not a number"),
+    (lambda raw: raw.pop("rtg_84_ohm"), "missing: rtg_84_ohm"),
+    (lambda raw: raw.update(rtg_ohm=-1.0), "outside"),
+    (lambda raw: raw.update(temperature_k=27.0), "outside"),
+    (lambda raw: raw.pop("edge_swing_84_c"), "missing: edge_swing_84_c"),
 ])
 def test_garbled_parameters_fail(tmp_path, change, message):
     raw = copy.deepcopy(ideal())
@@ -277,16 +291,262 @@ def test_missing_block_run_fails(tmp_path):
         bench.reduce_out_amp(str(tmp_path))
 
 
-# The gain difference compares each common mode with its own, and keeps the larger, in either order
+# The gain difference compares each common mode with its own, and keeps the larger, in either order and
+# in both ranges
+@pytest.mark.parametrize("gain_range", [21, 84])
 @pytest.mark.parametrize("gm_a, transistor, expected", [
-    ({"cm0": GM * 1.003, "cm200": GM * 1.001}, {"cm0": 21 * 1.0029, "cm200": 21 * 1.0030}, -0.2),
-    ({"cm0": GM * 1.001, "cm200": GM * 1.003}, {"cm0": 21 * 1.0030, "cm200": 21 * 1.0029}, -0.2),
+    ({"cm0": GM * 1.003, "cm200": GM * 1.001}, {"cm0": 1.0029, "cm200": 1.0030}, -0.2),
+    ({"cm0": GM * 1.001, "cm200": GM * 1.003}, {"cm0": 1.0030, "cm200": 1.0029}, -0.2),
 ])
-def test_gain_difference_per_common_mode(capsys, gm_a, transistor, expected):
+def test_gain_difference_per_common_mode(capsys, gain_range, gm_a, transistor, expected):
     p = ideal()
     p["gm_a_chopped_s"] = gm_a
-    transistors = {"gain_cm0": transistor["cm0"], "gain_cm200": transistor["cm200"], "offset": 0.0,
-                   "input_pos": 0.04, "output_pos": 0.84}
-    bench.report_agreement(p, transistors)
+    full_scale = 0.04 if gain_range == 21 else 0.01
+    transistors = {"gain_cm0": gain_range * transistor["cm0"], "gain_cm200": gain_range * transistor["cm200"],
+                   "input_pos": full_scale, "output_pos": gain_range * full_scale * gm_a["cm0"] / GM + 0.0042}
+    if gain_range == 21:
+        bench.report_agreement(p, transistors)
+        suffix = ""
+    else:
+        bench.report_agreement_84(amplifier.range_parameters(p, 84), transistors)
+        suffix = "_84"
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["gain_error_diff_pct"]) == pytest.approx(expected, abs=2e-3)
+    assert float(lines[f"gain_error_diff{suffix}_pct"]) == pytest.approx(expected, abs=2e-3)
+    assert float(lines[f"transistor_gain_error{suffix}_cm0_pct"]) == pytest.approx((transistor["cm0"] - 1) * 100)
+    assert float(lines[f"agreement{suffix}_pct_fs"]) == pytest.approx(-0.2, abs=1e-6)
+    assert len([name for name in lines if name.startswith("gain_error_diff")]) == 1
+
+
+def test_range_parameters_give_84():
+    print("model: 84 V/V range")
+    p = ideal()
+    high = amplifier.range_parameters(p, 84)
+    assert amplifier.divider_gain(high) == pytest.approx(84.0, rel=1e-12)
+    assert amplifier.nominal_gain(high) == 84.0
+    assert amplifier.gain(high, "cm0") == pytest.approx(84.0, rel=1e-6)
+    assert amplifier.gain_error_pct(high, "cm200") == pytest.approx(0.0, abs=1e-4)
+    assert p["r1_ohm"] == 10e3 and p["gain_range"] == 21
+    low = amplifier.range_parameters(p, 21)
+    assert amplifier.gain(low, "cm0") == pytest.approx(21.0, rel=1e-6)
+    with pytest.raises(ModelError, match="only 21 and 84"):
+        amplifier.range_parameters(p, 42)
+    with pytest.raises(ModelError, match="21 V/V range"):
+        amplifier.range_parameters(high, 21)
+
+
+def test_worst_gain_error_84_in_both_orders():
+    p = ideal()
+    p["gm_a_chopped_s"] = {"cm0": GM * 1.001, "cm200": GM * 0.997}
+    assert amplifier.worst_gain_error_pct(amplifier.range_parameters(p, 84)) == pytest.approx(-0.3, rel=1e-3)
+    p["gm_a_chopped_s"] = {"cm0": GM * 0.997, "cm200": GM * 1.001}
+    assert amplifier.worst_gain_error_pct(amplifier.range_parameters(p, 84)) == pytest.approx(-0.3, rel=1e-3)
+
+
+# The gate charge is the same in both ranges, so the loading follows R1 || R2 + Rtg of the tap
+def test_tap_loading_per_range():
+    p = ideal()
+    capacitance = 0.3e-12
+    p["rtg_ohm"], p["rtg_84_ohm"] = 400.0, 420.0
+    source = 10e3 * 200e3 / 210e3 + 400.0
+    p["tap_drop_v"] = 2 * FCHOP * capacitance * 0.04 * source
+    high = amplifier.range_parameters(p, 84)
+    assert amplifier.tap_capacitance(high) == pytest.approx(capacitance, rel=1e-9)
+    assert amplifier.tap_capacitance(p) == pytest.approx(capacitance, rel=1e-9)
+    source_84 = 2.5e3 * 207.5e3 / 210e3 + 420.0
+    assert amplifier.tap_loading(high) == pytest.approx(2 * FCHOP * capacitance * source_84, rel=1e-9)
+    assert amplifier.tap_loading(high) / amplifier.tap_loading(p) == pytest.approx(source_84 / source, rel=1e-9)
+    assert amplifier.gain_error_pct(high, "cm0") == pytest.approx(0.01734, abs=1e-5)
+    assert amplifier.gain_error_pct(p, "cm0") == pytest.approx(0.05954, abs=1e-5)
+
+
+# A raw offset of 1 mV steps the Cf node by 4 mV at 84 V/V, which relaxes towards 84 mV through 80 units
+def test_square_ripple_84():
+    p = ideal()
+    high = amplifier.range_parameters(p, 84)
+    relax = math.tanh(1 / (4 * FCHOP * 200e3 * 53e-12))
+    assert amplifier.square_ripple_pp(high, 1e-3) == pytest.approx(2e-3 * (4 + 80 * relax), rel=1e-9)
+    assert amplifier.square_ripple_pp(high, 1e-3) == pytest.approx(45.05e-3, abs=0.01e-3)
+    assert amplifier.square_ripple_pp(p, 1e-3) == pytest.approx(2e-3 * (1 + 20 * relax), rel=1e-9)
+    p["out1_current_a"]["phase1"] = 0.1e-9
+    p["out1_current_a"]["phase2"] = -0.1e-9
+    p["edge_swing_c"] = 9e-15
+    p["edge_swing_84_c"] = 2.25e-15
+    high = amplifier.range_parameters(p, 84)
+    assert amplifier.ripple_pp(high) == pytest.approx(2e-6 * (4 + 80 * relax) + 0.5e-3, rel=1e-9)
+    assert amplifier.ripple_pp(p) == pytest.approx(2e-6 * (1 + 20 * relax) + 2e-3, rel=1e-9)
+
+
+def test_offset_does_not_depend_on_range():
+    p = ideal()
+    p["out1_current_a"].update({"phase1": 0.3e-9, "phase2": 0.1e-9, "dem": 0.2e-9, "dem_s1": 0.2e-9,
+                                "dem_s2": 0.2e-9})
+    high = amplifier.range_parameters(p, 84)
+    assert amplifier.residual_offset(high) == pytest.approx(2e-6, rel=1e-6)
+    assert amplifier.output(high, 0.01) == pytest.approx(84 * (0.01 + 2e-6), rel=1e-6)
+
+
+# At low frequency the tap noise goes from 4kT (R1 || R2 + Rtg) of the 21 V/V tap to that of the 84 V/V tap
+def test_noise_84_swaps_the_tap_term():
+    p = ideal()
+    p["rtg_ohm"], p["rtg_84_ohm"] = 400.0, 420.0
+    high = amplifier.range_parameters(p, 84)
+    four_kt = 4 * 1.380649e-23 * 300.0
+    low = (40e-9) ** 2 - four_kt * (10e3 * 200e3 / 210e3 + 400) + four_kt * (2.5e3 * 207.5e3 / 210e3 + 420)
+    assert high["noise"]["density_v"][0] == pytest.approx(math.sqrt(low), rel=1e-5)
+    assert high["noise"]["density_v"][0] == pytest.approx(38.52e-9, abs=0.01e-9)
+    # Cd and Cf short the Cf node at 10 MHz, which leaves R1 || 3 units at the 84 V/V tap
+    top = (40e-9) ** 2 + four_kt * (2.5e3 * 7.5e3 / 10e3 + 420 - 400)
+    assert high["noise"]["density_v"][-1] == pytest.approx(math.sqrt(top), rel=1e-4)
+    assert p["noise"]["density_v"][0] == 40e-9
+    assert amplifier.white_floor(high) < amplifier.white_floor(p)
+
+
+def test_noise_below_the_tap_term_fails():
+    p = ideal()
+    p["noise"]["density_v"] = [10e-9] * 5
+    with pytest.raises(ModelError, match="thermal noise of its own tap"):
+        amplifier.range_parameters(p, 84)
+
+
+def test_dynamic_range_84():
+    p = ideal()
+    high = amplifier.range_parameters(p, 84)
+    noise = amplifier.folded_density(high) * math.sqrt(1e3)
+    assert amplifier.dynamic_range_db(high) == pytest.approx(20 * math.log10(0.0125 / math.sqrt(2) / noise))
+    assert amplifier.dynamic_range_db(high) == pytest.approx(
+        amplifier.dynamic_range_db(p) - 20 * math.log10(4) + 20 * math.log10(40e-9 / amplifier.folded_density(high)))
+
+
+# Over +-12.5 mV the bow of pair A gives a quarter of the cubic deviation per volt of its own full scale
+def test_inl_84_over_its_full_scale():
+    p = ideal()
+    vin = np.asarray(p["curves"]["vin"])
+    bow = 20.0
+    p["curves"]["gm_a_cm200"] = (GM * (1 + bow * vin ** 2)).tolist()
+    high = amplifier.range_parameters(p, 84)
+    curve = amplifier.transfer_curve(high, "cm200")
+    assert curve[0][0] == pytest.approx(-0.0125) and curve[0][-1] == pytest.approx(0.0125)
+    fine = np.linspace(-0.0125, 0.0125, 401)
+    expected = amplifier.inl_pct_fs(fine, 84 * (fine + bow * fine ** 3 / 3))
+    assert amplifier.worst_inl_pct_fs(high) == pytest.approx(expected, rel=5e-3)
+    assert expected == pytest.approx(0.331 / 16, rel=0.01)
+    p["curves"]["vin"] = (vin / 5).tolist()
+    with pytest.raises(ModelError, match="do not cover"):
+        amplifier.worst_inl_pct_fs(amplifier.range_parameters(p, 84))
+
+
+def test_loaded_parameters_are_the_21_range(tmp_path):
+    path = tmp_path / "params.json"
+    raw = ideal()
+    del raw["gain_range"]
+    path.write_text(json.dumps(raw))
+    loaded = params.load(str(path))
+    assert loaded["gain_range"] == 21
+    assert amplifier.gain(amplifier.range_parameters(loaded, 84), "cm0") == pytest.approx(84.0, rel=1e-6)
+
+
+def test_header_temperature(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(".lib models mos_tt\n.temp -40\n.param vdd=3.0\n")
+    assert bench.header_temperature(str(path)) == pytest.approx(233.15)
+    path.write_text(".lib models mos_tt\n.param vdd=3.0\n")
+    with pytest.raises(ModelError, match="0 .temp lines"):
+        bench.header_temperature(str(path))
+    path.write_text(".temp cold\n")
+    with pytest.raises(ModelError, match="unreadable"):
+        bench.header_temperature(str(path))
+
+
+def test_missing_passive_echo_fails():
+    with pytest.raises(ModelError, match="printed no r1_84_ohm"):
+        bench.echoed({"r1_ohm": 10e3}, "r1_84_ohm", "passives.sp")
+
+
+
+
+# A settled edge current that wobbles from period to period stands at its mean, a drift does not
+def test_settled_mean_wobble_and_drift():
+    period = bench.PERIOD
+    t = np.linspace(0, 32.5e-6, 6501)
+    index = np.floor((t[-1] - t) / period)
+    wobble = 6e-12 * (-1.0) ** index
+    assert bench.settled_mean(t, 1e-6 + wobble, 1, 10e-12) == pytest.approx(1e-6, abs=1e-13)
+    with pytest.raises(ModelError, match="not settled"):
+        bench.settled_mean(t, 1e-6 + 3 * wobble, 1, 10e-12)
+    with pytest.raises(ModelError, match="not settled"):
+        bench.settled_mean(t, 1e-6 - 12e-12 * index, 1, 10e-12)
+    assert bench.settled_mean(t, 1e-6 + 0.5 * wobble, 1, 10e-12) == pytest.approx(1e-6 + 3e-12, abs=1e-13)
+
+
+# Build the offset parameters of the short bench from the ideal amplifier
+def offset_only():
+    p = ideal()
+    raw = {name: p[name] for name in params.OFFSET_SCALARS + ("gm_a_static_s",)}
+    raw["out1_current_a"] = {name: p["out1_current_a"][name] for name in params.OFFSET_CURRENTS}
+    return raw
+
+
+def test_offset_parameters_give_the_full_model_offset():
+    full = ideal()
+    full["out1_current_a"].update(phase1=3e-9, phase2=1e-9, dem=4e-9, dem_s1=5e-9, dem_s2=2e-9)
+    full["out_amp_offset_v"] = 1e-3
+    full["out1_conductance_s"] = 1e-9
+    raw = offset_only()
+    raw["out1_current_a"] = {name: full["out1_current_a"][name] for name in params.OFFSET_CURRENTS}
+    raw.update(out_amp_offset_v=1e-3, out1_conductance_s=1e-9)
+    short = params.validate_offset(raw)
+    assert amplifier.residual_offset(short) == pytest.approx(amplifier.residual_offset(full), rel=1e-12)
+    assert amplifier.residual_offset(short) != pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda raw: raw.pop("gm_b_chopped_s"), "missing: gm_b_chopped_s"),
+    (lambda raw: raw.update(tap_drop_v="0"), "not a number"),
+    (lambda raw: raw["out1_current_a"].pop("dem_s2"), "exactly the keys"),
+    (lambda raw: raw["gm_a_static_s"].pop("cm200"), "exactly the keys"),
+])
+def test_garbled_offset_parameters_fail(change, message):
+    raw = offset_only()
+    change(raw)
+    with pytest.raises(ModelError, match=message):
+        params.validate_offset(raw)
+
+
+# The offset difference is the model less the transistors, so its sign follows the larger one
+@pytest.mark.parametrize("transistor, expected", [(3e-6, -3.0), (-2e-6, 2.0)])
+def test_offset_difference_sign(capsys, transistor, expected):
+    bench.report_offset(params.validate_offset(offset_only()), transistor)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["offset_uv"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(lines["transistor_offset_uv"]) == pytest.approx(transistor * 1e6)
+    assert float(lines["offset_diff_uv"]) == pytest.approx(expected)
+
+
+def test_offset_without_transistor_figure_prints_no_difference(capsys):
+    bench.report_offset(params.validate_offset(offset_only()), None)
+    assert "offset_diff_uv" not in capsys.readouterr().out
+
+
+# A run list replaces the deck's one foreach line, and a deck without one fails
+def test_copy_deck_with_a_run_list(tmp_path):
+    source = tmp_path / "edge.sp"
+    source.write_text("* Edge\n.control\nforeach run 0 1 2 3\n  echo $run\nend\n.endc\n.end\n")
+    bench.copy_deck(str(source), str(tmp_path), "short.sp", (1, 3))
+    assert "foreach run 1 3\n" in (tmp_path / "short.sp").read_text()
+    bench.copy_deck(str(source), str(tmp_path), "whole.sp")
+    assert "foreach run 0 1 2 3\n" in (tmp_path / "whole.sp").read_text()
+    source.write_text("* Edge\n.control\necho none\n.endc\n.end\n")
+    with pytest.raises(ModelError, match="0 'foreach run' lines"):
+        bench.copy_deck(str(source), str(tmp_path), "short.sp", (1, 3))
+
+
+# A dropped section goes from its first line up to its second, which stays
+def test_copy_deck_drops_a_section(tmp_path):
+    source = tmp_path / "offset.sp"
+    source.write_text("* Offset\n.control\ntran 1n 1u\n* second\ntran 1n 2u\nrusage time\n.endc\n.end\n")
+    bench.copy_deck(str(source), str(tmp_path), "first.sp", drop=("* second", "rusage time"))
+    assert (tmp_path / "first.sp").read_text() == "* Offset\n.control\ntran 1n 1u\nrusage time\n.endc\n.end\n"
+    with pytest.raises(ModelError, match="not there once each"):
+        bench.copy_deck(str(source), str(tmp_path), "first.sp", drop=("rusage time", "* second"))
+    with pytest.raises(ModelError, match="not there once each"):
+        bench.copy_deck(str(source), str(tmp_path), "first.sp", drop=("* third", "rusage time"))

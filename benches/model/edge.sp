@@ -44,7 +44,9 @@ cin inp inn 10n
 
 * port B from the divider, its output held at vref plus 21 times the port B input
 vfb out 0 {vref}
-xfb out tap vref 0 fbnet
+vgsel gsel 0 0
+xfb out tap21 tap84 vref 0 fbnet
+xts vdd 0 vref gsel tap21 tap84 tap tapsel
 
 * input stage, out1 held at the mirror diode level
 vout1 out1 0 1.5
@@ -72,19 +74,23 @@ alter vout1 dc = $&level
 echo "held_out1_v = $&level"
 let reference = v(vref)
 set reference = "$&reference"
+let rail = v(vdd)
+set rail = "$&rail"
 
-* run table: S1 clock, S2 clock, common mode, port A and port B inputs
+* run table: S1 clock, S2 clock, common mode, port A and port B inputs, gain range
 * 0 all switches, zero input; 1 demodulator alone; 2 with S1; 3 with S2;
-* 4 to 7 both ports at +-40 mV, as the loop holds them, at common modes 0 and 0.2 V; 8 and 9 port B alone
+* 4 to 7 both ports at +-40 mV, as the loop holds them, at common modes 0 and 0.2 V; 8 and 9 port B alone;
+* 10 both ports at +10 mV with gsel high, as the 84 V/V gain runs hold them
 setplot const
-compose runs1 values 1 0 1 0 1 1 1 1 1 1
-compose runs2 values 1 0 0 1 1 1 1 1 1 1
-compose common values 0 0 0 0 0 0 0.2 0.2 0 0
-compose porta values 0 0 0 0 0.04 0.04 0.04 0.04 0 0
-compose portb values 0 0 0 0 0.04 0.04 0.04 0.04 0.04 0.04
-compose negative values 0 0 0 0 0 1 0 1 0 1
+compose runs1 values 1 0 1 0 1 1 1 1 1 1 1
+compose runs2 values 1 0 0 1 1 1 1 1 1 1 1
+compose common values 0 0 0 0 0 0 0.2 0.2 0 0 0
+compose porta values 0 0 0 0 0.04 0.04 0.04 0.04 0 0 0.01
+compose portb values 0 0 0 0 0.04 0.04 0.04 0.04 0.04 0.04 0.01
+compose negative values 0 0 0 0 0 1 0 1 0 1 0
+compose gains values 21 21 21 21 21 21 21 21 21 21 84
 save i(vout1) v(dio) v(tap) v(vref) v(inp) v(inn)
-foreach run 0 1 2 3 4 5 6 7 8 9
+foreach run 0 1 2 3 4 5 6 7 8 9 10
   let index = $run
   if runs1[index] = 1
     alter rla1 r = 1m
@@ -120,8 +126,12 @@ foreach run 0 1 2 3 4 5 6 7 8 9
   alter vcm dc = $&value
   let value = porta[index] * (1 - 2 * negative[index])
   alter vda dc = $&value
-  let value = $reference + 21 * portb[index] * (1 - 2 * negative[index])
+  let value = $reference + gains[index] * portb[index] * (1 - 2 * negative[index])
   alter vfb dc = $&value
+  alter vgsel dc = 0
+  if gains[index] > 21
+    alter vgsel dc = $rail
+  end
   tran 20n 32.5u 0 250n
   let iout1 = i(vout1)
   let vtap = v(tap) - v(vref)

@@ -16,7 +16,7 @@ xbias vdd 0 ibias vref vbp vbpc vbn vbnc vbpm vcb bias
 xamp vdd 0 out1 dio vbn out out_amp
 
 * divider and ADC load
-xfb out tap vref 0 fbnet
+xfb out tap21 tap84 vref 0 fbnet
 cload out 0 2p
 
 .control
