@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before the first circuit was drawn. Each case below was worked by hand or with single-device decks of the PDK models, and each names the change it caused and the run that covers it. A later review of the plan added cases D1 and D2, which were found by reading alone. Cases R11 to R18 come from runs of the first landed design and a review of the revised plan, and cases C1 to C3 from a review of the change of out_amp's reference, made from the specification and the changed plan by a reviewer with no part in the change.
+The plan of the amplifier was reviewed before the first circuit was drawn. Each case below was worked by hand or with single-device decks of the PDK models, and each names the change it caused and the run that covers it. A later review of the plan added cases D1 and D2, which were found by reading alone. Cases R11 to R18 come from runs of the first landed design and a review of the revised plan, cases C1 to C3 from a review of the change of out_amp's reference, made from the specification and the changed plan by a reviewer with no part in the change, and cases G1 to G5 from a review of the plan of the second gain range, the ripple-reduction loop and the drawing of the whole amplifier, made the same way.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
    * - R18
      - An ideal 21 V/V model already agrees with the transistors within 0.17 %, so the agreement row alone cannot fail.
      - the model rows prove nothing
-     - The model bench measures the transistors' chopped gain error and residual offset itself, and the project rows model_gain_match (0.05 %) and model_offset_match (5 uV) hold the model's terms to them. The planted fault s3_width (one S3 switch 10u wide) drives the model's offset across the 60 uV of the project row model_offset.
-     - model bench at every corner, and the fault check of signoff/csa.toml
+     - The model bench measures the transistors' chopped gain error and the model_offset bench their residual offset, each at its own corner, and the project rows model_gain_match (0.05 %) and model_offset_match (5 uV) hold the model's terms to them. The planted fault s3_width (one S3 switch 10u wide) drives the model's offset across the 60 uV of the project row model_offset.
+     - model and model_offset benches at every corner, and the fault check of signoff/csa.toml
    * - C1
      - With S3b at 0.3 um each switch drops 92 mV at 5 uA at fast, which leaves the mirror mains 64 mV above their saturation voltage with a gds of 0.37 uS. Each mirror cascode, which sits outside the chopper, then moves the offset by 3.4 uV per mV of threshold, and 20 fast samples gave a sigma of 14.6 uV against the 8 uV of R14.
      - risk to offset at fast
@@ -127,3 +127,28 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - risk to offset
      - out_amp carries a 5 fF estimated load on dio beside its other wire loads.
      - offset bench at every corner
+   * - G1
+     - With the chopper static (linearity, loop and noise benches, and every operating point), the ripple-loop integrator has no DC feedback through Cs and its own capacitor, so it rails and drives its full correction into f1 and f2.
+     - misses INL, phase margin and noise as run
+     - A reset switch across the integrator capacitor, held in every static bench and released at the start of the chopped ones.
+     - belongs to the ripple-reduction loop, which is not built yet (listed in signoff/pending); the static benches will print the reset state
+   * - G2
+     - After demodulation the edge kick has the same sign at every edge, so a ripple loop that demodulates at fchop cannot see it, while the ripple row at +40 mV reads mostly that kick (5.60 to 5.73 mVpp).
+     - the ripple stretch row stays missed
+     - The edge kick gets its own budget (2 mVpp) and its own remedy, and the ripple is measured at full scale as well as at zero input.
+     - belongs to the ripple-reduction work, not built yet (listed in signoff/pending); the transfer bench and the range deck print the edge step and the ripple separately today
+   * - G3
+     - A second copy of the transfer deck for 84 V/V and the 84 V/V ripple over 60 mismatch samples would add about 5,300 core-seconds to a CI run of 7,858.
+     - misses the CI budget
+     - One range deck per corner runs the 84 V/V DC step, one burst period and the gsel toggle in both directions. The 84 V/V gain cases run in the gain deck beside the 21 V/V ones, which the model bench already reruns, and the 84 V/V ripple over mismatch is the make target ripple84, whose results are recorded. The model's residual offset has a short bench of its own (model_offset), so the S3 width fault copy no longer reruns the amplifier gain cases. The .ci/run of commit 9340b5a printed 8,988 core-seconds.
+     - .ci/run prints the summed analysis time, and doc/notes/ci_cost.md keeps a line per deck
+   * - G4
+     - Any resistance r between R1's foot and the point where chop_fb and tapsel take vref gives a gain error of -r/R1 at 84 V/V, -0.36 % for one 9 ohm via, which a capacitance-only extraction cannot see.
+     - risk to the 84 V/V gain error
+     - chop_fb and tapsel take vref at R1's foot by a connection that carries no divider current, and every unit link of the string is drawn alike.
+     - belongs to the drawing of fbnet, which is not done yet (listed in signoff/pending); the layout script will print the vias and squares in R1's path
+   * - G5
+     - A tapsel PMOS in a well at vdd sees its drain near 1.48 V while vdd is below 0.9 V, so about 0.4 mA flows from the vref pin through the string into the well.
+     - risk of latch-up and start-up
+     - The tapsel PMOS sit in the well at vref with the S2 PMOS.
+     - start-up bench in the 84 V/V range at the three corners (tools/startup84.sh), peak vref pin current recorded in doc/notes/gain_range.md

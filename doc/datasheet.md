@@ -4,7 +4,7 @@ dapper-shunt is a chopper-stabilized differential difference amplifier (DDA) for
 
     V(out) = V(vref) + 21 (V(inp) - V(inn))
 
-for a shunt voltage of ±50 mV at a common mode of 0 to 200 mV, so out spans 0.45 to 2.55 V around a 1.5 V reference. It runs from 3.0 to 3.6 V at -40 to 105 C. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor, and the IP contains no digital logic: the clock divider and the non-overlap driver are transistor circuits clocked from the clk pin.
+for a shunt voltage of ±50 mV at a common mode of 0 to 200 mV, so out spans 0.45 to 2.55 V around a 1.5 V reference. With gsel high the gain is 84 V/V for ±12.5 mV, which gives you four times the resolution at the small currents of a sleeping system with the same output span. It runs from 3.0 to 3.6 V at -40 to 105 C. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor, and the IP contains no digital logic: the clock divider and the non-overlap driver are transistor circuits clocked from the clk pin.
 
 ## Block diagram
 
@@ -12,10 +12,12 @@ for a shunt voltage of ±50 mV at a common mode of 0 to 200 mV, so out spans 0.4
                                         +-- dda_in (S3, S3b) -- out1 -- out_amp --+-- out
     tap/vref --[S2 chop_fb]--- pair B --+                                         |
        ^                                                                          |
-       +------------------------ fbnet (R1, R2, Cf, Cd) <-------------------------+
+       +-- tapsel <-- tap21 (4 units), tap84 (1 unit) -- fbnet (84 units, Cf, Cd) <-+
+             ^
+    gsel ----+ (low 21 V/V, high 84 V/V)
     clk --> clkgen (divide by two, non-overlap) --> p1, p2, d1b, d2b     ibias --> bias
 
-Port A takes the shunt and port B takes the tap of a feedback divider against vref. The loop forces the two port voltages equal, so the gain is (gmA/gmB)(1 + R2/R1) with R2/R1 = 20. S1 and S2 chop both ports at 100 kHz, the two PMOS pairs add their currents at the folding nodes of one folded-cascode stage, and S3 demodulates at the NMOS cascode drains inside the active load, where S3b also swaps the two mirror devices every phase. The offset and 1/f noise of the pairs, the sinks, the NMOS cascodes and the mirror therefore move to 100 kHz, and Cf across R2 filters them out of the 15 kHz output band. A two-stage output amplifier with nested-Miller compensation closes the loop.
+Port A takes the shunt and port B takes the tap of a feedback divider against vref. The loop forces the two port voltages equal, so the gain is (gmA/gmB)(1 + R2/R1) with R2/R1 = 20 (gsel low) or 83 (gsel high). S1 and S2 chop both ports at 100 kHz, the two PMOS pairs add their currents at the folding nodes of one folded-cascode stage, and S3 demodulates at the NMOS cascode drains inside the active load, where S3b also swaps the two mirror devices every phase. The offset and 1/f noise of the pairs, the sinks, the NMOS cascodes and the mirror therefore move to 100 kHz, and Cf across R2 filters them out of the 15 kHz output band. A two-stage output amplifier with nested-Miller compensation closes the loop.
 
 | Cell | Contents | View used for the figures |
 |---|---|---|
@@ -25,7 +27,8 @@ Port A takes the shunt and port B takes the tap of a feedback divider against vr
 | out_amp | NMOS pair with mirror, PMOS common-source output, C1, C2 and Rz, reference low-pass from the mirror diode node | schematic with estimated wire loads |
 | bias | mirrors of the ibias current for every bias line and cascode level | schematic with estimated wire loads |
 | clkgen | divide-by-two flip-flop, non-overlapping p1/p2 for S1 and S2, overlapping d1b/d2b for S3 and S3b | schematic with estimated wire loads |
-| fbnet | 21 equal rppd units (R1 = 10 kohm, R2 = 200 kohm), Cf = 53 pF across R2, Cd = 26.5 pF from the tap to vref | schematic with estimated wire loads |
+| fbnet | 84 equal rppd units of 2.5 kohm (11 x 105.5 um), the 21 V/V tap four units and the 84 V/V tap one unit above vref, Cf = 53 pF across the upper 80 units, Cd = 26.5 pF from the 21 V/V tap to vref | schematic with estimated wire loads |
+| tapsel | two CMOS transmission gates from the two taps to port B, their PMOS in the well at vref, and the gsel inverter | schematic with estimated wire loads |
 
 ## Pins
 
@@ -38,6 +41,7 @@ Port A takes the shunt and port B takes the tap of a feedback divider against vr
 | out | output | 0.45 to 2.55 V | 2 pF ADC load, stable with 10 pF |
 | ibias | input | 10 uA into the pin | bench current through 20 Mohm and 1 pF |
 | clk | input | 0 to vdd, 200 kHz | 40 to 60 % duty, 10 ns edges through 1 kohm |
+| gsel | input | 0 or vdd | gain range, low for 21 V/V (±50 mV), high for 84 V/V (±12.5 mV), static between conversions |
 
 ## Operating conditions
 
@@ -45,7 +49,8 @@ Port A takes the shunt and port B takes the tap of a feedback divider against vr
 |---|---|---|---|---|
 | Supply vdd | 3.0 | 3.3 | 3.6 | V |
 | Temperature | -40 | 27 | 105 | C |
-| Differential input | -50 | | 50 | mV |
+| Differential input, gsel low | -50 | | 50 | mV |
+| Differential input, gsel high | -12.5 | | 12.5 | mV |
 | Input common mode | 0 | | 200 | mV |
 | vref | | 1.5 | | V |
 | Clock frequency at clk | | 200 | | kHz |
@@ -82,6 +87,32 @@ Figures from the .ci/run of commit 5df4c77 in a clean clone on 2026-12-24 (every
 | Peak vref pin current in the supply ramp | vref present before vdd | 4.7 uA (slow) | 28.9 uA | 28.9 uA (tt) | 10 uA (design review R8, missed) | extracted |
 | Model against transistors at +40 mV | | -0.0070 %FS | -0.0070 %FS | -0.0027 %FS | ±0.2 %FS | model and extracted |
 
+### 84 V/V range (gsel high)
+
+Figures from the .ci/run of commit e9ade08 in a clean clone on 2026-12-24, with the same views as above. Minimum and maximum are over tt, slow and fast at nominal matching, and typical is tt. The rows are the project's own in signoff/csa.toml, with the limits of the 21 V/V rows they mirror.
+
+| Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
+|---|---|---|---|---|---|---|
+| Gain error against 84 V/V | chopped, ±10 mV, common mode 0 and 200 mV | +0.069 % | +0.149 % (0 mV), +0.211 % (200 mV) | +0.228 % | ±0.5 % | extracted |
+| Static gain error | phase-averaged DC sweep over ±12.5 mV | -0.127 % | -0.024 % (0 mV), +0.038 % (200 mV) | +0.038 % | ±0.5 % | extracted |
+| INL | ±12.5 mV, both phases averaged | 0.00034 %FS | 0.00035 %FS | 0.00035 %FS | 0.1 %FS | extracted |
+| Residual input offset, nominal matching | worse of 0 and 200 mV common mode | 5.5 uV (slow) | 6.1 uV | 9.2 uV (fast) | 15 uV | extracted |
+| Phase margin | 10 pF, whole feedback network and tapsel, each static phase | 97.0 deg (slow) | 103.4 deg | 112.7 deg (fast) | 55 deg | extracted |
+| Loop unity-gain frequency | same | 0.34 MHz (fast) | 0.42 MHz | 0.48 MHz (slow) | | extracted |
+| Gain error of the shunt transfer | DC step to +10 mV and one 1 kHz burst period, into 2 pF | -0.290 % (burst, slow) | +0.221 % (step) | +0.267 % (step, fast) | ±1 % | extracted |
+| Range change | gsel toggled at +10 mV, period-averaged output within 2.1 mV | 50 us (84 to 21 V/V, fast) | 60 us down, 80 us up | 90 us (21 to 84 V/V, slow) | 100 us | extracted |
+| Output ripple, nominal matching | +10 mV | 2.11 mVpp | 2.11 mVpp | 2.25 mVpp | 5 mVpp (stretch) | extracted |
+| Output ripple over mismatch | zero input, 20 samples at each corner (make ripple84) | 6.95 mVpp | | 214 mVpp | 5 mVpp (stretch, missed) | extracted |
+| Divider ratio error, abs(mean) + 3 sigma | 20 samples at each corner (CI run of commit 9340b5a) | 0.123 % | 0.123 % | 0.123 % | 0.15 % | schematic |
+| Selection gate resistance | model bench | 351 ohm (fast) | 374 ohm | 492 ohm (slow) | | schematic |
+| Folded noise density in the baseband | model | 34.7 nV/rtHz (slow) | 43.2 nV/rtHz | 54.1 nV/rtHz (fast) | | model |
+| Dynamic range, 1 kHz band | model, ±12.5 mV full scale | 74.3 dB (fast) | 76.2 dB | 78.1 dB (slow) | | model |
+| Model against transistors at +10 mV | | +0.0048 %FS | +0.0048 %FS | +0.0146 %FS | ±0.2 %FS | model and extracted |
+
+The 84 V/V gain error sits about 0.06 % below the 21 V/V one, because the tap loading by S2 falls with the 2.47 kohm source resistance of the one-unit tap (0.019 % against 0.067 % at tt in the model). The input-referred offset, noise and linearity are those of the 21 V/V range, since the pairs, the choppers and the demodulator are shared. Six mismatch samples at tt gave a residual offset sigma of 4.74 uV at 21 V/V and 4.98 uV at 84 V/V with the same seeds (offset and offset84 decks, 2026-12-24), which six samples cannot tell apart. The burst of the range deck reads 0.39 to 0.46 % below its step, as the burst of the transfer bench does at 21 V/V (0.29 % at tt), which is about what a first-order lag of 11 to 14 us takes from a 1 kHz amplitude. The range deck fits its only burst period, start included.
+
+The raw-offset ripple grows with the range. A step of the raw offset at the tap moves the Cf node four units up by four times the step, and the string relaxes through the 80 units above it, so a raw offset Vos returns as about 43 Vos peak to peak at 84 V/V, against about 11 Vos at 21 V/V (model at tt, with the parameters of the model bench in the CI run of commit 9340b5a). At nominal matching only the edge kick remains (2.1 to 2.3 mVpp), but over mismatch every sample misses 5 mVpp (doc/records/ripple84_mismatch.csv, where the model reads 5 to 37 % above the transistors). Until the ripple-reduction loop lands, your ADC must average whole chopping periods (10 us) in this range.
+
 The drawn input stage alone passes DRC and LVS and its own rows in signoff/core.toml: S1 and S2 on-resistance, and an open-loop gmA/gmB - 1 of -0.135 to +0.031 % (limit ±0.15 %).
 
 ## Typical curves
@@ -110,7 +141,7 @@ model/amplifier.py computes the gain error, residual offset, ripple, folded nois
 - the tap loading, from the drop of the tap when S2 and the pair B gates load the divider;
 - R1, R2, Cf, Cd and C1, the output conductance of the first stage, the gain and offset of out_amp, and the .noise spectrum of the unchopped path.
 
-The gain is (gmA/gmB)(1 + R2/R1)(1 + 2 fchop Cgg (R1 || R2))/(1 + 1/T), the residual offset is the static unchopped current plus 2 fchop Q of each group, over gm, and the noise is the unchopped density folded by the odd harmonics of the chopper, which brings the 1/f part back as 0.8525 Sw fk/fchop (Enz and Temes, "Circuit techniques for reducing the effects of op-amp imperfections", section on chopper stabilization). The same bench runs the gain, offset and noise decks of the transistors at that corner, so that the model's gain error and residual offset are held against the transistors' figures of that corner.
+The gain is (gmA/gmB)(1 + R2/R1)(1 + 2 fchop Cgg (R1 || R2 + Rtg))/(1 + 1/T), with Rtg the selected tapsel gate, the residual offset is the static unchopped current plus 2 fchop Q of each group, over gm, and the noise is the unchopped density folded by the odd harmonics of the chopper, which brings the 1/f part back as 0.8525 Sw fk/fchop (Enz and Temes, "Circuit techniques for reducing the effects of op-amp imperfections", section on chopper stabilization). The same bench runs the gain and noise decks of the transistors at that corner, so that the model's gain error is held against the transistors' figure of that corner. A shorter bench, model_offset, runs only the edge runs that the residual offset needs, the static sweeps, out_amp and the offset deck at 0 V common mode, and holds the model's residual offset against the transistors' offset at 0 V common mode.
 
 The model bench of the same CI run gave these terms (nominal matching, extracted input stage). The rows model_gain_match (±0.05 %), model_offset_match (±5 uV) and model_offset (±60 uV) are held at every corner.
 
@@ -132,6 +163,8 @@ The model bench of the same CI run gave these terms (nominal matching, extracted
 | Ripple at +40 mV, model (transistors above) | 7.25 mVpp | 7.31 mVpp | 7.84 mVpp |
 | Output at +40 mV, model and transistors | 0.84178, 0.84193 V | 0.84194, 0.84200 V | 0.84120, 0.84125 V |
 | Agreement at +40 mV | -0.0070 %FS | -0.0031 %FS | -0.0027 %FS |
+
+The model covers both ranges. `amplifier.range_parameters` sets the divider, the tap source resistance, the selection gate resistance and the edge kick of a range, so every term above is computed at 84 V/V as well. The tap noise term is exchanged for that of the one-unit tap, 4kT Re Z of the string at the tap plus the gate. The model bench measures R1 and R2 at both taps (2.50 and 207.3 kohm at the 84 V/V tap at tt), the gate resistance with gsel low and high, and the edge kick at +10 mV in the 84 V/V range. In the same CI run the model's 84 V/V gain error lay within 0.014 % of the transistors' (row model_gain_match_84) and its output at +10 mV within 0.015 %FS (row model_agreement_84) at every corner.
 
 The model shows where the gain error comes from. The static pair ratio is set slightly below 1, the tap loading adds about 0.06 %, and chopping adds +0.16 to +0.19 % to the pair ratio, which is the term left (doc/notes/gain_centring.md). The residual offset is almost entirely the net charge of the S3 and S3b group. At nominal matching the model's ripple is the edge kick alone (charge swing over C1), which reads about 30 % above the transfer bench. The model's offset reads 1.3 to 2.5 uV above the transistors'. The block runs hold out1 at a fixed level, while in the amplifier out_amp lets it move at each edge, and the difference was not looked into further.
 
@@ -155,6 +188,10 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 **Pair B drain bias.** Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell. This lowers gmA/gmB by about 0.08 % and cancels part of the gain that chopping and the tap loading add. The chopped gain error stays at +0.13 to +0.29 % against an aim of ±0.1 %. The remaining term is the part that chopping adds to the pair ratio, which is partly the charge that pair B's signal current must put on its cascode source nodes at every edge. It cannot be cancelled from the bias cell without leaving the ±0.15 % window of the static pair ratio.
 
+**Two gain ranges of 4:1.** The 84 V/V range covers ±12.5 mV with the same 2.1 V output span, so you get four times the resolution of the ADC at small currents. 4:1 is the ratio of dual-range shunt monitors (for example ±163.84 and ±40.96 mV), and both taps come from one string of equal units, so each gain rests on unit matching alone. At 84 V/V R1 is a single unit, so its area sets the ratio mismatch: each unit is 11 x 105.5 um, 0.044 % sigma for 1 + R2/R1, which the row divider_ratio_84 holds to 0.15 % at 3 sigma over mismatch (doc/notes/gain_range.md).
+
+**Tap selected where no divider current flows.** tapsel switches port B between the two taps and carries no divider current. Only the charge that S2 takes at each edge passes the selected gate, so its resistance (0.35 to 0.49 kohm at the three corners in the model bench, 0.51 kohm in a scratch deck with fast transistors at 105 C and 3.0 V, doc/notes/gain_range.md) adds 2 fchop Cgg Rtg, at most 0.003 %, to the gain. In a three-op-amp instrumentation amplifier the gain switch would sit in the divider current, and its resistance would enter the gain directly. The tapsel PMOS sit in the well at vref with the S2 PMOS, so their junctions stay off while vref is present before vdd (design review G5).
+
 **Gate stress at 3.6 V.** See Operating conditions: every gate that can see vdd has the rated length, and at 3.6 V those gates are 0.3 V beyond the kit's 3.3 V maximum at 27 C.
 
 ## Layout
@@ -173,6 +210,8 @@ These items are open in signoff/pending. None is a row of the specification that
 
 | Item | Figure | Target |
 |---|---|---|
+| Ripple over mismatch at 84 V/V | 6.95 to 214 mVpp at zero input, every one of 60 samples | 5 mVpp |
+| 21 V/V gain error margin | 0.002 to 0.003 % less than before tapsel | kept or improved |
 | Ripple stretch row | 5.60 to 5.73 mVpp at nominal matching, 2.9 to 72.5 mVpp over the mismatch samples at zero input | 5 mVpp |
 | Demodulator node spike | 89 to 168 mV | 20 mV (design review R3) |
 | Peak vref pin current during the supply ramp | up to 28.9 uA at the corners, 51 uA at slow and cold with 3.6 V | 10 uA (design review R8) |
@@ -180,4 +219,4 @@ These items are open in signoff/pending. None is a row of the specification that
 | Open-loop gm ratio of dda_in at the crossing of fast transistors and slow passives | -0.353 % | ±0.15 % |
 | Extracted offset | reads low, because the extraction drops most of the S3 and S3b gate overlap, so the schematic row stands in | |
 
-The residual offset is specified for the schematic at nominal matching as well as for the extracted layout for that reason. Only the input stage is drawn, and the other cells are simulated as schematics with estimated wire loads.
+The residual offset is specified for the schematic at nominal matching as well as for the extracted layout for that reason. Only the input stage is drawn, and the other cells (fbnet and tapsel among them) are simulated as schematics with estimated wire loads. The ripple-reduction loop and the drawing of the remaining leaves are not built yet.

@@ -69,3 +69,7 @@ With the extracted input stage the kit's MOS run with pre_layout=0, which shorte
 Each common mode now runs from its own operating point. The first operating point gives the static offset of one chopper phase, a bench source in series with the inp pin cancels it in the second operating point and steps to zero 1 ns into the run, and the clock pin starts its first rising edge 2.5 us in, half a chopping phase, as in steady state. The loop then settles by a ratio of about 0.42 per chopping period, and measure.py extrapolates the final value from the last four period averages (Aitken's method on two overlapping triples, which must agree within 0.2 uV). A sample takes 52.5 us per common mode, about 55 s of analysis at tt against about 230 s before.
 
 On tt sample 2 (17.49 uV from the short bench) a 300 us run with no cancel gave 17.482 uV over its last two periods, a difference of 0.006 uV.
+
+## Shorter offset runs
+
+With the 84 V/V range in CI the summed analysis time came close to its 9,000 core-second budget, so the run per common mode was cut from 52.5 to 47.5 us. The case rests on one run of the 60 mismatch samples at 62.5 us per common mode (`signoff sim signoff/csa.toml offset --samples 20 --corner tt,slow,fast` on a copy of commit c54f4f2 with the longer runs, 2026-12-24), whose waveforms were cut at shorter lengths and reduced by the bench's own extrapolation. Over the 120 runs (60 samples, two common modes) the two extrapolations disagreed by at most 0.098 uV at 47.5 us, 0.048 uV at 52.5 us and 0.017 uV at 62.5 us, against the 0.2 uV that the bench allows, and the 47.5 us estimates lay within 0.021 uV of the 62.5 us ones. At 42.5 us 25 runs disagreed by more than 0.1 uV and the worst by 0.30 uV, so 47.5 us is the shortest length that keeps twice the tolerance in hand.

@@ -4,7 +4,7 @@
 
 tests/faults/s3_width.patch is a deliberate test bug. It types one demodulator switch S3 in dda_in (xms32, from c2 to out1, gate on d1b) 10 um wide instead of 0.3 um. The other three S3 switches and the four S3b switches keep 0.3 um, so the demodulator is no longer symmetric and the wide switch puts its channel charge onto out1 at every edge. The 10u is the width of the mirror mains in the same file, the kind of value that is copied by mistake.
 
-The layout script takes every size from cells/dda_in.spice, so `make layout` after the patch draws the wide switch, and the extracted and merged netlists carry it too. The fault entry s3_width in signoff/csa.toml applies the patch, remakes the layout with `make layout`, and expects the project row model_offset (the residual offset of the Python model, at most 60 uV) to fail.
+The layout script takes every size from cells/dda_in.spice, so `make layout` after the patch draws the wide switch, and the extracted and merged netlists carry it too. The fault entry s3_width in signoff/csa.toml applies the patch, remakes the layout with `make layout`, and expects the project row model_offset (the residual offset of the Python model, at most 60 uV) to fail. The row is a figure of the short model_offset bench, which runs the seven edge runs that the offset needs (the demodulator alone, with S1, with S2, the balanced pair at 0 V common mode and port B alone), the static sweeps, out_amp and the offset deck at 0 V common mode. The fault copy therefore runs without the eight amplifier gain cases and the noise deck of the model bench. The runs below were made when the row was still a figure of the model bench.
 
 The first candidate was the same slip on the mirror-swap switch S3b (xms35, from e1 to m1). It crossed the row by less (see Choosing the switch), so S3 was taken.
 
