@@ -45,7 +45,7 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
    * - R7
      - The ripple from a raw offset Vos is 2 Vos abs(1 + Z2/R1) at fchop, 6.6 Vos with a 15 kHz bandwidth. A 1 % mirror mismatch already gives about 3 mVpp, which a bench at nominal matching cannot show.
      - risk to ripple (stretch row)
-     - None in the first cut, because the row is a stretch goal. The case holds: the square wave reaches about 11 Vos peak to peak (each step passes through Cf at once), and the 60 offset samples of the CI run show 2.9 to 72.5 mVpp at zero input.
+     - None in the first cut, because the row is a stretch goal. The case holds: the square wave reaches about 11 Vos peak to peak (each step passes through Cf at once), and the 60 offset samples of the .ci/run of commit 03a5555 show 2.9 to 74.8 mVpp at zero input.
      - doc/records/ripple_mismatch.csv (`make records`), which holds the ripple of every offset sample's waveform beside the model's; the ripple row stays listed as pending
    * - R8
      - During the first 3 us of the supply ramp vdd is below 0.9 V while vref is at 1.5 V. S2 PMOS in an n-well at vdd would be forward-biased by up to 1.5 V.
@@ -140,7 +140,7 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
    * - G3
      - A second copy of the transfer deck for 84 V/V and the 84 V/V ripple over 60 mismatch samples would add about 5,300 core-seconds to a CI run of 7,858.
      - misses the CI budget
-     - One range deck per corner runs the 84 V/V DC step, one burst period and the gsel toggle in both directions. The 84 V/V gain cases run in the gain deck beside the 21 V/V ones, which the model bench already reruns, and the 84 V/V ripple over mismatch is the make target ripple84, whose results are recorded. The model's residual offset has a short bench of its own (model_offset), so the S3 width fault copy no longer reruns the amplifier gain cases. The .ci/run of commit 9340b5a printed 8,988 core-seconds.
+     - One range deck per corner runs the 84 V/V DC step, one burst period and the gsel toggle in both directions. The 84 V/V gain cases run in the gain deck beside the 21 V/V ones, which the model bench already reruns, and the 84 V/V ripple over mismatch is the make target ripple84, whose results are recorded. The model's residual offset has a short bench of its own (model_offset), so the S3 width fault copy no longer reruns the amplifier gain cases. The .ci/run of commit 03a5555 printed 6,756 core-seconds, and an earlier run of the same decks on a slower boot of the machine 8,988.
      - .ci/run prints the summed analysis time, and doc/notes/ci_cost.md keeps a line per deck
    * - G4
      - Any resistance r between R1's foot and the point where chop_fb and tapsel take vref gives a gain error of -r/R1 at 84 V/V, -0.36 % for one 9 ohm via, which a capacitance-only extraction cannot see.

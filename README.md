@@ -38,7 +38,7 @@ The main design choices are these.
 - 100 kHz lies above the 1/f corner of the input pairs and keeps the tap loading by S2, 2 fchop Cgg (R1 || R2) per pair B gate, near 0.06 %.
 - Cf sets the output bandwidth to 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so the amplifier is compensated for nearly unity feedback.
 - Cd is about 85 times the 0.31 pF of a pair B gate and holds the charge that each S2 edge takes from the tap.
-- out_amp uses nested-Miller compensation. C1 (4.5 pF, out to out1) sets the loop crossover near 2 MHz (1.49 to 1.89 MHz in the CI run below), C2 (5.4 pF) splits the two output poles, and Rz (36 kohm) is sized for a left-half-plane zero near 800 kHz that adds phase at the crossover.
+- out_amp uses nested-Miller compensation. C1 (4.5 pF, out to out1) sets the loop crossover near 2 MHz (1.44 to 1.85 MHz in the CI run below), C2 (5.4 pF) splits the two output poles, and Rz (36 kohm) is sized for a left-half-plane zero near 800 kHz that adds phase at the crossover.
 - The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins, from mid-supply crossings of the phase lines, are 3.0 to 3.6 ns at the three corners (doc/notes/clock_edge_timestep.md).
 - out_amp holds out1 at the DC level of the mirror diode node itself, taken through 200 kohm and 26.5 pF (a 30 kHz pole), so that no replica in the bias cell can set the offset. The low-pass keeps the loop signal that the diode node carries out of the reference, which would otherwise cost phase margin at slow.
 - S3 and S3b are 0.3 um wide, the minimum, because the channel charge that they put on out1 and the mirror at each edge sets the mean of the residual offset. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.15 V above saturation at fast (design review case C1). The mirror cascodes sit outside the chopper, and their threshold mismatch reaches the offset through the mains' output conductance.
@@ -68,7 +68,7 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 <!-- results: written by tools/results_table.py from spec/values.csv of a signoff run -->
 
-Figures from the .ci/run of commit 9340b5a in a clean clone on 2026-12-24 (signoff --release on csa, csa_schematic and core: SIGNOFF PASS, every row of csa met and its three faults caught).
+Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (signoff --release on csa, csa_schematic and core: SIGNOFF PASS, every row of csa met and its three faults caught).
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
@@ -105,9 +105,9 @@ Figures from the .ci/run of commit 9340b5a in a clean clone on 2026-12-24 (signo
 
 The offset rows and divider_ratio_84 are worst values over 20 mismatch samples (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. The rows from model_gain_match down are the project's own in signoff/csa.toml, the ones ending in _84 for the 84 V/V range. model_gain_match, model_offset_match and their 84 V/V twins hold the Python model to the transistor figures that the model and model_offset benches measure at the same corner, and model_offset catches the planted switch-width fault. Because the extraction drops part of the switch gate overlap, the schematic is also held to 15 uV at nominal matching in signoff/csa_schematic.toml. The drawn cells alone passed DRC, LVS and their rows in signoff/core.toml (SIGNOFF PASS).
 
-In that run every row of csa was met and the three planted faults were caught: s3_width moved model_offset to 102, 110 and 140 uV at tt, slow and fast, missing_r2_unit moved dc_gain to -1.20 to -1.31 %, and tapsel_polarity moved dc_gain_84 to -75.0 %. The transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 100, 168 and 89 mV at tt, slow and fast, against the 20 mV that the design review asks for. The ripple stretch row is missed at nominal matching, and over the mismatch samples the ripple at zero input reaches 72.5 mVpp at 21 V/V (doc/records/ripple_mismatch.csv) and 214 mVpp at 84 V/V (doc/records/ripple84_mismatch.csv). doc/datasheet.md gives every figure with its minimum, typical and maximum, and signoff/pending lists what is open.
+In that run every row of csa was met and the three planted faults were caught: s3_width moved model_offset to 102, 110 and 140 uV at tt, slow and fast, missing_r2_unit moved dc_gain to -1.20 to -1.31 %, and tapsel_polarity moved dc_gain_84 to -75.0 %. The transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 100, 168 and 89 mV at tt, slow and fast, against the 20 mV that the design review asks for. The ripple stretch row is missed at nominal matching, and over the mismatch samples the ripple at zero input reaches 74.8 mVpp at 21 V/V (doc/records/ripple_mismatch.csv) and 214 mVpp at 84 V/V (doc/records/ripple84_mismatch.csv). doc/datasheet.md gives every figure with its minimum, typical and maximum, and signoff/pending lists what is open.
 
-The same .ci/run took 1,560 s on 8 cores and summed 8,988 core-seconds of ngspice analysis against the 9,000 that a CI run may cost: offset 2,432 s (115 s of it the schematic guard), transfer 2,371 s, range 1,674 s, model 872 s, model_offset 628 s (298 s of it in the S3 width fault copy), gain 404 s, startup 277 s and the rest under 150 s each. The margin is 12 s, while the analysis time of one deck moves by 15 to 25 % from one run of the machine to the next. doc/notes/ci_cost.md keeps the budget per deck and the cuts that were weighed.
+The same .ci/run took 1,169 s on 8 cores and summed 6,756 core-seconds of ngspice analysis against the 9,000 that a CI run may cost: transfer 1,781 s, offset 1,815 s (85 s of it the schematic guard), range 1,199 s, model 700 s, model_offset 471 s (226 s of it in the S3 width fault copy), gain 282 s, startup 235 s and the rest under 120 s each. The analysis time of a deck moves with the machine: an earlier run of the same decks summed 8,988 core-seconds, and a machine as slow as the slowest run seen would exceed the budget. doc/notes/ci_cost.md keeps the budget per deck and the cuts that were weighed.
 
 ## Running
 

@@ -60,36 +60,36 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 ## Electrical characteristics
 
-Figures from the .ci/run of commit 5df4c77 in a clean clone on 2026-12-24 (every configuration SIGNOFF PASS with `--release`). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples.
+Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (every configuration SIGNOFF PASS with `--release`). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain error against 21 V/V | chopped, ±40 mV, common mode 0 and 200 mV | +0.131 % | +0.218 % (0 mV), +0.278 % (200 mV) | +0.290 % | ±0.5 % | extracted |
+| Gain error against 21 V/V | chopped, ±40 mV, common mode 0 and 200 mV | +0.133 % | +0.221 % (0 mV), +0.280 % (200 mV) | +0.292 % | ±0.5 % | extracted |
 | Static gain error | phase-averaged DC sweep, common mode 0 and 200 mV | -0.124 % | -0.021 % (0 mV), +0.040 % (200 mV) | +0.040 % | ±0.5 % (own row) | extracted |
 | INL | ±50 mV, both phases averaged | 0.0021 %FS | 0.0023 %FS | 0.0024 %FS | 0.1 %FS | extracted |
-| Residual input offset, one sample | 0 mV common mode | -2.5 uV | 5.2 uV (mean) | 18.8 uV | | extracted |
-| Residual input offset, abs(mean) + 3 sigma | 20 samples per corner | 17.3 uV (tt) | 17.3 uV | 26.5 uV (fast) | 60 uV | extracted |
-| Residual input offset, nominal matching | | 4.4 uV (slow) | 7.3 uV | 12.3 uV (fast) | 15 uV (own row) | schematic |
-| Offset shift, 0 to 200 mV common mode | every sample | -0.31 uV | | +0.004 uV | ±20 uV | extracted |
-| Phase margin | 10 pF, feedback network with Cf, each static phase | 68.3 deg (slow) | 71.0 deg | 71.0 deg | 55 deg | extracted |
-| Loop unity-gain frequency | same | 1.49 MHz (fast) | 1.69 MHz | 1.89 MHz (slow) | | extracted |
-| Input-referred noise at 100 kHz | .noise of the unchopped path, tt | | 44.0 nV/rtHz | | 60 nV/rtHz | extracted |
-| Folded noise density in the baseband | model | 35.3 nV/rtHz (slow) | 44.0 nV/rtHz | 54.9 nV/rtHz (fast) | | model |
+| Residual input offset, one sample | 0 mV common mode | -2.0 uV | 5.6 uV (mean) | 19.1 uV | | extracted |
+| Residual input offset, abs(mean) + 3 sigma | 20 samples per corner | 17.7 uV (tt) | 17.7 uV | 26.8 uV (fast) | 60 uV | extracted |
+| Residual input offset, nominal matching | | 5.1 uV (slow) | 8.0 uV | 12.9 uV (fast) | 15 uV (own row) | schematic |
+| Offset shift, 0 to 200 mV common mode | every sample | -0.31 uV | | +0.001 uV | ±20 uV | extracted |
+| Phase margin | 10 pF, feedback network with Cf, each static phase | 69.2 deg (slow) | 72.1 deg | 72.1 deg | 55 deg | extracted |
+| Loop unity-gain frequency | same | 1.44 MHz (fast) | 1.64 MHz | 1.85 MHz (slow) | | extracted |
+| Input-referred noise at 100 kHz | .noise of the unchopped path, tt | | 44.1 nV/rtHz | | 60 nV/rtHz | extracted |
+| Folded noise density in the baseband | model | 35.4 nV/rtHz (slow) | 44.0 nV/rtHz | 54.9 nV/rtHz (fast) | | model |
 | Dynamic range, 1 kHz band | model | 86.2 dB (fast) | 88.1 dB | 90.0 dB (slow) | 85 dB (stretch) | model |
 | Supply current | 3.3 V, 27 C, chopping | | 101.3 uA | | 220 uA | extracted |
-| Gain error of the shunt transfer | DC step to +40 mV and 1 kHz burst, into 2 pF | +0.249 % | +0.265 % | +0.275 % | ±1 % | extracted |
-| Burst gain error at 1 kHz | 1 kHz, ±40 mV | -0.139 % | -0.039 % | +0.029 % | | extracted |
-| Start-up | 10 us supply ramp to within 2.1 mV at +40 mV | 70 us (fast) | 80 us | 100 us (slow) | 300 us | extracted |
-| Output ripple, nominal matching | +40 mV, transfer bench | 5.60 mVpp | 5.60 mVpp | 5.73 mVpp | 5 mVpp (stretch, missed) | extracted |
-| Output ripple over mismatch | zero input, last two periods of each offset sample | 2.9 mVpp | | 72.5 mVpp | 5 mVpp (stretch, missed) | extracted |
-| Output step at an S2 edge | +40 mV | 0.71 mV | 0.89 mV | 1.25 mV | | extracted |
+| Gain error of the shunt transfer | DC step to +40 mV and 1 kHz burst, into 2 pF | +0.258 % | +0.269 % | +0.279 % | ±1 % | extracted |
+| Burst gain error at 1 kHz | 1 kHz, ±40 mV | -0.120 % | -0.024 % | +0.041 % | | extracted |
+| Start-up | 10 us supply ramp to within 2.1 mV at +40 mV | 70 us (fast) | 80 us | 90 us (slow) | 300 us | extracted |
+| Output ripple, nominal matching | +40 mV, transfer bench | 5.56 mVpp | 5.56 mVpp | 5.79 mVpp | 5 mVpp (stretch, missed) | extracted |
+| Output ripple over mismatch | zero input, last two periods of each offset sample | 2.9 mVpp | | 74.8 mVpp | 5 mVpp (stretch, missed) | extracted |
+| Output step at an S2 edge | +40 mV | 0.81 mV | 0.98 mV | 1.39 mV | | extracted |
 | Demodulator node spike | c1 and c2 within 100 ns of an edge | 89 mV | 100 mV | 168 mV | 20 mV (design review R3, missed) | extracted |
-| Peak vref pin current in the supply ramp | vref present before vdd | 4.7 uA (slow) | 28.9 uA | 28.9 uA (tt) | 10 uA (design review R8, missed) | extracted |
-| Model against transistors at +40 mV | | -0.0070 %FS | -0.0070 %FS | -0.0027 %FS | ±0.2 %FS | model and extracted |
+| Peak vref pin current in the supply ramp | vref present before vdd | 4.7 uA (slow) | 29.5 uA | 29.5 uA (tt) | 10 uA (design review R8, missed) | extracted |
+| Model against transistors at +40 mV | | -0.0072 %FS | -0.0072 %FS | -0.0028 %FS | ±0.2 %FS | model and extracted |
 
 ### 84 V/V range (gsel high)
 
-Figures from the .ci/run of commit e9ade08 in a clean clone on 2026-12-24, with the same views as above. Minimum and maximum are over tt, slow and fast at nominal matching, and typical is tt. The rows are the project's own in signoff/csa.toml, with the limits of the 21 V/V rows they mirror.
+Figures from the same .ci/run of commit 03a5555, with the same views as above. Minimum and maximum are over tt, slow and fast at nominal matching, and typical is tt. The rows are the project's own in signoff/csa.toml, with the limits of the 21 V/V rows they mirror.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ Figures from the .ci/run of commit e9ade08 in a clean clone on 2026-12-24, with 
 | Range change | gsel toggled at +10 mV, period-averaged output within 2.1 mV | 50 us (84 to 21 V/V, fast) | 60 us down, 80 us up | 90 us (21 to 84 V/V, slow) | 100 us | extracted |
 | Output ripple, nominal matching | +10 mV | 2.11 mVpp | 2.11 mVpp | 2.25 mVpp | 5 mVpp (stretch) | extracted |
 | Output ripple over mismatch | zero input, 20 samples at each corner (make ripple84) | 6.95 mVpp | | 214 mVpp | 5 mVpp (stretch, missed) | extracted |
-| Divider ratio error, abs(mean) + 3 sigma | 20 samples at each corner (CI run of commit 9340b5a) | 0.123 % | 0.123 % | 0.123 % | 0.15 % | schematic |
+| Divider ratio error, abs(mean) + 3 sigma | 20 samples at each corner | 0.123 % | 0.123 % | 0.123 % | 0.15 % | schematic |
 | Selection gate resistance | model bench | 351 ohm (fast) | 374 ohm | 492 ohm (slow) | | schematic |
 | Folded noise density in the baseband | model | 34.7 nV/rtHz (slow) | 43.2 nV/rtHz | 54.1 nV/rtHz (fast) | | model |
 | Dynamic range, 1 kHz band | model, ±12.5 mV full scale | 74.3 dB (fast) | 76.2 dB | 78.1 dB (slow) | | model |
@@ -111,13 +111,13 @@ Figures from the .ci/run of commit e9ade08 in a clean clone on 2026-12-24, with 
 
 The 84 V/V gain error sits about 0.06 % below the 21 V/V one, because the tap loading by S2 falls with the 2.47 kohm source resistance of the one-unit tap (0.019 % against 0.067 % at tt in the model). The input-referred offset, noise and linearity are those of the 21 V/V range, since the pairs, the choppers and the demodulator are shared. Six mismatch samples at tt gave a residual offset sigma of 4.74 uV at 21 V/V and 4.98 uV at 84 V/V with the same seeds (offset and offset84 decks, 2026-12-24), which six samples cannot tell apart. The burst of the range deck reads 0.39 to 0.46 % below its step, as the burst of the transfer bench does at 21 V/V (0.29 % at tt), which is about what a first-order lag of 11 to 14 us takes from a 1 kHz amplitude. The range deck fits its only burst period, start included.
 
-The raw-offset ripple grows with the range. A step of the raw offset at the tap moves the Cf node four units up by four times the step, and the string relaxes through the 80 units above it, so a raw offset Vos returns as about 43 Vos peak to peak at 84 V/V, against about 11 Vos at 21 V/V (model at tt, with the parameters of the model bench in the CI run of commit 9340b5a). At nominal matching only the edge kick remains (2.1 to 2.3 mVpp), but over mismatch every sample misses 5 mVpp (doc/records/ripple84_mismatch.csv, where the model reads 5 to 37 % above the transistors). Until the ripple-reduction loop lands, your ADC must average whole chopping periods (10 us) in this range.
+The raw-offset ripple grows with the range. A step of the raw offset at the tap moves the Cf node four units up by four times the step, and the string relaxes through the 80 units above it, so a raw offset Vos returns as about 43 Vos peak to peak at 84 V/V, against about 11 Vos at 21 V/V (model at tt, with the parameters of the model bench in the CI run of commit 03a5555). At nominal matching only the edge kick remains (2.1 to 2.3 mVpp), but over mismatch every sample misses 5 mVpp (doc/records/ripple84_mismatch.csv, where the model reads 5 to 37 % above the transistors). Until the ripple-reduction loop lands, your ADC must average whole chopping periods (10 us) in this range.
 
 The drawn input stage alone passes DRC and LVS and its own rows in signoff/core.toml: S1 and S2 on-resistance, and an open-loop gmA/gmB - 1 of -0.135 to +0.031 % (limit ±0.15 %).
 
 ## Typical curves
 
-The plots are made by tools/plots.py (`make plots`) from the run folders of the .ci/run of commit 5df4c77. The transfer, INL, offset, loop and noise plots come from the amplifier with the extracted input stage and the other cells as schematics.
+The plots are made by tools/plots.py (`make plots`) from the run folders of the .ci/run of commit 03a5555. The transfer, INL, offset, loop and noise plots come from the amplifier with the extracted input stage and the other cells as schematics.
 
 ![Transfer of a DC step and a 1 kHz burst at tt](plots/transfer.png)
 
@@ -148,27 +148,27 @@ The model bench of the same CI run gave these terms (nominal matching, extracted
 | Term | tt | slow | fast |
 |---|---|---|---|
 | gmA/gmB - 1, static, balanced sweep at 0 V | -0.024 % | -0.015 % | -0.126 % |
-| gmA/gmB - 1, chopped, 0 mV common mode | +0.132 % | +0.143 % | +0.059 % |
-| Tap loading, 2 fchop Cgg (R1 \|\| R2) | +0.064 % | +0.071 % | +0.058 % |
-| Capacitance that S2 takes from the tap per edge and volt | 336 fF | 342 fF | 335 fF |
+| gmA/gmB - 1, chopped, 0 mV common mode | +0.131 % | +0.142 % | +0.059 % |
+| Tap loading, 2 fchop Cgg (R1 \|\| R2) | +0.067 % | +0.074 % | +0.061 % |
+| Capacitance that S2 takes from the tap per edge and volt | 337 fF | 340 fF | 338 fF |
 | Loop gain at DC | 121 dB | 118 dB | 113 dB |
-| Gain error, model, 0 and 200 mV | +0.196, +0.251 % | +0.214, +0.260 % | +0.118, +0.268 % |
-| Gain error, transistors, 0 and 200 mV | +0.218, +0.278 % | +0.228, +0.277 % | +0.131, +0.290 % |
+| Gain error, model, 0 and 200 mV | +0.198, +0.253 % | +0.217, +0.263 % | +0.120, +0.271 % |
+| Gain error, transistors, 0 and 200 mV | +0.221, +0.280 % | +0.231, +0.280 % | +0.133, +0.292 % |
 | Model less transistors, worse common mode | -0.027 % | -0.016 % | -0.021 % |
-| Net charge per edge: S1, S2, S3 and S3b | -0.32, +0.05, +3.35 fC | -0.16, +0.03, +3.77 fC | -0.30, +0.10, +4.05 fC |
-| Residual offset from S1, S2, S3 and S3b | -0.70, +0.10, +7.35 uV | -0.31, +0.07, +7.50 uV | -0.79, +0.26, +10.80 uV |
-| Residual offset, model and transistors | 6.75, 5.46 uV | 7.25, 4.78 uV | 10.31, 8.47 uV |
-| White noise floor and 1/f corner of the unchopped path | 38.3 nV/rtHz, 28.8 kHz | 30.3 nV/rtHz, 32.2 kHz | 48.4 nV/rtHz, 24.2 kHz |
+| Net charge per edge: S1, S2, S3 and S3b | -0.31, +0.21, +3.35 fC | -0.15, +0.27, +3.76 fC | -0.30, +0.22, +4.05 fC |
+| Residual offset from S1, S2, S3 and S3b | -0.69, +0.47, +7.35 uV | -0.30, +0.55, +7.49 uV | -0.79, +0.59, +10.80 uV |
+| Residual offset, model and transistors at 0 V (model_offset bench) | 7.13, 5.83 uV | 7.73, 5.23 uV | 10.64, 8.81 uV |
+| White noise floor and 1/f corner of the unchopped path | 38.3 nV/rtHz, 28.7 kHz | 30.4 nV/rtHz, 32.0 kHz | 48.4 nV/rtHz, 24.1 kHz |
 | INL, model (transistors above) | 0.0023 %FS | 0.0024 %FS | 0.0034 %FS |
-| Ripple at +40 mV, model (transistors above) | 7.25 mVpp | 7.31 mVpp | 7.84 mVpp |
-| Output at +40 mV, model and transistors | 0.84178, 0.84193 V | 0.84194, 0.84200 V | 0.84120, 0.84125 V |
-| Agreement at +40 mV | -0.0070 %FS | -0.0031 %FS | -0.0027 %FS |
+| Ripple at +40 mV, model (transistors above) | 7.32 mVpp | 7.44 mVpp | 7.92 mVpp |
+| Output at +40 mV, model and transistors | 0.84180, 0.84196 V | 0.84197, 0.84204 V | 0.84122, 0.84128 V |
+| Agreement at +40 mV | -0.0072 %FS | -0.0032 %FS | -0.0028 %FS |
 
 The model covers both ranges. `amplifier.range_parameters` sets the divider, the tap source resistance, the selection gate resistance and the edge kick of a range, so every term above is computed at 84 V/V as well. The tap noise term is exchanged for that of the one-unit tap, 4kT Re Z of the string at the tap plus the gate. The model bench measures R1 and R2 at both taps (2.50 and 207.3 kohm at the 84 V/V tap at tt), the gate resistance with gsel low and high, and the edge kick at +10 mV in the 84 V/V range. In the same CI run the model's 84 V/V gain error lay within 0.014 % of the transistors' (row model_gain_match_84) and its output at +10 mV within 0.015 %FS (row model_agreement_84) at every corner.
 
-The model shows where the gain error comes from. The static pair ratio is set slightly below 1, the tap loading adds about 0.06 %, and chopping adds +0.16 to +0.19 % to the pair ratio, which is the term left (doc/notes/gain_centring.md). The residual offset is almost entirely the net charge of the S3 and S3b group. At nominal matching the model's ripple is the edge kick alone (charge swing over C1), which reads about 30 % above the transfer bench. The model's offset reads 1.3 to 2.5 uV above the transistors'. The block runs hold out1 at a fixed level, while in the amplifier out_amp lets it move at each edge, and the difference was not looked into further.
+The model shows where the gain error comes from. The static pair ratio is set slightly below 1, the tap loading adds 0.06 to 0.07 %, and chopping adds +0.16 to +0.19 % to the pair ratio, which is the term left (doc/notes/gain_centring.md). The residual offset is almost entirely the net charge of the S3 and S3b group. At nominal matching the model's ripple is the edge kick alone (charge swing over C1), which reads 28 to 40 % above the transfer bench. The model's offset reads 1.3 to 2.5 uV above the transistors'. The block runs hold out1 at a fixed level, while in the amplifier out_amp lets it move at each edge, and the difference was not looked into further.
 
-The ripple record shows the risk of review case R7: with mismatch, the raw offset of a static phase is 0.17 to 5.9 mV, and it returns as a square wave of 2 Vos (1 + (R2/R1) tanh(1/(4 fchop R2 Cf))), about 11 Vos peak to peak. The model reproduces the transistors' zero-input ripple of the 60 samples within 28 %, and no sample meets the 5 mVpp stretch row. Your ADC must therefore average over whole chopping periods (10 us) or filter at 100 kHz.
+The ripple record shows the risk of review case R7: with mismatch, the raw offset of a static phase is 0.17 to 5.9 mV, and it returns as a square wave of 2 Vos (1 + (R2/R1) tanh(1/(4 fchop R2 Cf))), about 11 Vos peak to peak. The model reproduces the transistors' zero-input ripple of the 60 samples within 31 %, and no sample meets the 5 mVpp stretch row. Your ADC must therefore average over whole chopping periods (10 us) or filter at 100 kHz.
 
 model/records.py (`make records`) writes the records that are too long for CI from the same run: the model's INL curve (doc/records/inl_curve.csv), the noise spectrum with its folded density (doc/records/noise_spectrum.csv), and the model's ripple for every offset mismatch sample (doc/records/ripple_mismatch.csv, review case R7).
 
@@ -178,9 +178,9 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 **Cf across R2.** Cf = 53 pF (eight 6.6 pF units) sets the output bandwidth to 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple, which a raw offset Vos turns into 2 Vos |1 + Z2/R1| = 6.5 Vos peak to peak at 100 kHz. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so out_amp is compensated for nearly unity feedback.
 
-**Cd.** Cd = 26.5 pF from the tap to vref is about 80 times the 0.34 pF that S2 and a pair B gate take from the tap at each edge (model bench). It holds the charge that each S2 edge takes from the tap, so the step at out stays at 0.71 to 1.25 mV (transfer bench of the CI run). Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
+**Cd.** Cd = 26.5 pF from the tap to vref is about 80 times the 0.34 pF that S2 and a pair B gate take from the tap at each edge (model bench). It holds the charge that each S2 edge takes from the tap, so the step at out stays at 0.81 to 1.39 mV (transfer bench of the CI run). Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
 
-**Nested-Miller compensation with a zero resistor.** C1 = 4.5 pF from out to out1 sets the loop crossover near 2 MHz with the 100 uS of pair B and the 2/3 feedback factor (1.49 to 1.89 MHz in the loop bench of the CI run). C2 = 5.4 pF splits the poles of n2 and out, and Rz = 36 kohm puts a left-half-plane zero near 800 kHz that adds phase at the crossover and damps the pole pair that Cf in series with Cd pulls down (Chan, Ng and Zhang, "A CMOS Chopper-Stabilized Differential Difference Amplifier for Biomedical Integrated Circuits", Sections II and III).
+**Nested-Miller compensation with a zero resistor.** C1 = 4.5 pF from out to out1 sets the loop crossover near 2 MHz with the 100 uS of pair B and the 2/3 feedback factor (1.44 to 1.85 MHz in the loop bench of the CI run). C2 = 5.4 pF splits the poles of n2 and out, and Rz = 36 kohm puts a left-half-plane zero near 800 kHz that adds phase at the crossover and damps the pole pair that Cf in series with Cd pulls down (Chan, Ng and Zhang, "A CMOS Chopper-Stabilized Differential Difference Amplifier for Biomedical Integrated Circuits", Sections II and III).
 
 **Demodulator and mirror-swap switches.** S3 and S3b are 0.3 um wide, the minimum, with L = 0.5 um for the gate rating. Their channel charge per edge sets the mean of the residual offset, which the model shows as the S3 and S3b group. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.15 V above saturation at fast (design review case C1). S3 and S3b take overlapping phases (make before break) that enclose every S1 and S2 edge, so no folding node floats.
 
@@ -212,9 +212,9 @@ These items are open in signoff/pending. None is a row of the specification that
 |---|---|---|
 | Ripple over mismatch at 84 V/V | 6.95 to 214 mVpp at zero input, every one of 60 samples | 5 mVpp |
 | 21 V/V gain error margin | 0.002 to 0.003 % less than before tapsel | kept or improved |
-| Ripple stretch row | 5.60 to 5.73 mVpp at nominal matching, 2.9 to 72.5 mVpp over the mismatch samples at zero input | 5 mVpp |
+| Ripple stretch row | 5.56 to 5.79 mVpp at nominal matching, 2.9 to 74.8 mVpp over the mismatch samples at zero input | 5 mVpp |
 | Demodulator node spike | 89 to 168 mV | 20 mV (design review R3) |
-| Peak vref pin current during the supply ramp | up to 28.9 uA at the corners, 51 uA at slow and cold with 3.6 V | 10 uA (design review R8) |
+| Peak vref pin current during the supply ramp | up to 29.5 uA at the corners, 51 uA at slow and cold with 3.6 V | 10 uA (design review R8) |
 | Gain centring | +0.13 to +0.29 % | ±0.1 % |
 | Open-loop gm ratio of dda_in at the crossing of fast transistors and slow passives | -0.353 % | ±0.15 % |
 | Extracted offset | reads low, because the extraction drops most of the S3 and S3b gate overlap, so the schematic row stands in | |

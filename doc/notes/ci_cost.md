@@ -4,44 +4,44 @@ One CI run may cost at most 9,000 core-seconds of ngspice analysis, so that it e
 
 ## Budget per deck
 
-The figures are analysis seconds from the .ci/run of commit 9340b5a in a clean clone on 8 cores (1,560 s of wall time), with the 84 V/V range in CI, the extracted input stage (fingers merged), the model bench covering both ranges and the model's residual offset on its own short bench.
+The figures are analysis seconds from the .ci/run of commit 03a5555 in a clean clone on 8 cores (1,169 s of wall time), with the 84 V/V range in CI, the extracted input stage (fingers merged), the model bench covering both ranges and the model's residual offset on its own short bench.
 
 | Deck | Runs per CI | Seconds per run | Core-seconds | Budget |
 |---|---|---|---|---|
-| offset, 20 samples at each corner, 47.5 us per common mode | 60 | 32.6 to 46.3 | 2,316 | 4,200 |
-| transfer | 3 | 761 to 849 | 2,371 | 2,100 |
-| range (84 V/V step, one burst period, gsel toggles) | 3 | 533 to 594 | 1,674 | shares the margin |
-| model bench, both ranges (block decks, gain and noise decks) | 3 | 273 to 317 | 872 | 600 |
-| model_offset (seven edge runs, static, out_amp, offset deck at 0 V) | 3 | 102 to 115 | 330 | shares the model budget |
-| fault s3_width, model_offset in the fault copy | 3 | 96 to 106 | 298 | 600 (all faults) |
-| gain, both ranges (8 cases) | 3 | 127 to 144 | 404 | 450 |
-| startup | 3 | 89 to 95 | 277 | 450 |
-| inl, both ranges, and its two fault copies (missing_r2_unit, tapsel_polarity) | 9 | 11 to 25 | 141 | 150 |
-| offset84, nominal matching | 3 | 42 to 47 | 134 | shares the margin |
-| csa_schematic offset at nominal matching | 3 | 35 to 44 | 115 | 150 |
-| supply, loop, noise, divider | 65 | 0 to 20 | 40 | 50 |
-| core benches | 9 | 0 to 7 | 15 | 50 |
-| whole run | | | 8,988 | 9,000 |
+| offset, 20 samples at each corner, 47.5 us per common mode | 60 | 24.0 to 34.9 | 1,730 | 4,200 |
+| transfer | 3 | 568 to 639 | 1,781 | 2,100 |
+| range (84 V/V step, one burst period, gsel toggles) | 3 | 382 to 436 | 1,199 | shares the margin |
+| model bench, both ranges (block decks, gain and noise decks) | 3 | 221 to 254 | 700 | 600 |
+| model_offset (seven edge runs, static, out_amp, offset deck at 0 V) | 3 | 75 to 90 | 245 | shares the model budget |
+| fault s3_width, model_offset in the fault copy | 3 | 71 to 81 | 226 | 600 (all faults) |
+| gain, both ranges (8 cases) | 3 | 89 to 101 | 282 | 450 |
+| startup | 3 | 65 to 89 | 236 | 450 |
+| inl, both ranges, and its two fault copies (missing_r2_unit, tapsel_polarity) | 9 | 8 to 22 | 117 | 150 |
+| offset84, nominal matching | 3 | 36 to 41 | 113 | shares the margin |
+| csa_schematic offset at nominal matching | 3 | 27 to 30 | 85 | 150 |
+| supply, loop, noise, divider | 65 | 0 to 17 | 35 | 50 |
+| core benches | 9 | 0 to 4 | 9 | 50 |
+| whole run | | | 6,756 | 9,000 |
 
-The run is 12 core-seconds within its budget. On a 2-core machine the simulations take about 75 minutes of CI's 120.
+The run is 2,244 core-seconds within its budget. The same decks summed 8,988 core-seconds in a .ci/run on 2026-12-24 on an earlier boot of the machine, with the same figures in every row; that work was committed again as commits 2c04b82 to 03a5555 after its first commits were lost. On a 2-core machine the simulations take about 60 to 75 minutes of CI's 120.
 
 ## Spread from run to run
 
-The same deck takes a different analysis time from one run of the machine to the next, so the sum moves by more than the margin.
+The same deck takes a different analysis time from one run of the machine to the next, so the sum moves by more than the margin that a slow run leaves.
 
 | Deck | Points at tt | Run | Analysis time |
 |---|---|---|---|
-| gain deck (as the model bench runs it) | 26,575 | alone, at commit 0ef49cd on an earlier boot of the machine | 97.9 s |
-| gain | 26,575 | alone, `signoff sim signoff/csa.toml gain --corner tt` at commit 0ef49cd | 120.9 s |
-| gain | | .ci/run of commit e9ade08, three corners | 156 to 178 s |
-| gain | | .ci/run of commit 9340b5a, three corners | 127 to 144 s |
-| transfer | 179,184 | alone, `signoff sim signoff/csa.toml transfer --corner tt` at commit 0ef49cd | 680 s |
-| transfer | | .ci/run of commit e9ade08, three corners | 784 to 859 s |
-| transfer | | .ci/run of commit 9340b5a, three corners | 761 to 849 s |
-| offset, nominal matching | 7,538 | alone, at commit 0ef49cd | 33.7 s |
-| offset, nominal matching | 7,538 | eight copies at once, at commit 0ef49cd | 31.7 to 33.5 s each |
+| gain | 26,575 | alone, `signoff sim signoff/csa.toml gain --corner tt` on an earlier boot, 2026-12-24 | 120.9 s |
+| gain | 26,575 | alone, `signoff sim signoff/csa.toml gain --corner tt` at commit 6d8f505 with the work of commits 2c04b82 to 03a5555 uncommitted, 2026-12-25 | 89.5 s |
+| gain | | .ci/run of 2026-12-24 on an earlier boot, three corners | 127 to 144 s |
+| gain | | .ci/run of commit 03a5555, three corners | 89 to 101 s |
+| transfer | 179,184 | alone, on an earlier boot, 2026-12-24 | 680 s |
+| transfer | | .ci/run of 2026-12-24 on an earlier boot, three corners | 761 to 849 s |
+| transfer | | .ci/run of commit 03a5555, three corners | 568 to 639 s |
+| offset, nominal matching | 7,538 | alone, on an earlier boot, 2026-12-24 | 33.7 s |
+| offset, nominal matching | 7,538 | eight copies at once, on an earlier boot, 2026-12-24 | 31.7 to 33.5 s each |
 
-Eight decks at once ran as fast as one, so the parallel runs of signoff alone do not explain the spread. A run of the machine as slow as the one of commit e9ade08 would sum about 9,900 core-seconds with the decks of commit 9340b5a.
+Eight decks at once ran as fast as one, so the parallel runs of signoff alone do not explain the spread, which comes with the boot of the machine. Another run of the machine, on 2026-12-24, took 156 to 178 s for the gain deck at the three corners, 1.6 to 1.8 times this run's. If every deck slowed that much, the decks of commit 03a5555 would sum about 11,000 to 12,000 core-seconds, over the budget, and on a 2-core machine that slow the simulations would take about 95 minutes of CI's 120. The budget is met on a machine as fast as the one of commit 03a5555 or the earlier run of 2026-12-24, not on every machine.
 
 ## Where the 84 V/V range went
 

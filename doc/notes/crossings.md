@@ -32,7 +32,7 @@ The S2 on-resistance at fast and 3.0 V (3953 ohm) is within 2 % of its 4000 ohm 
 
 ## Gain and loop in both ranges
 
-The gain and loop decks run both ranges since the second gain range was added, and they were run once more at the four crossings by `CSA_BENCHES="gain loop" CORE_BENCHES=" " tools/crossings.sh` on 2026-12-24 (commit 699c837 with the 84-unit string and tapsel, nominal matching, extracted input stage). Every run reached its end.
+The gain and loop decks run both ranges since the second gain range was added, and they were run once more at the four crossings by `CSA_BENCHES="gain loop" CORE_BENCHES=" " tools/crossings.sh` on 2026-12-24 (an uncommitted working copy of the 84 V/V range with the 84-unit string and tapsel, nominal matching, extracted input stage). Every run reached its end.
 
 | Bench, figure | Limit | cold_high | hot_low | fast_mos_slow_passives | slow_mos_fast_passives |
 |---|---|---|---|---|---|

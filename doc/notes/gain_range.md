@@ -10,7 +10,7 @@ The string now takes about 0.1 mm2, thirty times the 21-unit string of 2 x 77 um
 
 ## Divider alone over mismatch
 
-`signoff sim signoff/csa.toml divider --corner tt --samples 20` ran the string alone (benches/divider.sp, out held at 2.55 V) at tt on 2026-12-24, commit 7644095. The same deck holds the project row divider_ratio_84 (|mean| + 3 sigma within ±0.15 %) at every corner in CI.
+`signoff sim signoff/csa.toml divider --corner tt --samples 20` ran the string alone (benches/divider.sp, out held at 2.55 V) at tt, first on an uncommitted working copy on 2026-12-24 and again at commit 03a5555 on 2026-12-25 with the same figures. The same deck holds the project row divider_ratio_84 (|mean| + 3 sigma within ±0.15 %) at every corner in CI.
 
 | Ratio error | Mean | Sigma | Smallest | Largest | abs(mean) + 3 sigma |
 |---|---|---|---|---|---|
@@ -21,9 +21,9 @@ The first eight samples at the 84 V/V tap read -0.055, +0.011, -0.056, +0.022, +
 
 ## Selection gate
 
-No divider current flows through a tapsel gate. Only the charge that S2 takes from the tap at each edge does, so the gate's resistance Rtg adds 2 fchop Cgg Rtg to the gain. The plan gave 4 fchop Cgg Rtg, but a scratch deck at tt with 20 kohm in series with the tap input of chop_fb moved the out1 current by 1.93 fchop Cgg R, because the charge that passes the gate is the same charge that the tap loading counts. Scratch decks of tapsel alone (1 uA through the selected gate at 1.5 V, 2026-12-24) gave Rtg of 374 ohm at tt, 492 ohm at slow and 514 ohm with fast transistors at 105 C and 3.0 V, so the term is at most 0.003 % with the 0.31 pF of a pair B gate. The model bench measures Rtg in both ranges at each corner (rtg_ohm). A first cut with half the width gave a 21 V/V gain error of 0.283 % at tt (`signoff sim` of the gain bench, commit 7644095), against 0.278 % with the 21-unit string in the CI run of commit 5df4c77, and the gates were widened to 8 um (NMOS) and 12 um (PMOS) to halve that step.
+No divider current flows through a tapsel gate. Only the charge that S2 takes from the tap at each edge does, so the gate's resistance Rtg adds 2 fchop Cgg Rtg to the gain. The plan gave 4 fchop Cgg Rtg, but a scratch deck at tt with 20 kohm in series with the tap input of chop_fb moved the out1 current by 1.93 fchop Cgg R, because the charge that passes the gate is the same charge that the tap loading counts. Scratch decks of tapsel alone (1 uA through the selected gate at 1.5 V, 2026-12-24) gave Rtg of 374 ohm at tt, 492 ohm at slow and 514 ohm with fast transistors at 105 C and 3.0 V, so the term is at most 0.003 % with the 0.31 pF of a pair B gate. The model bench measures Rtg in both ranges at each corner (rtg_ohm). A first cut with half the width gave a 21 V/V gain error of 0.283 % at tt (`signoff sim` of the gain bench on an uncommitted working copy), against 0.278 % with the 21-unit string in the CI run of commit 5df4c77, and the gates were widened to 8 um (NMOS) and 12 um (PMOS) to halve that step.
 
-The tapsel PMOS sit in the well at vref with the S2 PMOS (design review G5). `tools/startup84.sh` ran the start-up bench in the 84 V/V range at +10 mV with gsel ramped up with the supply, on 2026-12-24 (commit 699c837, extracted input stage).
+The tapsel PMOS sit in the well at vref with the S2 PMOS (design review G5). `tools/startup84.sh` ran the start-up bench in the 84 V/V range at +10 mV with gsel ramped up with the supply, on 2026-12-24 (an uncommitted working copy of the 84 V/V range, extracted input stage).
 
 | Corner | Settling within 2.1 mV | Peak vref pin current, first 3 us |
 |---|---|---|
@@ -31,4 +31,4 @@ The tapsel PMOS sit in the well at vref with the S2 PMOS (design review G5). `to
 | slow | 120 us | 4.7 uA |
 | fast | 90 us | 22.4 uA |
 
-The peak current is the same as in the 21 V/V range (28.9 uA at tt in the CI run of commit 5df4c77, 29.5 uA in that of commit e9ade08), so it comes from out_amp's reference low-pass during the ramp (design review C2) and not from the string or tapsel. It is still above the 10 uA of design review R8 and stays listed.
+The peak current is the same as in the 21 V/V range (28.9 uA at tt in the CI run of commit 5df4c77, 29.5 uA in that of commit 03a5555), so it comes from out_amp's reference low-pass during the ramp (design review C2) and not from the string or tapsel. It is still above the 10 uA of design review R8 and stays listed.

@@ -72,4 +72,4 @@ On tt sample 2 (17.49 uV from the short bench) a 300 us run with no cancel gave 
 
 ## Shorter offset runs
 
-With the 84 V/V range in CI the summed analysis time came close to its 9,000 core-second budget, so the run per common mode was cut from 52.5 to 47.5 us. The case rests on one run of the 60 mismatch samples at 62.5 us per common mode (`signoff sim signoff/csa.toml offset --samples 20 --corner tt,slow,fast` on a copy of commit c54f4f2 with the longer runs, 2026-12-24), whose waveforms were cut at shorter lengths and reduced by the bench's own extrapolation. Over the 120 runs (60 samples, two common modes) the two extrapolations disagreed by at most 0.098 uV at 47.5 us, 0.048 uV at 52.5 us and 0.017 uV at 62.5 us, against the 0.2 uV that the bench allows, and the 47.5 us estimates lay within 0.021 uV of the 62.5 us ones. At 42.5 us 25 runs disagreed by more than 0.1 uV and the worst by 0.30 uV, so 47.5 us is the shortest length that keeps twice the tolerance in hand.
+With the 84 V/V range in CI the summed analysis time came close to its 9,000 core-second budget, so the run per common mode was cut from 52.5 to 47.5 us. The case rests on one run of the 60 mismatch samples at 62.5 us per common mode (`signoff sim signoff/csa.toml offset --samples 20 --corner tt,slow,fast` on an uncommitted working copy of the 84 V/V range with the longer runs, 2026-12-24), whose waveforms were cut at shorter lengths and reduced by the bench's own extrapolation. Over the 120 runs (60 samples, two common modes) the two extrapolations disagreed by at most 0.098 uV at 47.5 us, 0.048 uV at 52.5 us and 0.017 uV at 62.5 us, against the 0.2 uV that the bench allows, and the 47.5 us estimates lay within 0.021 uV of the 62.5 us ones. At 42.5 us 25 runs disagreed by more than 0.1 uV and the worst by 0.30 uV, so 47.5 us is the shortest length that keeps twice the tolerance in hand.
