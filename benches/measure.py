@@ -259,8 +259,9 @@ def bench_inl(folder):
 # Final value of a geometric settling from its last whole-period averages
 # The loop settles by a near-constant ratio per chopping period, so Aitken's extrapolation of three
 # successive averages gives the final value. Two overlapping triples must agree within tolerance. A
-# triple whose two steps both lie within tolerance has settled already, and its last average stands
-# even where a wobble of the period means breaks the ratio test.
+# triple whose two steps alternate in sign and both lie within tolerance is a settled wobble, which
+# brackets the final value, so its last average stands. Steps of one sign that shrink slowly still
+# fail, because their tail can exceed the tolerance.
 def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
     averages = [period_average(t, v, t[-1] - k * period, 1, period) for k in (3, 2, 1, 0)]
     estimates = []
@@ -271,7 +272,7 @@ def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
             continue
         ratio = step / previous
         if not 0 < ratio < 0.8:
-            if abs(step) < tolerance and abs(previous) < tolerance:
+            if ratio < 0 and abs(step) < tolerance and abs(previous) < tolerance:
                 estimates.append(last)
                 continue
             raise MeasureError(f"not a settling: successive period averages change by a ratio of {ratio:.3f}")

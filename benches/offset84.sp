@@ -48,8 +48,9 @@ set wr_singlescale
 set wr_vecnames
 
 * run each common mode from its own cancelled start
-* Each run lasts one chopping period longer than at 21 V/V. Mismatch samples start up to 65 uV from
-* their settled offset, and at 52.5 us their two extrapolations came within 0.01 uV of the 0.2 uV limit.
+* Each run lasts longer than at 21 V/V. Over the 60 mismatch samples of make ripple84 at commit 03a5555
+* the two extrapolations disagreed by up to 0.196 uV with the runs cut at 52.5 us, 0.075 uV at 57.5 us
+* and 0.033 uV at 62.5 us, against the 0.2 uV limit.
 save v(out) v(vref)
 alter vcm dc = 0
 tran 0.1n 1n

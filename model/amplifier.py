@@ -187,8 +187,9 @@ def raw_offset(p):
 # The output then moves towards the DC gain with the time constant Ru Cf of the units above the node
 # for half a period, so the square wave reaches 2 Vos (k + (1 + R2/R1 - k) tanh(1 / (4 fchop Ru Cf)))
 # peak to peak. That is about 11 Vos at 21 V/V, where k = 1 and Ru = R2, and 43 Vos at 84 V/V, where
-# k = 4. The step leaves out the charge of Cd, which raises k by Cd/Cf. The tt string behind an ideal
-# loop gives 12.2 Vos and 46.5 Vos, so the model is 12 % and 7 % low.
+# k = 4. The step leaves out the charge of Cd, which raises k by Cd/Cf. A scratch deck of the tt string
+# behind an op-amp of 60 dB and 10 MHz gave 12.0 and 43.3 Vos (2026-12-25), so the model reads 10 %
+# low at 21 V/V and within 1 % at 84 V/V. Behind 80 dB and 1 GHz the 21 V/V string gave 12.4 Vos.
 # Each edge also kicks out1 by its charge swing, which the outer Miller capacitor C1 passes to out.
 def square_ripple_pp(p, raw):
     step = cf_node_ohm(p) / p["r1_ohm"]

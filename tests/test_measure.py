@@ -371,6 +371,17 @@ def test_extrapolated_average_settled_wobble():
         measure.extrapolated_average(t, 2e-3 + 5 * wobble, 1e-6)
 
 
+# A slow settling of one sign with steps below the tolerance has not settled: at a ratio of 0.9 its
+# tail is nine times its last step
+def test_extrapolated_average_slow_tail():
+    t = np.linspace(0, 42.5e-6, 8501)
+    tail = np.exp(-t / (-PERIOD / math.log(0.9)))
+    averages = [measure.period_average(t, tail, t[-1] - k * PERIOD, 1, PERIOD) for k in (1, 0)]
+    v = 2e-3 + 0.5e-6 * tail / (averages[0] - averages[1])
+    with pytest.raises(MeasureError, match="not a settling"):
+        measure.extrapolated_average(t, v, 1e-6)
+
+
 # Geometric settling with a square chopping ripple on top
 def settling_run(final, start, ratio=0.42, stop=52.5e-6, ripple=2e-3):
     t = np.linspace(0, stop, 21001)
