@@ -10,6 +10,8 @@ CLOCK_START = 1e-6
 GAIN = 21.0
 GAIN_HIGH = 84.0
 SPAN = 2.1
+RIPPLE_LIMIT = 5e-3
+RELEASE = 60e-9
 
 
 class MeasureError(Exception):
@@ -262,8 +264,9 @@ def bench_inl(folder):
 # triple whose two steps alternate in sign and both lie within tolerance is a settled wobble, which
 # brackets the final value, so its last average stands. Steps of one sign that shrink slowly still
 # fail, because their tail can exceed the tolerance.
-def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
-    averages = [period_average(t, v, t[-1] - k * period, 1, period) for k in (3, 2, 1, 0)]
+def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD, end=None):
+    end = t[-1] if end is None else end
+    averages = [period_average(t, v, end - k * period, 1, period) for k in (3, 2, 1, 0)]
     estimates = []
     for first, middle, last in (averages[0:3], averages[1:4]):
         step, previous = last - middle, middle - first
@@ -283,17 +286,38 @@ def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
 
 
 # Settled offset of one common mode, from a cancelled start
-def offset_level(folder, common, gain=GAIN):
+def offset_level(folder, common, gain=GAIN, end=None):
     table = read_table(os.path.join(folder, f"offset_{common}.txt"))
     t = column(table, "time")
-    return extrapolated_average(t, column(table, "vout") / gain, 0.2e-6)
+    return extrapolated_average(t, column(table, "vout") / gain, 0.2e-6, end=end)
+
+
+# Time from the release of the ripple loop until the ripple over two periods stays within the limit
+# A run that ends above the limit has not shown its settling, so it reads NOT_SETTLED.
+NOT_SETTLED = 1.0
+
+
+def settle_below(t, v, limit, release=0.0, stop=None, period=CHOP_PERIOD):
+    stop = t[-1] if stop is None else stop
+    ends = np.arange(release + 2 * period, stop + 1e-12, period / 2)
+    if len(ends) == 0:
+        raise MeasureError("run too short for a two-period ripple")
+    above = [end for end in ends if ripple_pp(t, v, end, 2, period) > limit]
+    if not above:
+        return 0.0
+    if above[-1] >= ends[-1]:
+        return NOT_SETTLED
+    return float(above[-1] - release)
 
 
 # Offset bench: shorted input at two common modes, each run from a cancelled start
-def bench_offset(folder, gain=GAIN):
+# A hold time marks a run whose 200 mV common mode goes on past the hold with the ripple loop released,
+# for a loop time in the 21 V/V range and then as long again less ten microseconds in the 84 V/V range.
+# The 0 mV run, with the loop in reset, gives the ripple without the loop.
+def bench_offset(folder, gain=GAIN, hold=None, loop=35e-6):
     offsets = []
     for common in ("cm0", "cm200"):
-        final, last = offset_level(folder, common, gain)
+        final, last = offset_level(folder, common, gain, end=hold if common == "cm200" else None)
         print(f"{common}: offset {final * 1e6:.3f} uV, last period {last * 1e6:.3f} uV")
         offsets.append(final)
     figure("offset_uv", offsets[0] * 1e6)
@@ -301,7 +325,22 @@ def bench_offset(folder, gain=GAIN):
     figure("offset_worst_uv", max(offsets, key=abs) * 1e6)
     figure("shift_uv", (offsets[1] - offsets[0]) * 1e6)
     table = read_table(os.path.join(folder, "offset_cm0.txt"))
-    figure("ripple_mvpp", ripple_pp(column(table, "time"), column(table, "vout"), column(table, "time")[-1], 2) * 1e3)
+    t, vout = column(table, "time"), column(table, "vout")
+    if hold is None:
+        figure("ripple_mvpp", ripple_pp(t, vout, t[-1], 2) * 1e3)
+        return
+    figure("ripple_open_mvpp", ripple_pp(t, vout, t[-1], 2) * 1e3)
+    table = read_table(os.path.join(folder, "offset_cm200.txt"))
+    t, vout = column(table, "time"), column(table, "vout")
+    switch = hold + loop
+    if t[-1] < switch + 2 * CHOP_PERIOD:
+        raise MeasureError(f"the run ends {(t[-1] - hold) * 1e6:.1f} us after the hold, too early for both ranges")
+    figure("ripple_mvpp", ripple_pp(t, vout, switch, 2) * 1e3)
+    settled = settle_below(t, vout, RIPPLE_LIMIT, release=hold, stop=switch)
+    if settled == NOT_SETTLED:
+        print(f"ripple loop: not within {RIPPLE_LIMIT * 1e3:g} mVpp by the range change", file=sys.stderr)
+    figure("rrl_settle_us", settled * 1e6)
+    figure("ripple_84_mvpp", ripple_pp(t, vout, t[-1], 2) * 1e3)
 
 
 # Supply bench: average current over whole periods
@@ -418,6 +457,83 @@ def bench_loop(folder):
         figure(f"pm{suffix}_deg", worst)
 
 
+# Ripple-loop bench: correction per period for a ripple of known size and phase, in both ranges
+# The stimulus rises while p1 is high, the ripple that a raw offset current into f1 makes, so the loop
+# must answer with a correction I(f1) - I(f2) that falls.
+def bench_rrl(folder, ripple=5e-3, periods=3):
+    for suffix in ("21", "84"):
+        table = read_table(os.path.join(folder, f"rrl_ripple_{suffix}.txt"))
+        t = column(table, "time")
+        rising, falling = phase_slopes(t, column(table, "vout"), column(table, "vp1"))
+        if not rising > 0 > falling:
+            raise MeasureError(f"the stimulus does not rise while p1 is high ({rising:g}, {falling:g} V/s)")
+        swing = (rising - falling) / 2 * CHOP_PERIOD / 2
+        if abs(swing / ripple - 1) > 0.1:
+            raise MeasureError(f"the stimulus swings {swing * 1e3:.3f} mVpp, not {ripple * 1e3:g}")
+        correction = column(table, "correction")
+        late = period_average(t, correction, t[-1], 1)
+        early = period_average(t, correction, t[-1] - periods * CHOP_PERIOD, 1)
+        print(f"{suffix} V/V: correction {early * 1e9:.2f} to {late * 1e9:.2f} nA over {periods} periods")
+        figure(f"gain_{suffix}_na", (late - early) / periods * 1e9)
+
+    # integrator input of a slow output ramp with no ripple, per volt of output
+    table = read_table(os.path.join(folder, "rrl_ramp_21.txt"))
+    t = column(table, "time")
+    stop, start = t[-1], t[-1] - periods * CHOP_PERIOD
+    rise = period_average(t, column(table, "vout"), stop, 1) - period_average(t, column(table, "vout"), start, 1)
+    if rise < 10e-3:
+        raise MeasureError(f"the ramp rises only {rise * 1e3:.3f} mV")
+    drift = period_average(t, column(table, "vint"), stop, 1) - period_average(t, column(table, "vint"), start, 1)
+    figure("ramp_mv_per_v", drift / rise * 1e3)
+
+    # correction in step with the chopper on a quiet output, which S3 turns into offset
+    table = read_table(os.path.join(folder, "rrl_quiet_21.txt"))
+    t = column(table, "time")
+    figure("demod_na", demodulated(t, column(table, "correction"), column(table, "vp1"), periods) * 1e9)
+    figure("idd_ua", period_average(t, column(table, "iloop"), t[-1], 1) * 1e6)
+
+
+# Mean slope of a waveform while p1 is high and while it is low, over whole phases
+# Each phase is read 100 ns inside its edges, away from the switch kicks at the edges.
+def phase_slopes(t, v, p1, guard=100e-9):
+    phase = phase_sign(p1)
+    edges = np.nonzero(np.diff(phase))[0] + 1
+    if len(edges) < 3:
+        raise MeasureError("fewer than two whole chopper phases")
+    slopes = {1.0: [], -1.0: []}
+    for first, last in zip(edges[:-1], edges[1:]):
+        start, stop = t[first] + guard, t[last] - guard
+        if stop <= start:
+            raise MeasureError(f"a chopper phase of {(t[last] - t[first]) * 1e9:.0f} ns is too short")
+        slopes[phase[first]].append((np.interp(stop, t, v) - np.interp(start, t, v)) / (stop - start))
+    if not slopes[1.0] or not slopes[-1.0]:
+        raise MeasureError("no whole phase of one sign")
+    return float(np.mean(slopes[1.0])), float(np.mean(slopes[-1.0]))
+
+
+# Sign of the chopper phase, +1 while p1 is high
+def phase_sign(p1):
+    p1 = np.asarray(p1, dtype=float)
+    high = np.max(p1)
+    if not high > 0.5:
+        raise MeasureError(f"p1 never rises (highest {high:g} V)")
+    return np.where(p1 > high / 2, 1.0, -1.0)
+
+
+# Part of a waveform in step with the chopper, over whole periods, fitted beside a straight trend
+# The loop runs open on the bench, so the integrator drifts, and a drift alone must read zero.
+def demodulated(t, v, p1, periods, period=CHOP_PERIOD, points_per_period=400):
+    t = np.asarray(t, dtype=float)
+    stop = t[-1]
+    start = stop - periods * period
+    check_scale(t, start, stop)
+    grid = np.linspace(start, stop, periods * points_per_period, endpoint=False)
+    phase = np.interp(grid, t, phase_sign(p1))
+    basis = np.column_stack((np.ones_like(grid), grid - start, phase))
+    (_, _, step), *_ = np.linalg.lstsq(basis, np.interp(grid, t, v), rcond=None)
+    return float(step)
+
+
 def main(argv):
     if len(argv) < 2:
         raise MeasureError("usage: measure.py BENCH [ARGUMENTS]")
@@ -431,6 +547,7 @@ def main(argv):
         "startup": bench_startup,
         "range": bench_range,
         "loop": bench_loop,
+        "rrl": bench_rrl,
     }
     if bench not in benches:
         raise MeasureError(f"unknown bench {bench}")

@@ -1,5 +1,5 @@
 * Chopper clock generator
-.subckt clkgen vdd vss clk p1 p1b p2 p2b d1b d2b
+.subckt clkgen vdd vss clk p1 p1b p2 p2b d1b d2b ck ckb
 
 * round the pin edges
 * The first stage sees the pin through about 5 ns of RC, so its input curves before it switches and the

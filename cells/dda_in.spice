@@ -1,5 +1,5 @@
 * DDA input stage
-.subckt dda_in vdd vss ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb
+.subckt dda_in vdd vss ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb f1 f2
 
 * tail sources, pair A
 xmta ta vbp vdd vdd sg13_hv_pmos w=80u l=2u ng=8 $ 10 uA, vdsat 0.14 V in a 0.28 V drop

@@ -18,7 +18,7 @@ vclk clkd 0 pwl(0 0 2.45u 0 2.5u 0 2.51u {vdd} 4.95u {vdd} 5u {vdd} 5.01u 0 7.45
 * static levels when the link is opened, so that one group at a time can be left out of a run.
 rclk clkd clk 1k
 cclk clk 0 0.2p
-xclk vdd 0 clk p1 p1b p2 p2b d1b d2b clkgen
+xclk vdd 0 clk p1 p1b p2 p2b d1b d2b ck ckb clkgen
 vhigh high 0 {vdd}
 rla1 p1 pa1 1m
 rla2 p2 pa2 1m
