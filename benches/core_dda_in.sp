@@ -21,8 +21,8 @@ xmncr vbnc vbnc rnc 0 sg13_hv_nmos w=5u l=1u
 xrnc rnc 0 0 rppd w=1u l=37.2u b=9
 ibs 0 rs 5u
 xmbr 0 vref rs rs sg13_hv_pmos w=60u l=1u ng=4
-xrcb rs rq 0 rppd w=1u l=120u b=11
-xmcbr vcb vcb rq rq sg13_hv_pmos w=60u l=1u ng=6
+xrcb rs rq 0 rppd w=1u l=90u b=11
+xmcbr vcb vcb rq rs sg13_hv_pmos w=20u l=0.4u ng=2
 icb vcb 0 2.5u
 ipm vbpm 0 2.5u
 xrpm vdd rpm 0 rppd w=1u l=79.5u b=11
@@ -49,7 +49,7 @@ rd1 ph1 d1b 300
 rd2 ph2 d2b 300
 vout1 out1 0 1.5
 
-xdut vdd 0 ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb dda_in
+xdut vdd 0 ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb f1 f2 dda_in
 
 .control
 set num_threads=1

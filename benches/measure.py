@@ -126,6 +126,22 @@ def edge_excursion(t, v, edges, before=20e-9, after=100e-9):
     return worst
 
 
+# Largest excursion within a window after each edge, about the level just before it, with its sign
+# The kick of a chopping edge decays within about 1 us, and the next edge comes 5 us later.
+def edge_kick(t, v, edges, before=20e-9, after=1e-6):
+    if len(edges) == 0:
+        raise MeasureError("no edges given")
+    worst = 0.0
+    for edge in edges:
+        check_scale(t, edge - before, edge + after)
+        _, values = window(t, v, edge, edge + after)
+        excursion = values - np.interp(edge - before, t, v)
+        largest = float(excursion[np.argmax(np.abs(excursion))])
+        if abs(largest) > abs(worst):
+            worst = largest
+    return worst
+
+
 # Integral nonlinearity and slope of the phase-averaged DC sweep
 def inl_pct_fs(vin, phase1, phase2, span=SPAN):
     vin = np.asarray(vin)
@@ -317,7 +333,7 @@ def chopping_edges(end, periods=5):
     return [CLOCK_START + k * CHOP_PERIOD / 2 for k in range(first, first + 2 * periods - 1)]
 
 
-# Step and burst gain errors, ripple and edge steps of a shunt transfer run
+# Step and burst gain errors, ripple, edge steps and edge kick of a shunt transfer run
 def shunt_figures(t, vdiff, vout, step_end, burst_freq, fit_start, fit_stop, gain):
     step_in = period_average(t, vdiff, step_end, 5)
     step_out = period_average(t, vout, step_end, 5)
@@ -335,6 +351,10 @@ def shunt_figures(t, vdiff, vout, step_end, burst_freq, fit_start, fit_stop, gai
     figure("ripple_mvpp", ripple_pp(t, vout, step_end, 5) * 1e3)
     edges = chopping_edges(step_end)
     figure("edge_step_mv", edge_step(t, vout, edges) * 1e3)
+    # The row holds the magnitude, so that a kick of either sign counts; the signed figure is for reading.
+    kick = edge_kick(t, vout, edges)
+    figure("edge_kick_signed_mv", kick * 1e3)
+    figure("edge_kick_mv", abs(kick) * 1e3)
     return step_in, edges
 
 

@@ -32,8 +32,8 @@ xrnc rnc vss vss rppd w=1u l=37.2u b=9 $ 99 kohm, folding nodes at 0.24 to 0.28 
 xmsb pb vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4 $ 5 uA
 xmsbc rs vbpc pb vdd sg13_hv_pmos w=40u l=1u ng=4 $ cascode, rs copies the pair B source
 xmbr vss vref rs rs sg13_hv_pmos w=60u l=1u ng=4 $ half of a pair B device at 2.5 uA, loads vref with a gate only
-xrcb rs rq vss rppd w=1u l=120u b=11 $ 373 kohm, about 0.9 V pair B source-drain voltage against the gain that chopping adds
-xmcbr vcb vcb rq rq sg13_hv_pmos w=60u l=1u ng=6 $ half of a pair B cascode at 2.5 uA
+xrcb rs rq vss rppd w=1u l=90u b=11 $ 281 kohm, about 0.7 V pair B source-drain voltage against the gain that chopping adds
+xmcbr vcb vcb rq rs sg13_hv_pmos w=20u l=0.4u ng=2 $ half of a pair B cascode at 2.5 uA, its well on the copy of sb for the same body effect
 
 * mirror cascode gate
 xrpm vdd rpm vss rppd w=1u l=79.5u b=11 $ 250 kohm, 0.62 V across the mirror main and its S3b switch at tt

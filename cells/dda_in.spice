@@ -1,5 +1,5 @@
 * DDA input stage
-.subckt dda_in vdd vss ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb
+.subckt dda_in vdd vss ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb f1 f2
 
 * tail sources, pair A
 xmta ta vbp vdd vdd sg13_hv_pmos w=80u l=2u ng=8 $ 10 uA, vdsat 0.14 V in a 0.28 V drop
@@ -17,10 +17,15 @@ xma2 f1 ga2 sa sa sg13_hv_pmos w=120u l=1u ng=8 $ matched to xma1
 xmb1 db1 gb1 sb sb sg13_hv_pmos w=120u l=1u ng=8 $ identical to pair A, cgg 0.25 pF
 xmb2 db2 gb2 sb sb sg13_hv_pmos w=120u l=1u ng=8 $ matched to xmb1
 
-* Hold pair B at about 0.9 V source-drain, set by the bias cell. Its gm then sits a little below that
+* Hold pair B at about 0.7 V source-drain, set by the bias cell. Its gm then sits a little below that
 * of pair A, which cancels part of the gain that chopping and the tap loading add.
-xmbc1 f1 vcb db1 db1 sg13_hv_pmos w=120u l=1u ng=12 $ wide for gm, well on its source for a low vcb
-xmbc2 f2 vcb db2 db2 sg13_hv_pmos w=120u l=1u ng=12 $ matched to xmbc1
+* The cascodes are small and short and sit in the pair B well (sb), so that db1 and db2 carry little
+* capacitance and see gm + gmb: pair B's current then reaches f1 and f2 nearly as soon as pair A's at
+* each chopping edge, which keeps the edge kick of out small (design review K1, doc/notes/edge_kick.md).
+* Their terminals are written drain db, source f, so that the layout puts db on the inner stripes of each
+* two-finger unit and f on the outer ones; the device is symmetric and db is its source in operation.
+xmbc1 db1 vcb f1 sb sg13_hv_pmos w=40u l=0.4u ng=4 $ 5 uA, 21 fF and 137 uS at db1 at tt, against 267 fF and 99 uS of the 120u/1u cascode with its well on db1
+xmbc2 db2 vcb f2 sb sg13_hv_pmos w=40u l=0.4u ng=4 $ matched to xmbc1
 
 * folding sinks and cascodes
 xmn1 f1 vbn vss vss sg13_hv_nmos w=62u l=2u ng=4 $ 15 uA at the vbn density, low gm for noise

@@ -17,9 +17,8 @@ PLANS = {
     "dda_in": ["xms31 xms33 xms34 xms32 | xms35 xms37 xms38 xms36",
                "xmp1 xmp2 xmp2 xmp1 | xmpc1 xmpc2 xmpc2 xmpc1",
                "dummy xmn1 xmn2 xmn2 xmn1 dummy | xmnc1 xmnc2 xmnc2 xmnc1",
-               "xmbc1 | xmbc2",
-               "dummy xmb1 xmb2 xmb2 xmb1 dummy | dummy xma1 xma2 xma2 xma1 dummy",
-               "dummy xma2 xma1 xma1 xma2 dummy | dummy xmb2 xmb1 xmb1 xmb2 dummy",
+               "xmbc1 xmbc2 dummy xmb1 xmb2 xmb2 xmb1 dummy | dummy xma1 xma2 xma2 xma1 dummy",
+               "dummy xma2 xma1 xma1 xma2 dummy | dummy xmb2 xmb1 xmb1 xmb2 dummy xmbc2 xmbc1",
                "xmtac xmtbc | xmtbc xmtac",
                "xmta xmtb | xmtb xmta"],
 }
@@ -29,11 +28,17 @@ PLANS = {
 GATE_TRACKS = {("dda_in", 0): ["vss", "d1b", "d2b", "vss"]}
 
 # Nets that are drawn side by side with equal surroundings, and the net that shields them
+# db1 and db2 are not twins: their swing reverses at every chopping edge, and a shield between them keeps
+# their coupling, which that swing would count twice, out of the charge that pair B must move (K1).
 TWINS = [("c1", "c2"), ("e1", "e2"), ("m1", "m2"), ("f1", "f2"), ("dio", "out1"), ("ga1", "ga2"), ("gb1", "gb2"),
-         ("db1", "db2"), ("sa", "sb"), ("ta", "tb"), ("d1b", "d2b"), ("p1", "p2"), ("p1b", "p2b"), ("inp", "inn"),
+         ("sa", "sb"), ("ta", "tb"), ("d1b", "d2b"), ("p1", "p2"), ("p1b", "p2b"), ("inp", "inn"),
          ("tap", "vref")]
 TWIN = {net: pair for pair in TWINS for net in pair}
 SHIELD = "vss"
+# Nets whose tracks start at their own first stub rather than at the left end of the channel and keep an
+# empty track on each side, to keep their capacitance low: the pair B drains, which pair B must recharge
+# at every chopping edge (design review K1)
+SHORT_TRACKS = ("db1", "db2")
 SUPPLIES = ("vss", "vdd")
 PHASES = ("d1b", "d2b")
 
@@ -187,6 +192,8 @@ class Builder:
             tracks = [(net, "up") for net in lower] + [(net, "down") for net in upper]
             tracks = [track for number, track in enumerate(tracks)
                       if not (track[0] == SHIELD and number and tracks[number - 1][0] == SHIELD)]
+            tracks = [spaced for track in tracks
+                      for spaced in ([(None, None), track, (None, None)] if track[0] in SHORT_TRACKS else [track])]
             self.channels.append((y, tracks))
             height_below = 600 + len(tracks) * PITCH + 1000
             y += max(height_below, WELL_GAP + 400) if 0 < index < len(rows) else height_below
@@ -313,10 +320,13 @@ class Builder:
             left = min(x for (number, _, _), stubs in self.pins.items() if number == channel for x, _ in stubs)
             for number, (net, way) in enumerate(tracks):
                 y = floor + 600 + PITCH // 2 + number * PITCH
+                if net is None:  # an empty track beside a net of SHORT_TRACKS
+                    continue
                 stubs = self.pins.pop((channel, way, net), None)
                 if stubs is None:  # the one track that both halves of a channel share
                     stubs = next((self.pins.pop(key) for key in list(self.pins) if key[0] == channel and key[2] == net), [])
-                self.tracks.append((net, y, left - 200, way, stubs))
+                start = min(x for x, _ in stubs) if net in SHORT_TRACKS and stubs else left
+                self.tracks.append((net, y, start - 200, way, stubs))
                 needs[net] = needs.get(net, 0) + 1
         if self.pins:
             raise ValueError(f"{self.name}: no track takes {sorted(self.pins)}")
@@ -324,7 +334,11 @@ class Builder:
         phases = [net for net in PHASES if net in nets]
         line = stack(([phases] if phases else []) + blocks(nets - set(phases) - {SHIELD}))
         start = self.right + 1000
-        self.columns = [(net, start + number * PITCH) for number, net in enumerate(line)]
+        self.columns, place = [], 0
+        for net in line:
+            place += net in SHORT_TRACKS  # an empty column on each side of a net of SHORT_TRACKS
+            self.columns.append((net, start + place * PITCH))
+            place += 1 + (net in SHORT_TRACKS)
         first = {}
         for net, x in self.columns:
             first.setdefault(net, x)

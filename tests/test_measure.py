@@ -156,6 +156,95 @@ def test_edge_excursion_outside_data():
         measure.edge_excursion(t, np.ones_like(t), [0.95e-6])
 
 
+# Edge kick: largest excursion in the 1 us after each chopping edge, about the level 20 ns before it
+def kick_signal(heights, sign=1, before_bump=0.0):
+    """A sawtooth-free level with a kick of the given height starting 15 ns after each edge and decaying
+    in 150 ns, and, when asked, a bump of its own in the microsecond before each edge."""
+    t = uneven_time(60e-6, 120000)
+    edges = [41e-6, 46e-6, 51e-6, 56e-6]
+    v = 0.84 + 0.2e-3 * np.sin(2 * np.pi * t / 37e-6)
+    for edge, height in zip(edges, heights):
+        start = edge + 15e-9
+        x = np.clip(t - start, 0.0, None)
+        v = v + np.where(t >= start, sign * height * (1 - np.exp(-x / 5e-9)) * np.exp(-x / 150e-9), 0.0)
+        inside = (t > edge - 800e-9) & (t < edge - 300e-9)
+        v = v + np.where(inside, before_bump, 0.0)
+    return t, v, edges
+
+
+def peak(height):
+    """Largest value of the kick shape h (1 - exp(-x/5n)) exp(-x/150n)."""
+    x = 5e-9 * np.log(1 + 150e-9 / 5e-9)
+    return height * (1 - np.exp(-x / 5e-9)) * np.exp(-x / 150e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_kick_known(sign):
+    t, v, edges = kick_signal([4e-3] * 4, sign)
+    assert measure.edge_kick(t, v, edges) == pytest.approx(sign * peak(4e-3), rel=0.01)
+
+
+def test_edge_kick_reads_after_the_edge():
+    # a bump 10 times larger in the microsecond before each edge must not count
+    t, v, edges = kick_signal([1e-3] * 4, 1, before_bump=-10e-3)
+    assert measure.edge_kick(t, v, edges) == pytest.approx(peak(1e-3), rel=0.01)
+    # edges half a phase late land between the kicks and see none of them
+    late = [edge + 2.5e-6 for edge in edges]
+    assert abs(measure.edge_kick(t, v, late)) < 0.1 * peak(1e-3)
+
+
+@pytest.mark.parametrize("heights", [(1e-3, 2e-3, 3e-3, 5e-3), (5e-3, 3e-3, 2e-3, 1e-3), (1e-3, -5e-3, 2e-3, 4e-3)])
+def test_edge_kick_unequal(heights):
+    t, v, edges = kick_signal(heights)
+    worst = max(heights, key=abs)
+    assert measure.edge_kick(t, v, edges) == pytest.approx(peak(worst), rel=0.01)
+
+
+def test_edge_kick_none_or_outside():
+    t, v, edges = kick_signal([1e-3] * 4)
+    with pytest.raises(MeasureError):
+        measure.edge_kick(t, v, [])
+    with pytest.raises(MeasureError):
+        measure.edge_kick(t, v, [59.5e-6])
+
+
+# The transfer bench prints the kick of the step's last five periods, as a magnitude and with its sign
+def transfer_run(folder, kick, names=("time", "vshunt", "vout", "vc1", "vc2")):
+    t = uneven_time(2.16e-3, 200000, seed=7)
+    fine = (np.arange(101e-6, 160e-6, 5e-6)[:, None] + np.arange(0, 1e-6, 5e-9)).ravel()
+    t = np.unique(np.concatenate((t, fine)))
+    vshunt = np.where(t < 160e-6, 40e-3, 40e-3 * np.cos(2 * np.pi * 1e3 * (t - 160e-6)))
+    vout = 21 * vshunt
+    for edge in measure.chopping_edges(160e-6):
+        x = np.clip(t - edge - 15e-9, 0.0, None)
+        vout = vout + np.where(t >= edge + 15e-9, kick * (1 - np.exp(-x / 5e-9)) * np.exp(-x / 150e-9), 0.0)
+    columns = {"time": t, "vshunt": vshunt, "vout": vout, "vc1": 0 * t + 1.0, "vc2": 0 * t + 1.0}
+    write_table(folder / "transfer.txt", list(names), [columns[name] for name in names])
+
+
+@pytest.mark.parametrize("kick", [3e-3, -3e-3])
+def test_bench_transfer_edge_kick(tmp_path, capsys, kick):
+    transfer_run(tmp_path, kick)
+    measure.bench_transfer(str(tmp_path), 160e-6, 160e-6, 1e3)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["edge_kick_mv"]) == pytest.approx(abs(peak(kick)) * 1e3, rel=0.01)
+    assert float(lines["edge_kick_signed_mv"]) == pytest.approx(peak(kick) * 1e3, rel=0.01)
+
+
+def test_bench_transfer_missing(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.bench_transfer(str(tmp_path), 160e-6, 160e-6, 1e3)
+
+
+def test_bench_transfer_garbled(tmp_path):
+    transfer_run(tmp_path, 3e-3, names=("time", "vshunt", "vc1", "vc2"))
+    with pytest.raises(MeasureError, match="vout"):
+        measure.bench_transfer(str(tmp_path), 160e-6, 160e-6, 1e3)
+    (tmp_path / "transfer.txt").write_text("time vshunt vout vc1 vc2\n0 0 0 1 1\n1e-6 0 x 1 1\n2e-6 0 0 1 1\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.bench_transfer(str(tmp_path), 160e-6, 160e-6, 1e3)
+
+
 # Nonlinearity
 def test_inl_known_bow():
     vin = np.linspace(-0.05, 0.05, 51)

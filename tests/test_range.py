@@ -76,6 +76,9 @@ def test_bench_range_known(tmp_path, capsys, step_error, burst_error, worst, tau
     assert values["gain_err_pct"] == pytest.approx(worst, abs=0.01)
     assert values["ripple_mvpp"] == pytest.approx(abs(ripple) * 1e3, abs=0.05)
     assert values["edge_step_mv"] == pytest.approx(0.93 * ripple * 1e3, abs=0.05)
+    # the sawtooth jumps by ripple at each edge, 20 ns after the level that the kick is read against
+    assert values["edge_kick_signed_mv"] == pytest.approx(ripple * 1e3, abs=0.05)
+    assert values["edge_kick_mv"] == pytest.approx(abs(ripple) * 1e3, abs=0.05)
     # the period averages of the two time constants cross 2.1 mV within 2 and 7 periods of the edge
     assert values["change_down_us"] == pytest.approx(down_us, abs=1e-3)
     assert values["change_up_us"] == pytest.approx(up_us, abs=1e-3)
@@ -88,7 +91,7 @@ def test_bench_range_through_main(tmp_path, capsys, monkeypatch):
     measure.main(["measure.py", "range"])
     values = figures(capsys)
     assert list(values) == ["step_err_pct", "burst_err_pct", "gain_err_pct", "ripple_mvpp", "edge_step_mv",
-                            "change_down_us", "change_up_us", "change_us"]
+                            "edge_kick_signed_mv", "edge_kick_mv", "change_down_us", "change_up_us", "change_us"]
     assert values["gain_err_pct"] == pytest.approx(0.2, abs=0.01)
 
 

@@ -52,7 +52,7 @@ xts vdd 0 vref gsel tap21 tap84 tap tapsel
 vout1 out1 0 1.5
 xci inp inn ga1 ga2 pa1 pa2 0 chop_in
 xcf tap vref gb1 gb2 pb1 pb1b pb2 pb2b 0 chop_fb
-xdda vdd 0 ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb dda_in
+xdda vdd 0 ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb f1 f2 dda_in
 xbias vdd 0 ibias vref vbp vbpc vbn vbnc vbpm vcb bias
 
 * start every generator in phase 2

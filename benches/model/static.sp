@@ -31,12 +31,12 @@ vclk clk 0 0
 xclka vdd 0 clk p1a p1ba p2a p2ba d1ba d2ba clkgen
 xcia sp sn ga1a ga2a p1a p2a 0 chop_in
 xcfa tap vref gb1a gb2a p1a p1ba p2a p2ba 0 chop_fb
-xddaa vdd 0 ga1a ga2a gb1a gb2a out1a dioa d1ba d2ba vbpa vbpca vbna vbnca vbpma vcba dda_in
+xddaa vdd 0 ga1a ga2a gb1a gb2a out1a dioa d1ba d2ba vbpa vbpca vbna vbnca vbpma vcba f1a f2a dda_in
 xbiasa vdd 0 ibias1 vref vbpa vbpca vbna vbnca vbpma vcba bias
 xclkb vdd 0 clk p1b p1bb p2b p2bb d1bb d2bb clkgen
 xcib sp sn ga1b ga2b p1b p2b 0 chop_in
 xcfb tap vref gb1b gb2b p1b p1bb p2b p2bb 0 chop_fb
-xddab vdd 0 ga1b ga2b gb1b gb2b out1b diob d1bb d2bb vbpb vbpcb vbnb vbncb vbpmb vcbb dda_in
+xddab vdd 0 ga1b ga2b gb1b gb2b out1b diob d1bb d2bb vbpb vbpcb vbnb vbncb vbpmb vcbb f1b f2b dda_in
 xbiasb vdd 0 ibias2 vref vbpb vbpcb vbnb vbncb vbpmb vcbb bias
 
 * Pull each divider output to its phase through 10 kohm, because nodesets alone leave the latch to

@@ -42,7 +42,8 @@ The main design choices are these.
 - The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins, from mid-supply crossings of the phase lines, are 3.0 to 3.6 ns at the three corners (doc/notes/clock_edge_timestep.md).
 - out_amp holds out1 at the DC level of the mirror diode node itself, taken through 200 kohm and 26.5 pF (a 30 kHz pole), so that no replica in the bias cell can set the offset. The low-pass keeps the loop signal that the diode node carries out of the reference, which would otherwise cost phase margin at slow.
 - S3 and S3b are 0.3 um wide, the minimum, because the channel charge that they put on out1 and the mirror at each edge sets the mean of the residual offset. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.15 V above saturation at fast (design review case C1). The mirror cascodes sit outside the chopper, and their threshold mismatch reaches the offset through the mains' output conductance.
-- Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell, so that its gm sits a little below that of pair A. This cancels part of the gain that chopping and the tap loading add, and an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.14 and +0.03 % over the corners and common modes. doc/notes/gain_centring.md records the tries.
+- Pair B runs at about 0.7 V source-drain, set by a 281 kohm resistor in the bias cell, so that its gm sits a little below that of pair A. This cancels part of the gain that chopping and the tap loading add, and an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.13 and +0.06 % over the corners and common modes. doc/notes/gain_centring.md records the tries.
+- The pair B cascodes are small (40/0.4 um) and sit in the pair B well, and the pair B drain nodes db1 and db2 are routed short with empty tracks beside them. Their charge would otherwise make pair B's current reach the folding nodes later than pair A's at every chopping edge, which kicked out by 4.4 mV at +40 mV (design review K1). doc/notes/edge_kick.md gives the cause, the fix and the figures.
 - The folding nodes sit at 0.24 to 0.28 V, because the L = 2 um sinks need 0.14 to 0.17 V to stay saturated. Pair A keeps at least 60 mV of saturation margin at fast with its gate at -25 mV.
 
 The IP has no digital logic. The clock divider and the non-overlap driver are transistor circuits in clkgen, clocked from the clk pin, so no logic bench, reset test or OpenROAD flow applies.
@@ -157,4 +158,4 @@ The input stage as drawn (build/gds, pictures written by `make layout`):
 |---|---|---|
 | chop_in | 18.9 x 14.8 um | doc/chop_in.png |
 | chop_fb | 21.6 x 23.4 um | doc/chop_fb.png |
-| dda_in | 79.0 x 163.0 um | doc/dda_in.png |
+| dda_in | 82.0 x 154.4 um | doc/dda_in.png |

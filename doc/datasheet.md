@@ -186,7 +186,7 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 **Divide-by-two clock.** The divider makes both phases equal, and the non-overlapping p1/p2 and the overlapping d1b/d2b come from the same divider output, so the demodulator overlap encloses the input chopper edges at every corner, by 3.0 to 3.6 ns in a cut of the transfer deck (doc/notes/clock_edge_timestep.md).
 
-**Pair B drain bias.** Pair B runs at about 0.9 V source-drain, set by a 373 kohm resistor in the bias cell. This lowers gmA/gmB by about 0.08 % and cancels part of the gain that chopping and the tap loading add. The chopped gain error stays at +0.13 to +0.29 % against an aim of ±0.1 %. The remaining term is the part that chopping adds to the pair ratio, which is partly the charge that pair B's signal current must put on its cascode source nodes at every edge. It cannot be cancelled from the bias cell without leaving the ±0.15 % window of the static pair ratio.
+**Pair B drain bias.** Pair B runs at about 0.7 V source-drain, set by a 281 kohm resistor in the bias cell. This lowers gmA/gmB and cancels part of the gain that chopping and the tap loading add. The pair B cascodes are 40/0.4 um devices in the pair B well, so that their source nodes db1 and db2 carry little charge and see gm + gmb: pair B's signal current then reaches the folding nodes nearly as soon as pair A's at every edge. This took the edge kick of out at +40 mV from 5.4 to 1.5 mV at tt (extracted input stage) and the chopped gain error from +0.28 to +0.16 % (doc/notes/edge_kick.md). The datasheet figures elsewhere still come from the CI run before that change.
 
 **Two gain ranges of 4:1.** The 84 V/V range covers ±12.5 mV with the same 2.1 V output span, so you get four times the resolution of the ADC at small currents. 4:1 is the ratio of dual-range shunt monitors (for example ±163.84 and ±40.96 mV), and both taps come from one string of equal units, so each gain rests on unit matching alone. At 84 V/V R1 is a single unit, so its area sets the ratio mismatch: each unit is 11 x 105.5 um, 0.044 % sigma for 1 + R2/R1, which the row divider_ratio_84 holds to 0.15 % at 3 sigma over mismatch (doc/notes/gain_range.md).
 

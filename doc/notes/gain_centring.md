@@ -1,5 +1,7 @@
 # Gain centring through the pair B drain bias
 
+Later change: the edge-kick fix (doc/notes/edge_kick.md) made the pair B cascodes 40/0.4 um in the pair B well and set xrcb to 90 um (281 kohm, about 0.7 V). The figures below are from before that change.
+
 The bias cell sets the gate of the pair B cascodes (vcb) from rs, its copy of the pair B source, minus the drop of 2.5 uA across xrcb and the source-gate voltage of the cascode replica xmcbr. The pair B drains sit one cascode source-gate voltage above vcb, so the pair B source-drain voltage is close to the drop across xrcb. A longer xrcb gives pair B more source-drain voltage and lowers gmA/gmB. The effect flattens as the drop grows, from about 0.21 % per volt between 0.6 and 1.0 V to 0.14 % per volt between 1.0 and 1.2 V.
 
 xrcb is now 120 um long (373 kohm at tt, about 0.9 V of drop) instead of 76.1 um (238 kohm, about 0.6 V). This lowers the chopped gain error by 0.08 % at every corner and common mode, to +0.13 to +0.29 %. The aim of ±0.1 % is not reached, and no change in the bias cell alone can reach it (see Limits). The runs below first chose 130 um, and 120 um was then taken to keep a margin on the dda_in_gm_ratio row (see Choice of 120 um).
