@@ -116,3 +116,14 @@ def test_command_bench_logs_count(tmp_path):
     assert cost.seconds == {"gain": 10.0, "model": 34.0}
     assert cost.points == {"gain": 0, "model": 40}
     assert cost.missing == [] and cost.count == 3
+
+
+# A transient that stops early still reaches rusage, so its run is counted and named as stopped
+def test_aborted_run_is_named(tmp_path, capsys):
+    write_log(tmp_path, "startup", "slow", 'doAnalyses: TRAN:  Timestep too small; time = 2.76e-06: trouble with node "ibias"\n'
+              "tran simulation(s) aborted\npoints = 145\nTotal analysis time (seconds) = 2.7\n")
+    cost = sim_cost.collect([str(tmp_path)])
+    assert cost.seconds == {"startup": 2.7} and cost.points == {"startup": 145}
+    assert len(cost.aborted) == 1
+    sim_cost.main(["sim_cost.py", str(tmp_path)])
+    assert "counted, but an analysis stopped early (timestep too small)" in capsys.readouterr().out

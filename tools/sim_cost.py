@@ -11,6 +11,8 @@ LINE = re.compile(r"^Total analysis time \(seconds\) = (.*)$")
 # "points = N", "points_cm0 = N", "points_gain_cm0_pos = N", and the model edge deck's "edge run R: N points"
 POINTS = re.compile(r"^points(?:_\w+)? = (.*)$")
 EDGE_POINTS = re.compile(r"^edge run \S+: (.*) points$")
+# ngspice goes on to rusage after a transient that stopped early, so such a run prints a time and points
+ABORTED = re.compile(r"simulation\(s\) aborted|Timestep too small")
 
 
 class CostError(Exception):
@@ -61,7 +63,7 @@ def time_points(path, lines=None):
 class Cost:
     def __init__(self):
         self.seconds, self.runs, self.points, self.pointless = {}, {}, {}, {}
-        self.missing = []
+        self.missing, self.aborted = [], []
 
     @property
     def count(self):
@@ -87,6 +89,8 @@ def collect(folders):
                 cost.seconds[bench] = cost.seconds.get(bench, 0.0) + seconds
                 cost.runs[bench] = cost.runs.get(bench, 0) + 1
                 cost.points.setdefault(bench, 0)
+                if any(ABORTED.search(line) for line in lines):
+                    cost.aborted.append(path)
                 run_points = time_points(path, lines)
                 if run_points is None:
                     cost.pointless.setdefault(bench, []).append(path)
@@ -114,6 +118,8 @@ def main(argv):
         print(f"{bench:24s} {seconds:9.0f} s {points_text(cost, bench)}")
     for path in cost.missing:
         print(f"not counted, no analysis time (a failed run): {path}")
+    for path in cost.aborted:
+        print(f"counted, but an analysis stopped early (timestep too small): {path}")
     counted = cost.count - sum(len(paths) for paths in cost.pointless.values())
     print(f"simulation cost: {sum(cost.seconds.values()):.0f} core-seconds in {cost.count} ngspice runs, "
           f"{sum(cost.points.values()):,d} time points in the {counted} runs that print them")
