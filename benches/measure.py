@@ -201,16 +201,22 @@ def run_folder():
 
 
 # Settled input and output of the full-scale runs of one range at one common mode, and the tap when asked
+# The loop holds the tap within a few uV of its final value from the start, so its whole-period means
+# step by only 1 to 2 uV and then by the 0.1 to 0.4 uV that the solver's step pattern leaves from one
+# period to the next, and the tap's own ratio of steps is then scatter. The tap and the output settle by
+# the same dominant mode of the loop, so the tap is extrapolated with the ratio of the output's steps,
+# which are a hundred times larger.
 def gain_levels(folder, common, tap=True, prefix="gain"):
     levels = {}
     for sign in ("pos", "neg"):
         table = read_table(os.path.join(folder, f"{prefix}_{common}_{sign}.txt"))
         t = column(table, "time")
         stop = t[-1]
-        levels[sign] = [period_average(t, column(table, "vdiff"), stop, 3),
-                        extrapolated_average(t, column(table, "vout"), 20e-6)[0]]
+        vout = column(table, "vout")
+        levels[sign] = [period_average(t, column(table, "vdiff"), stop, 3), extrapolated_average(t, vout, 20e-6)[0]]
         if tap:
-            levels[sign].append(extrapolated_average(t, column(table, "vtap"), 1e-6)[0])
+            ratio = settling_ratio(t, vout, 20e-6)
+            levels[sign].append(extrapolated_average(t, column(table, "vtap"), 1e-6, ratio=ratio)[0])
     if abs(levels["pos"][0] - levels["neg"][0]) < 1e-3:
         raise MeasureError("input step is too small")
     return levels
@@ -261,8 +267,11 @@ def bench_inl(folder):
 # successive averages gives the final value. Two overlapping triples must agree within tolerance. A
 # triple whose two steps alternate in sign and both lie within tolerance is a settled wobble, which
 # brackets the final value, so its last average stands. Steps of one sign that shrink slowly still
-# fail, because their tail can exceed the tolerance.
-def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
+# fail, because their tail can exceed the tolerance. A ratio given by the caller, measured on a node
+# that settles by the same mode with larger steps, replaces the ratio of each triple's own steps.
+def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD, ratio=None):
+    if ratio is not None and not 0 < ratio < 0.8:
+        raise MeasureError(f"a given settling ratio of {ratio:.3f} is not a settling")
     averages = [period_average(t, v, t[-1] - k * period, 1, period) for k in (3, 2, 1, 0)]
     estimates = []
     for first, middle, last in (averages[0:3], averages[1:4]):
@@ -270,16 +279,31 @@ def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD):
         if abs(step) < tolerance / 10:
             estimates.append(last)
             continue
-        ratio = step / previous
-        if not 0 < ratio < 0.8:
-            if ratio < 0 and abs(step) < tolerance and abs(previous) < tolerance:
+        if ratio is not None:
+            estimates.append(last + step * ratio / (1 - ratio))
+            continue
+        own = step / previous
+        if not 0 < own < 0.8:
+            if own < 0 and abs(step) < tolerance and abs(previous) < tolerance:
                 estimates.append(last)
                 continue
-            raise MeasureError(f"not a settling: successive period averages change by a ratio of {ratio:.3f}")
-        estimates.append(last + step * ratio / (1 - ratio))
+            raise MeasureError(f"not a settling: successive period averages change by a ratio of {own:.3f}")
+        estimates.append(last + step * own / (1 - own))
     if abs(estimates[1] - estimates[0]) > tolerance:
         raise MeasureError(f"extrapolations disagree by {abs(estimates[1] - estimates[0]):.3g}")
     return estimates[1], averages[-1]
+
+
+# Ratio of the last two steps of the whole-period averages, for a node that extrapolated_average accepts
+# with its own steps; None when those steps are already within a tenth of the tolerance
+def settling_ratio(t, v, tolerance, period=CHOP_PERIOD):
+    extrapolated_average(t, v, tolerance, period)
+    averages = [period_average(t, v, t[-1] - k * period, 1, period) for k in (2, 1, 0)]
+    step, previous = averages[2] - averages[1], averages[1] - averages[0]
+    if abs(step) < tolerance / 10:
+        return None
+    ratio = step / previous
+    return ratio if 0 < ratio < 0.8 else None
 
 
 # Settled offset of one common mode, from a cancelled start
@@ -418,6 +442,74 @@ def bench_loop(folder):
         figure(f"pm{suffix}_deg", worst)
 
 
+# Closed-loop -3 dB bandwidth: the first frequency where the gain falls 3 dB below its low-frequency value
+def bandwidth_3db(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    check_scale(frequency, frequency[0], frequency[-1])
+    if magnitude[0] <= 0:
+        raise MeasureError("no gain at the lowest frequency")
+    if magnitude[1] < magnitude[0] / math.sqrt(2):
+        raise MeasureError("the gain is already 3 dB down at the second frequency")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0:
+        raise MeasureError("the gain never falls 3 dB below its low-frequency value")
+    high = below[0]
+    low = high - 1
+    share = (math.log(magnitude[low]) - math.log(level)) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    bandwidth = math.exp(math.log(frequency[low]) + share * (math.log(frequency[high]) - math.log(frequency[low])))
+    peaking = 20 * math.log10(float(np.max(magnitude[:high + 1])) / magnitude[0])
+    return bandwidth, float(magnitude[0]), peaking
+
+
+# Settling of a step at step_time: the time after it until the output stays within band of its final value
+# The final value comes from a DC run at the step's end value, and the run must end inside half the band.
+def step_settling(t, v, step_time, band, final):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    check_scale(t, step_time, t[-1])
+    if band <= 0:
+        raise MeasureError("the band must be positive")
+    if abs(v[-1] - final) > band / 2:
+        raise MeasureError(f"not settled by the end: {abs(v[-1] - final) * 1e3:.3f} mV from the final value")
+    if abs(final - float(np.interp(step_time, t, v))) < 10 * band:
+        raise MeasureError("the step is smaller than ten bands")
+    outside = np.nonzero((t >= step_time) & (np.abs(v - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    # interpolate where the excursion last comes back to the band
+    last = outside[-1]
+    e0, e1 = abs(v[last] - final), abs(v[last + 1] - final)
+    share = (e0 - band) / (e0 - e1)
+    return float(t[last] + share * (t[last + 1] - t[last]) - step_time)
+
+
+# Bandwidth bench: -3 dB bandwidth and full-scale step settling of each range, choppers held static
+def bench_bandwidth(folder, step_time=5e-6):
+    for prefix, nominal, suffix in (("bw", GAIN, ""), ("bw84", GAIN_HIGH, "_84")):
+        table = read_table(os.path.join(folder, f"{prefix}_ac.txt"))
+        response = column(table, "h_re") + 1j * column(table, "h_im")
+        bandwidth, gain, peaking = bandwidth_3db(column(table, "frequency"), response)
+        if abs(gain / nominal - 1) > 0.02:
+            raise MeasureError(f"{prefix}: low-frequency gain {gain:.3f} V/V, not {nominal:g} V/V")
+        levels = column(read_table(os.path.join(folder, f"{prefix}_dc.txt")), "vout")
+        start, final = float(levels[0]), float(levels[-1])
+        if abs((final - start) / SPAN - 1) > 0.05:
+            raise MeasureError(f"{prefix}: the step swings {final - start:.3f} V, not the {SPAN:g} V span")
+        step = read_table(os.path.join(folder, f"{prefix}_step.txt"))
+        t, vout = column(step, "time"), column(step, "vout")
+        if abs(float(np.interp(step_time, t, vout)) - start) > 0.001 * SPAN:
+            raise MeasureError(f"{prefix}: the transient does not start at the DC level before the step")
+        one = step_settling(t, vout, step_time, 0.01 * SPAN, final)
+        tenth = step_settling(t, vout, step_time, 0.001 * SPAN, final)
+        print(f"{prefix}: {gain:.3f} V/V, -3 dB at {bandwidth / 1e3:.2f} kHz, peaking {peaking:.2f} dB, "
+              f"settles to 1 % FS in {one * 1e6:.2f} us and to 0.1 % FS in {tenth * 1e6:.2f} us")
+        figure(f"bw{suffix}_khz", bandwidth / 1e3)
+        figure(f"peaking{suffix}_db", peaking)
+        figure(f"settle{suffix}_1pct_us", one * 1e6)
+        figure(f"settle{suffix}_01pct_us", tenth * 1e6)
+
+
 def main(argv):
     if len(argv) < 2:
         raise MeasureError("usage: measure.py BENCH [ARGUMENTS]")
@@ -431,6 +523,7 @@ def main(argv):
         "startup": bench_startup,
         "range": bench_range,
         "loop": bench_loop,
+        "bandwidth": bench_bandwidth,
     }
     if bench not in benches:
         raise MeasureError(f"unknown bench {bench}")
