@@ -5,7 +5,13 @@
 * supply ramp in 10 us with vref already present
 vdd vdd 0 pwl(0 0 10u {vdd})
 vref vref 0 {vref}
-iib 0 ibias 10u
+* bias current from vdd, as the PMOS mirror of a user's reference delivers it
+* The current needs about 0.2 V across the source and follows the supply below that, so ibias cannot sit
+* above a low vdd during the ramp. An ideal 10 uA from ground held ibias at its full 0.8 V from t = 0, and
+* the bias net then turned on at once when vdd passed that level: the schematic at ss, 3.0 V, -40 C with
+* bcs passives stopped there (timestep too small at node ibias, 2.76 us). From 0.4 V of headroom on the
+* current is 10 uA within 0.04 %, and exactly 10 uA at every supply once the ramp is over.
+bib vdd ibias i = 10u * (0.5 + 0.5 * tanh((v(vdd) - v(ibias) - 0.2) / 0.05))
 rib ibias 0 20meg
 cib ibias 0 1p
 

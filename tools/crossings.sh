@@ -2,7 +2,16 @@
 # Benches at the crossings of the ranges
 set -euo pipefail
 cd "$(dirname "$0")/.."
-out=build/crossings
+out=${CROSSINGS_OUT:-build/crossings}
+
+# The amplifier benches run the extracted input stage of signoff/csa.toml, or every cell's schematic with
+# VIEW=schematic (signoff sim --schematic)
+view=()
+case ${VIEW:-extracted} in
+  extracted) ;;
+  schematic) view=(--schematic) ;;
+  *) echo "crossings: VIEW is extracted or schematic, not $VIEW"; exit 1 ;;
+esac
 
 # Crossing name, locked corner it starts from, supply, and the passive corner that replaces the corner's own
 crossings=(
@@ -17,8 +26,10 @@ run() {
   local config=$1 bench=$2 name=$3 corner=$4 supply=$5 passives=$6
   local folder=$out/$name/$bench
   echo "crossings: $bench at $name"
-  signoff sim "signoff/$config.toml" "$bench" --corner "$corner" --samples 0 --at "vdd=$supply" --out "$folder" \
-    > "$folder.log" 2>&1 || true
+  local views=()
+  [ "$config" = csa ] && views=("${view[@]}")
+  signoff sim "signoff/$config.toml" "$bench" ${views[@]+"${views[@]}"} --corner "$corner" --samples 0 \
+    --at "vdd=$supply" --out "$folder" > "$folder.log" 2>&1 || true
   if [ "$passives" != "-" ]; then
     local run
     run=$(dirname "$(find "$folder/spec/$bench" -name run.sp | head -1)")

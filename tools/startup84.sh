@@ -3,6 +3,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/startup84
+mkdir -p "$out"
 
 # Run the start-up bench at +10 mV with gsel ramped up with the supply, as logic at vdd would drive it
 for corner in ${CORNERS:-tt slow fast}; do

@@ -36,7 +36,7 @@ The main design choices are these.
 
 - The clock pin runs at 200 kHz and clkgen divides it by two, so the chopping frequency is 100 kHz with phases of exactly equal length whatever the duty cycle of the pin. A raw offset Vos averages to Vos (2D - 1) when the phases follow the pin, which a 51 % clock would turn into 80 uV for a 4 mV raw offset.
 - 100 kHz lies above the 1/f corner of the input pairs and keeps the tap loading by S2, 2 fchop Cgg (R1 || R2) per pair B gate, near 0.06 %.
-- Cf sets the output bandwidth to 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so the amplifier is compensated for nearly unity feedback.
+- Cf puts the output pole at 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple. The closed-loop -3 dB bandwidth is 14.3 kHz at 21 V/V and 11.4 kHz at 84 V/V at tt (bandwidth bench, doc/datasheet.md), because the amplifier's gain-bandwidth over the closed-loop gain adds a second pole, near 120 kHz at 21 V/V but near 30 kHz at 84 V/V. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so the amplifier is compensated for nearly unity feedback.
 - Cd is about 85 times the 0.31 pF of a pair B gate and holds the charge that each S2 edge takes from the tap.
 - out_amp uses nested-Miller compensation. C1 (4.5 pF, out to out1) sets the loop crossover near 2 MHz (1.44 to 1.85 MHz in the CI run below), C2 (5.4 pF) splits the two output poles, and Rz (36 kohm) is sized for a left-half-plane zero near 800 kHz that adds phase at the crossover.
 - The demodulator phases overlap (make before break) and enclose every S1 and S2 edge, so no folding node floats and neither pair is demodulated while its chopper moves. The enclosure margins, from mid-supply crossings of the phase lines, are 3.0 to 3.6 ns at the three corners (doc/notes/clock_edge_timestep.md).

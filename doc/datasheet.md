@@ -17,7 +17,7 @@ for a shunt voltage of ±50 mV at a common mode of 0 to 200 mV, so out spans 0.4
     gsel ----+ (low 21 V/V, high 84 V/V)
     clk --> clkgen (divide by two, non-overlap) --> p1, p2, d1b, d2b     ibias --> bias
 
-Port A takes the shunt and port B takes the tap of a feedback divider against vref. The loop forces the two port voltages equal, so the gain is (gmA/gmB)(1 + R2/R1) with R2/R1 = 20 (gsel low) or 83 (gsel high). S1 and S2 chop both ports at 100 kHz, the two PMOS pairs add their currents at the folding nodes of one folded-cascode stage, and S3 demodulates at the NMOS cascode drains inside the active load, where S3b also swaps the two mirror devices every phase. The offset and 1/f noise of the pairs, the sinks, the NMOS cascodes and the mirror therefore move to 100 kHz, and Cf across R2 filters them out of the 15 kHz output band. A two-stage output amplifier with nested-Miller compensation closes the loop.
+Port A takes the shunt and port B takes the tap of a feedback divider against vref. The loop forces the two port voltages equal, so the gain is (gmA/gmB)(1 + R2/R1) with R2/R1 = 20 (gsel low) or 83 (gsel high). S1 and S2 chop both ports at 100 kHz, the two PMOS pairs add their currents at the folding nodes of one folded-cascode stage, and S3 demodulates at the NMOS cascode drains inside the active load, where S3b also swaps the two mirror devices every phase. The offset and 1/f noise of the pairs, the sinks, the NMOS cascodes and the mirror therefore move to 100 kHz, and Cf across R2 filters them out of the output band (-3 dB at 14.3 kHz at 21 V/V and 11.4 kHz at 84 V/V, tt). A two-stage output amplifier with nested-Miller compensation closes the loop.
 
 | Cell | Contents | View used for the figures |
 |---|---|---|
@@ -39,7 +39,7 @@ Port A takes the shunt and port B takes the tap of a feedback divider against vr
 | inp, inn | input | -25 to 225 mV | Kelvin taps of the shunt, through 2 x 100 ohm and 10 nF in the benches |
 | vref | input | 1.5 V | output reference and bottom of the divider, may be present before vdd |
 | out | output | 0.45 to 2.55 V | 2 pF ADC load, stable with 10 pF |
-| ibias | input | 10 uA into the pin | bench current through 20 Mohm and 1 pF |
+| ibias | input | 10 uA into the pin | bench current through 20 Mohm and 1 pF; the start-up bench draws it from vdd with the 0.2 V headroom of a PMOS mirror, as your reference would |
 | clk | input | 0 to vdd, 200 kHz | 40 to 60 % duty, 10 ns edges through 1 kohm |
 | gsel | input | 0 or vdd | gain range, low for 21 V/V (±50 mV), high for 84 V/V (±12.5 mV), static between conversions |
 
@@ -60,7 +60,7 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 ## Electrical characteristics
 
-Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (every configuration SIGNOFF PASS with `--release`). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples.
+Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (every configuration SIGNOFF PASS with `--release`). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples. The peak vref pin current comes from `signoff sim signoff/csa.toml startup --corner tt,slow,fast` on branch repairs with the start-up deck of the commit after a075ff7, after the start-up bench's bias source was made to follow the supply (doc/notes/crossings.md, section Start-up); the start-up times did not change (80, 90 and 70 us). The bandwidth and step-settling rows of both tables come from the bandwidth bench (benches/bandwidth.sp), which is not in that CI run: `signoff sim signoff/csa.toml bandwidth --corner tt`, then slow and fast, on the working copy that became commit a075ff7, 2026-12-25, extracted input stage, nominal matching.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -79,12 +79,15 @@ Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (every
 | Supply current | 3.3 V, 27 C, chopping | | 101.3 uA | | 220 uA | extracted |
 | Gain error of the shunt transfer | DC step to +40 mV and 1 kHz burst, into 2 pF | +0.258 % | +0.269 % | +0.279 % | ±1 % | extracted |
 | Burst gain error at 1 kHz | 1 kHz, ±40 mV | -0.120 % | -0.024 % | +0.041 % | | extracted |
+| Output bandwidth, -3 dB | closed loop, choppers held in phase 1, 2 pF load, bandwidth bench | 12.1 kHz (slow) | 14.3 kHz | 16.9 kHz (fast) | | extracted |
+| Step settling to 1 % FS (21 mV) | full-scale step, -50 to +50 mV (2.1 V at out), same bench | 43.5 us (fast) | 51.7 us | 61.1 us (slow) | | extracted |
+| Step settling to 0.1 % FS (2.1 mV) | same | 65.4 us (fast) | 77.9 us | 92.0 us (slow) | | extracted |
 | Start-up | 10 us supply ramp to within 2.1 mV at +40 mV | 70 us (fast) | 80 us | 90 us (slow) | 300 us | extracted |
 | Output ripple, nominal matching | +40 mV, transfer bench | 5.56 mVpp | 5.56 mVpp | 5.79 mVpp | 5 mVpp (stretch, missed) | extracted |
 | Output ripple over mismatch | zero input, last two periods of each offset sample | 2.9 mVpp | | 74.8 mVpp | 5 mVpp (stretch, missed) | extracted |
 | Output step at an S2 edge | +40 mV | 0.81 mV | 0.98 mV | 1.39 mV | | extracted |
 | Demodulator node spike | c1 and c2 within 100 ns of an edge | 89 mV | 100 mV | 168 mV | 20 mV (design review R3, missed) | extracted |
-| Peak vref pin current in the supply ramp | vref present before vdd | 4.7 uA (slow) | 29.5 uA | 29.5 uA (tt) | 10 uA (design review R8, missed) | extracted |
+| Peak vref pin current in the supply ramp | vref present before vdd, bias current from vdd (start-up bench after review case K2) | 4.7 uA (slow) | 49.3 uA | 49.3 uA (tt) | 10 uA (design review R8, missed) | extracted |
 | Model against transistors at +40 mV | | -0.0072 %FS | -0.0072 %FS | -0.0028 %FS | ±0.2 %FS | model and extracted |
 
 ### 84 V/V range (gsel high)
@@ -100,6 +103,9 @@ Figures from the same .ci/run of commit 03a5555, with the same views as above. M
 | Phase margin | 10 pF, whole feedback network and tapsel, each static phase | 97.0 deg (slow) | 103.4 deg | 112.7 deg (fast) | 55 deg | extracted |
 | Loop unity-gain frequency | same | 0.34 MHz (fast) | 0.42 MHz | 0.48 MHz (slow) | | extracted |
 | Gain error of the shunt transfer | DC step to +10 mV and one 1 kHz burst period, into 2 pF | -0.290 % (burst, slow) | +0.221 % (step) | +0.267 % (step, fast) | ±1 % | extracted |
+| Output bandwidth, -3 dB | closed loop, choppers held in phase 1, 2 pF load, bandwidth bench | 10.1 kHz (slow) | 11.4 kHz | 12.7 kHz (fast) | | extracted |
+| Step settling to 1 % FS (21 mV) | full-scale step, -12.5 to +12.5 mV (2.1 V at out), same bench | 57.2 us (fast) | 63.8 us | 71.8 us (slow) | | extracted |
+| Step settling to 0.1 % FS (2.1 mV) | same | 85.7 us (fast) | 95.9 us | 107.9 us (slow) | | extracted |
 | Range change | gsel toggled at +10 mV, period-averaged output within 2.1 mV | 50 us (84 to 21 V/V, fast) | 60 us down, 80 us up | 90 us (21 to 84 V/V, slow) | 100 us | extracted |
 | Output ripple, nominal matching | +10 mV | 2.11 mVpp | 2.11 mVpp | 2.25 mVpp | 5 mVpp (stretch) | extracted |
 | Output ripple over mismatch | zero input, 20 samples at each corner (make ripple84) | 6.95 mVpp | | 214 mVpp | 5 mVpp (stretch, missed) | extracted |
@@ -109,7 +115,7 @@ Figures from the same .ci/run of commit 03a5555, with the same views as above. M
 | Dynamic range, 1 kHz band | model, ±12.5 mV full scale | 74.3 dB (fast) | 76.2 dB | 78.1 dB (slow) | | model |
 | Model against transistors at +10 mV | | +0.0048 %FS | +0.0048 %FS | +0.0146 %FS | ±0.2 %FS | model and extracted |
 
-The 84 V/V gain error sits about 0.06 % below the 21 V/V one, because the tap loading by S2 falls with the 2.47 kohm source resistance of the one-unit tap (0.019 % against 0.067 % at tt in the model). The input-referred offset, noise and linearity are those of the 21 V/V range, since the pairs, the choppers and the demodulator are shared. Six mismatch samples at tt gave a residual offset sigma of 4.74 uV at 21 V/V and 4.98 uV at 84 V/V with the same seeds (offset and offset84 decks, 2026-12-24), which six samples cannot tell apart. The burst of the range deck reads 0.39 to 0.46 % below its step, as the burst of the transfer bench does at 21 V/V (0.29 % at tt), which is about what a first-order lag of 11 to 14 us takes from a 1 kHz amplitude. The range deck fits its only burst period, start included.
+The 84 V/V gain error sits about 0.06 % below the 21 V/V one, because the tap loading by S2 falls with the 2.47 kohm source resistance of the one-unit tap (0.019 % against 0.067 % at tt in the model). The input-referred offset, noise and linearity are those of the 21 V/V range, since the pairs, the choppers and the demodulator are shared. Six mismatch samples at tt gave a residual offset sigma of 4.74 uV at 21 V/V and 4.98 uV at 84 V/V with the same seeds (offset and offset84 decks, 2026-12-24), which six samples cannot tell apart. The burst of the range deck reads 0.39 to 0.46 % below its step, as the burst of the transfer bench does at 21 V/V (0.29 % at tt), which is about what a first-order lag of 11 to 14 us takes from a 1 kHz amplitude. The bandwidth bench measures that lag directly: -3 dB at 11.4 kHz at tt (10.1 to 12.7 kHz over the corners) against 14.3 kHz at 21 V/V. The passive network alone has the same pole in both ranges, 1/(2 pi R2 Cf), because the one-unit tap divides the four-unit node by four at every frequency. The amplifier's gain-bandwidth product, about 2.5 MHz (loop crossover times the high-frequency feedback factor), adds a second pole at that product over the closed-loop gain: about 120 kHz at 21 V/V, which moves the -3 dB point only from 15 to 14.3 kHz, but about 30 kHz at 84 V/V, where the loop gain at 15 kHz is only about 3. A full-scale step therefore settles to 0.1 % of the span in 96 us at tt in the 84 V/V range against 78 us at 21 V/V, so an ADC that converts after a change of the shunt current should wait about 110 us in the 84 V/V range at the slow corner. The range deck fits its only burst period, start included.
 
 The raw-offset ripple grows with the range. A step of the raw offset at the tap moves the Cf node four units up by four times the step, and the string relaxes through the 80 units above it, so a raw offset Vos returns as about 43 Vos peak to peak at 84 V/V, against about 11 Vos at 21 V/V (model at tt, with the parameters of the model bench in the CI run of commit 03a5555). At nominal matching only the edge kick remains (2.1 to 2.3 mVpp), but over mismatch every sample misses 5 mVpp (doc/records/ripple84_mismatch.csv, where the model reads 5 to 37 % above the transistors). Until the ripple-reduction loop lands, your ADC must average whole chopping periods (10 us) in this range.
 
@@ -176,7 +182,7 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 **Chopping frequency.** clk runs at 200 kHz and clkgen divides it by two, so the chopping frequency is 100 kHz with phases of exactly equal length whatever the duty cycle of the pin. A raw offset Vos averages to Vos (2D - 1) when the phases follow a pin of duty D, which a 51 % clock would turn into 80 uV for a 4 mV raw offset. 100 kHz lies above the 1/f corner of the unchopped path (24 to 32 kHz in the model bench of the CI run) and keeps the tap loading by S2 near 0.06 %.
 
-**Cf across R2.** Cf = 53 pF (eight 6.6 pF units) sets the output bandwidth to 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple, which a raw offset Vos turns into 2 Vos |1 + Z2/R1| = 6.5 Vos peak to peak at 100 kHz. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so out_amp is compensated for nearly unity feedback.
+**Cf across R2.** Cf = 53 pF (eight 6.6 pF units) puts the output pole at 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple. The -3 dB bandwidth is 14.3 kHz at 21 V/V and 11.4 kHz at 84 V/V at tt (bandwidth bench), because the amplifier's gain-bandwidth over the closed-loop gain adds a second pole, which the 84 V/V range brings down to about 30 kHz. A raw offset Vos returns as 2 Vos |1 + Z2/R1| = 6.5 Vos peak to peak at 100 kHz. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so out_amp is compensated for nearly unity feedback.
 
 **Cd.** Cd = 26.5 pF from the tap to vref is about 80 times the 0.34 pF that S2 and a pair B gate take from the tap at each edge (model bench). It holds the charge that each S2 edge takes from the tap, so the step at out stays at 0.81 to 1.39 mV (transfer bench of the CI run). Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
 
@@ -214,7 +220,7 @@ These items are open in signoff/pending. None is a row of the specification that
 | 21 V/V gain error margin | 0.002 to 0.003 % less than before tapsel | kept or improved |
 | Ripple stretch row | 5.56 to 5.79 mVpp at nominal matching, 2.9 to 74.8 mVpp over the mismatch samples at zero input | 5 mVpp |
 | Demodulator node spike | 89 to 168 mV | 20 mV (design review R3) |
-| Peak vref pin current during the supply ramp | up to 29.5 uA at the corners, 51 uA at slow and cold with 3.6 V | 10 uA (design review R8) |
+| Peak vref pin current during the supply ramp | up to 49.3 uA at the corners and 61.3 uA at slow and cold with 3.6 V, with the bias current drawn from vdd (29.5 and 41.7 uA with the ideal bench source before) | 10 uA (design review R8) |
 | Gain centring | +0.13 to +0.29 % | ±0.1 % |
 | Open-loop gm ratio of dda_in at the crossing of fast transistors and slow passives | -0.353 % | ±0.15 % |
 | Extracted offset | reads low, because the extraction drops most of the S3 and S3b gate overlap, so the schematic row stands in | |

@@ -1,6 +1,6 @@
 # Second gain range
 
-gsel high selects 84 V/V for ±12.5 mV, four times the resolution of the 21 V/V range at the same output span. The feedback string is one chain of 84 equal rppd units (cells/fbnet.py writes cells/fbnet.spice). The 21 V/V tap is four units above vref and the 84 V/V tap one unit above vref, and tapsel connects one of them to the tap input of chop_fb. Cf stays across the upper 80 units and Cd from the four-unit node to vref, so the output bandwidth is 15 kHz in both ranges.
+gsel high selects 84 V/V for ±12.5 mV, four times the resolution of the 21 V/V range at the same output span. The feedback string is one chain of 84 equal rppd units (cells/fbnet.py writes cells/fbnet.spice). The 21 V/V tap is four units above vref and the 84 V/V tap one unit above vref, and tapsel connects one of them to the tap input of chop_fb. Cf stays across the upper 80 units and Cd from the four-unit node to vref, so the passive network puts the output pole at 15 kHz in both ranges. The closed-loop bandwidth is not the same, because the amplifier's gain-bandwidth over the closed-loop gain adds a second pole near 120 kHz at 21 V/V and near 30 kHz at 84 V/V: the bandwidth bench reads -3 dB at 14.3 and 11.4 kHz at tt (12.1 to 16.9 and 10.1 to 12.7 kHz over the corners, doc/datasheet.md).
 
 ## Unit size
 
@@ -30,5 +30,7 @@ The tapsel PMOS sit in the well at vref with the S2 PMOS (design review G5). `to
 | tt | 100 us | 29.3 uA |
 | slow | 120 us | 4.7 uA |
 | fast | 90 us | 22.4 uA |
+
+Since design review case K2 the start-up bench draws its bias current from vdd with the headroom of a PMOS mirror (doc/notes/crossings.md, section Start-up). `tools/startup84.sh` on branch repairs with that deck (2026-12-25, extracted input stage) then gave 100, 120 and 90 us and peaks of 49.2, 4.7 and 35.3 uA at tt, slow and fast, the same as the 21 V/V range with that source (49.3, 4.7 and 36.1 uA).
 
 The peak current is the same as in the 21 V/V range (28.9 uA at tt in the CI run of commit 5df4c77, 29.5 uA in that of commit 03a5555), so it comes from out_amp's reference low-pass during the ramp (design review C2) and not from the string or tapsel. It is still above the 10 uA of design review R8 and stays listed.
