@@ -120,17 +120,19 @@ def echoed(echoes, name, deck):
 
 
 # Mean of a column over the last whole chopping period, checked against the period before
-# A period mean that wobbles from one period to the next brackets the settled mean between its last two
-# values, so an alternating pair counts as settled when half its step lies within tolerance.
+# The step between the last two period means must lie within tolerance, as the gain bench requires of
+# a settled wobble (measure.extrapolated_average). An alternating pair whose step exceeds the tolerance
+# fails, however it brackets the mean, because nothing shows that its alternation shrinks. The gain
+# bench's whole rule (Aitken's extrapolation of two overlapping triples) is not used here: the edge
+# currents settle within the first period and their period means then scatter by 0.1 to 1.6 pA, above
+# a tenth of the 10 pA tolerance, so its ratio test rejected 4 of the 11 edge runs at tt, and it would
+# need four whole periods (42.5 us runs).
 def settled_mean(t, v, periods, tolerance):
     stop = t[-1]
     last = measure.period_average(t, v, stop, periods)
     before = measure.period_average(t, v, stop - PERIOD, periods)
     if abs(last - before) <= tolerance:
         return last
-    earlier = measure.period_average(t, v, stop - 2 * PERIOD, periods)
-    if (last - before) * (before - earlier) < 0 and abs(last - before) / 2 <= tolerance:
-        return (last + before) / 2
     raise ModelError(f"not settled: period means {before:.6g} and {last:.6g}")
 
 

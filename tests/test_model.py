@@ -464,18 +464,37 @@ def test_missing_passive_echo_fails():
 
 
 
-# A settled edge current that wobbles from period to period stands at its mean, a drift does not
+# A settled edge current that wobbles within the tolerance stands at its last mean, a drift does not
 def test_settled_mean_wobble_and_drift():
     period = bench.PERIOD
     t = np.linspace(0, 32.5e-6, 6501)
     index = np.floor((t[-1] - t) / period)
-    wobble = 6e-12 * (-1.0) ** index
-    assert bench.settled_mean(t, 1e-6 + wobble, 1, 10e-12) == pytest.approx(1e-6, abs=1e-13)
-    with pytest.raises(ModelError, match="not settled"):
-        bench.settled_mean(t, 1e-6 + 3 * wobble, 1, 10e-12)
+    wobble = 4e-12 * (-1.0) ** index
+    assert bench.settled_mean(t, 1e-6 + wobble, 1, 10e-12) == pytest.approx(1e-6 + 4e-12, abs=1e-13)
     with pytest.raises(ModelError, match="not settled"):
         bench.settled_mean(t, 1e-6 - 12e-12 * index, 1, 10e-12)
-    assert bench.settled_mean(t, 1e-6 + 0.5 * wobble, 1, 10e-12) == pytest.approx(1e-6 + 3e-12, abs=1e-13)
+
+
+# An alternation that does not shrink fails once its step exceeds the tolerance, also below twice the
+# tolerance, where the midpoint rule that this replaces took the midpoint of the last two means
+@pytest.mark.parametrize("step", [11e-12, 15e-12, 19.9e-12])
+def test_settled_mean_non_shrinking_alternation_fails(step):
+    t = np.linspace(0, 32.5e-6, 6501)
+    wobble = step / 2 * (-1.0) ** np.floor((t[-1] - t) / bench.PERIOD)
+    with pytest.raises(ModelError, match="not settled"):
+        bench.settled_mean(t, 1e-6 + wobble, 1, 10e-12)
+
+
+# An alternation that has shrunk into the tolerance passes, at its last mean
+def test_settled_mean_shrinking_alternation_passes():
+    t = np.linspace(0, 32.5e-6, 6501)
+    back = np.minimum(np.floor((t[-1] - t) / bench.PERIOD), 3).astype(int)
+    means = 1e-6 + np.array([-20e-12, 10e-12, -5e-12, 2.5e-12])
+    assert bench.settled_mean(t, means[3 - back], 1, 10e-12) == pytest.approx(means[-1], abs=1e-14)
+    # the same alternation one period earlier still steps by more than the tolerance
+    means = 1e-6 + np.array([40e-12, -20e-12, 10e-12, -5e-12])
+    with pytest.raises(ModelError, match="not settled"):
+        bench.settled_mean(t, means[3 - back], 1, 10e-12)
 
 
 # Build the offset parameters of the short bench from the ideal amplifier
