@@ -60,7 +60,7 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 ## Electrical characteristics
 
-Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (every configuration SIGNOFF PASS with `--release`). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples. The peak vref pin current comes from `signoff sim signoff/csa.toml startup --corner tt,slow,fast` on branch repairs with the start-up deck of the commit after a075ff7, after the start-up bench's bias source was made to follow the supply (doc/notes/crossings.md, section Start-up); the start-up times did not change (80, 90 and 70 us). The bandwidth and step-settling rows of both tables come from the bandwidth bench (benches/bandwidth.sp), which is not in that CI run: `signoff sim signoff/csa.toml bandwidth --corner tt`, then slow and fast, on the working copy that became commit a075ff7, 2026-12-25, extracted input stage, nominal matching.
+Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (every configuration SIGNOFF PASS with `--release`). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples. The peak vref pin current comes from `signoff sim signoff/csa.toml startup --corner tt,slow,fast` on branch repairs with the start-up deck of commit 718797f, after the start-up bench's bias source was made to follow the supply (doc/notes/crossings.md, section Start-up); the start-up times did not change (80, 90 and 70 us). The bandwidth and step-settling rows of both tables come from the bandwidth bench (benches/bandwidth.sp), which is not in that CI run: `signoff sim signoff/csa.toml bandwidth --corner tt`, then slow and fast, on the working copy that became commit a075ff7, 2026-12-25, extracted input stage, nominal matching.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|

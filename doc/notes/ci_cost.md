@@ -1,6 +1,6 @@
 # CI simulation cost
 
-One CI run may cost at most 9,000 core-seconds of ngspice analysis, so that it ends within CI's 120 minutes on a 2-core machine. `.ci/run` sums the "Total analysis time" that every deck prints (tools/sim_cost.py over build/signoff) and prints the sum beside the wall time.
+One CI run may cost at most 9,000 core-seconds of ngspice analysis, so that it ends within CI's 120 minutes on a 2-core machine. `.ci/run` sums the "Total analysis time" that every deck prints (tools/sim_cost.py over build/signoff) and prints the sum beside the wall time. Since design review case K3, tools/sim_cost.py also sums the time points that each deck echoes (`points = N`, `points_cm0 = N`, the edge deck's `edge run R: N points`) beside each bench's seconds, so that two runs on machines of different speed can be compared by their points; a bench whose runs print no points line (the .dc, .ac, .op and .noise decks: inl, loop, noise, divider and the model's static, passives and out_amp decks) is named as such instead of showing zero points, and a run whose transient stopped early but still reached rusage is named too. Review K3 keeps 9,000 core-seconds on the developers' machine and caps the slowest machine seen at 12,000.
 
 ## Budget per deck
 
@@ -20,6 +20,7 @@ The figures are analysis seconds from the .ci/run of commit 03a5555 in a clean c
 | offset84, nominal matching | 3 | 36 to 41 | 113 | shares the margin |
 | csa_schematic offset at nominal matching | 3 | 27 to 30 | 85 | 150 |
 | supply, loop, noise, divider | 65 | 0 to 17 | 35 | 50 |
+| bandwidth (added after this run; .ac, DC and a full-scale step in each range, choppers static; 1,150 to 1,180 points) | 3 | 10.5 to 13.6 | about 37 | shares the margin |
 | core benches | 9 | 0 to 4 | 9 | 50 |
 | whole run | | | 6,756 | 9,000 |
 
