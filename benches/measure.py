@@ -351,13 +351,11 @@ def settle_below(t, v, limit, release=0.0, stop=None, period=CHOP_PERIOD):
 
 
 # Offset bench: shorted input at two common modes, each run from a cancelled start
-# A hold time marks a run whose 200 mV common mode goes on past the hold with the ripple loop released,
-# for a loop time in the 21 V/V range and then as long again less ten microseconds in the 84 V/V range.
-# The 0 mV run, with the loop in reset, gives the ripple without the loop.
-def bench_offset(folder, gain=GAIN, hold=None, loop=35e-6):
+# Offset bench: shorted input at two common modes, each run from a cancelled start
+def bench_offset(folder, gain=GAIN):
     offsets = []
     for common in ("cm0", "cm200"):
-        final, last = offset_level(folder, common, gain, end=hold if common == "cm200" else None)
+        final, last = offset_level(folder, common, gain)
         print(f"{common}: offset {final * 1e6:.3f} uV, last period {last * 1e6:.3f} uV")
         offsets.append(final)
     figure("offset_uv", offsets[0] * 1e6)
@@ -365,18 +363,18 @@ def bench_offset(folder, gain=GAIN, hold=None, loop=35e-6):
     figure("offset_worst_uv", max(offsets, key=abs) * 1e6)
     figure("shift_uv", (offsets[1] - offsets[0]) * 1e6)
     table = read_table(os.path.join(folder, "offset_cm0.txt"))
+    figure("ripple_mvpp", ripple_pp(column(table, "time"), column(table, "vout"), column(table, "time")[-1], 2) * 1e3)
+
+
+# Ripple bench: zero-input ripple with the ripple loop released at the start, at 21 V/V until the range
+# change and at 84 V/V after it
+def bench_ripple(folder, change=42.5e-6):
+    table = read_table(os.path.join(folder, "ripple.txt"))
     t, vout = column(table, "time"), column(table, "vout")
-    if hold is None:
-        figure("ripple_mvpp", ripple_pp(t, vout, t[-1], 2) * 1e3)
-        return
-    figure("ripple_open_mvpp", ripple_pp(t, vout, t[-1], 2) * 1e3)
-    table = read_table(os.path.join(folder, "offset_cm200.txt"))
-    t, vout = column(table, "time"), column(table, "vout")
-    switch = hold + loop
-    if t[-1] < switch + 2 * CHOP_PERIOD:
-        raise MeasureError(f"the run ends {(t[-1] - hold) * 1e6:.1f} us after the hold, too early for both ranges")
-    figure("ripple_mvpp", ripple_pp(t, vout, switch, 2) * 1e3)
-    settled = settle_below(t, vout, RIPPLE_LIMIT, release=hold, stop=switch)
+    if t[-1] < change + 2 * CHOP_PERIOD:
+        raise MeasureError(f"the run ends {(t[-1] - change) * 1e6:.1f} us after the range change, two periods are needed")
+    figure("ripple_mvpp", ripple_pp(t, vout, change, 2) * 1e3)
+    settled = settle_below(t, vout, RIPPLE_LIMIT, release=RELEASE, stop=change)
     if settled == NOT_SETTLED:
         print(f"ripple loop: not within {RIPPLE_LIMIT * 1e3:g} mVpp by the range change", file=sys.stderr)
     figure("rrl_settle_us", settled * 1e6)
@@ -660,6 +658,7 @@ def main(argv):
         "range": bench_range,
         "loop": bench_loop,
         "rrl": bench_rrl,
+        "ripple": bench_ripple,
         "bandwidth": bench_bandwidth,
     }
     if bench not in benches:

@@ -30,15 +30,13 @@ cin inp inn 10n
 * and steps to zero 1 ns after it, so the loop starts near its chopped state.
 vcan inp inpd pwl(0 0 1n 0)
 
-* ripple loop held in reset through both offset holds, released after the 200 mV hold
-* The loop's settling moves the output mean for several periods, which the offset hold could not
-* extrapolate, so the offsets are read with the loop in reset, where it adds only its transconductor's
-* DC current before the demodulator. The 200 mV run then goes on with the loop released, and after it
-* in the 84 V/V range, where the ripple of the same mismatch sample is read.
-ven en 0 pwl(0 0 47.55u 0 47.56u {vdd})
-vgsel gseld 0 pwl(0 0 82.55u 0 82.56u {vdd})
-rgsel gseld gsel 1k
-cgsel gsel 0 0.2p
+* 21 V/V range
+vgsel gsel 0 0
+
+* ripple loop held in reset
+* The loop's settling moves the output mean for several periods, which this deck's extrapolation of
+* whole-period means cannot follow within its hold, so the offsets are read with the loop in reset.
+ven en 0 0
 
 xdut vdd 0 inpd inn vref out ibias clk gsel en csa
 cload out 0 2p
@@ -76,7 +74,7 @@ let cancel = (v(out)[0] - v(vref)[0]) / 21
 let static = cancel * 1e6
 echo "static_cm200_uv = $&static"
 alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
-tran 20n 107.5u 0 250n
+tran 20n 47.5u 0 250n
 let vout = v(out) - v(vref)
 wrdata offset_cm200.txt vout
 let points = length(time)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before the first circuit was drawn. Each case below was worked by hand or with single-device decks of the PDK models, and each names the change it caused and the run that covers it. A later review of the plan added cases D1 and D2, which were found by reading alone. Cases R11 to R18 come from runs of the first landed design and a review of the revised plan, cases C1 to C3 from a review of the change of out_amp's reference, made from the specification and the changed plan by a reviewer with no part in the change, and cases G1 to G5 from a review of the plan of the second gain range, the ripple-reduction loop and the drawing of the whole amplifier, made the same way.
+The plan of the amplifier was reviewed before the first circuit was drawn. Each case below was worked by hand or with single-device decks of the PDK models, and each names the change it caused and the run that covers it. A later review of the plan added cases D1 and D2, which were found by reading alone. Cases R11 to R18 come from runs of the first landed design and a review of the revised plan, cases C1 to C3 from a review of the change of out_amp's reference, made from the specification and the changed plan by a reviewer with no part in the change, cases G1 to G5 from a review of the plan of the second gain range, the ripple-reduction loop and the drawing of the whole amplifier, made the same way, cases K1 to K3 from a review of the 84 V/V landing, and cases L1 to L5 from a review of the first design of the ripple-reduction loop, made by a reviewer with no part in it from the specification, the plan and the design, with small runs of the loop alone and of the amplifier at tt.
 
 .. list-table::
    :header-rows: 1
@@ -131,12 +131,12 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - With the chopper static (linearity, loop and noise benches, and every operating point), the ripple-loop integrator has no DC feedback through Cs and its own capacitor, so it rails and drives its full correction into f1 and f2.
      - misses INL, phase margin and noise as run
      - A reset switch across the integrator capacitor, held in every static bench and released at the start of the chopped ones.
-     - belongs to the ripple-reduction loop, which is not built yet (listed in signoff/pending); the static benches will print the reset state
+     - the pin en of csa (low holds the loop in reset); the INL and noise benches print the integrator's output against vcm and fail beyond 20 mV, and the loop and bandwidth benches hold en low
    * - G2
      - After demodulation the edge kick has the same sign at every edge, so a ripple loop that demodulates at fchop cannot see it, while the ripple row at +40 mV reads mostly that kick (5.60 to 5.73 mVpp).
      - the ripple stretch row stays missed
      - The edge kick gets its own budget (2 mVpp) and its own remedy, and the ripple is measured at full scale as well as at zero input.
-     - belongs to the ripple-reduction work, not built yet (listed in signoff/pending); the transfer bench and the range deck print the edge step and the ripple separately today
+     - the transfer and range decks print the edge kick, and the edge_kick row holds it to 2 mV at +40 mV (K1)
    * - G3
      - A second copy of the transfer deck for 84 V/V and the 84 V/V ripple over 60 mismatch samples would add about 5,300 core-seconds to a CI run of 7,858.
      - misses the CI budget
@@ -152,3 +152,44 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - risk of latch-up and start-up
      - The tapsel PMOS sit in the well at vref with the S2 PMOS.
      - start-up bench in the 84 V/V range at the three corners (tools/startup84.sh), peak vref pin current recorded in doc/notes/gain_range.md
+   * - K1
+     - At +40 mV the two halves of pair B differ by about 4 uA, so db1 and db2 swap levels at every edge. The 120/1 um cascodes with their wells on db put 267 fF there against 99 uS, so pair B's new current reached the folding nodes about 2.7 ns after pair A's, and out kicked by +4.4 mV (schematic) to +5.4 mV (extracted) at every edge.
+     - the ripple row stays missed
+     - The pair B cascodes are 40/0.4 um in the pair B well (21 fF against gm + gmb of 137 uS), their replica in the bias cell follows, xrcb is 281 kohm, and db1 and db2 run short and shielded in the layout. The kick at +40 mV fell to 1.51, 1.90 and 1.36 mV at tt, slow and fast, and the chopped gain error from +0.28 to +0.16 % at tt (doc/notes/edge_kick.md).
+     - edge_kick row in the transfer bench at every corner
+   * - K2
+     - The start-up deck stopped 2.76 us into the supply ramp at slow transistors with fast passives, because its ideal 10 uA source held ibias while the bias cell turned on. The gain deck stopped at cold and 3.6 V on its tap extrapolation, whose period steps fell into the solver's scatter.
+     - a user at those crossings got no figure
+     - The start-up bench draws the bias current from vdd with the headroom of a PMOS mirror, and the gain bench extrapolates the tap with the settling ratio of the output of the same run.
+     - doc/notes/crossings.md, start-up and gain decks at the four crossings
+   * - K3
+     - The same decks summed 6,756 core-seconds on one boot and 9,746 on a slower machine, so a budget in seconds alone passes or fails with the machine.
+     - misses the CI budget on a slow machine
+     - tools/sim_cost.py prints each bench's time points beside its seconds, and the budget is 9,000 core-seconds on the developers' machine and 12,000 on the slowest machine seen.
+     - .ci/run cost lines
+   * - L1
+     - With two demodulator switches, each edge puts one switch's channel charge into a and takes the other's from b, so vint sits about 1.1 mV higher in one phase. The transconductor and S3 turn that into -21.9 uV of input offset (amplifier at tt, loop running against loop in reset).
+     - misses the model offset match and takes a third of the offset row
+     - Each demodulator switch has a charge partner, and both transconductor inputs are held by equal sample-and-hold stages that step at the middle of each chopper phase, so each held level spans one chopper edge symmetrically.
+     - rrl bench, rrl_demod row (correction in step with the chopper at most 0.2 nA, 0.017 nA at tt)
+   * - L2
+     - Charge into a reaches a virtual ground, while charge into b divides between Cs and Cb, so the two phases integrate with 0.67 and 0.40. The loop gain is about half the estimate, and a slow output movement moves vint by 0.13 V per volt.
+     - misses the settling budget, risk to the ripple after steps
+     - Cb is trimmed so that the capacitance at b is Cint - Cs, with Cbx added by gsel at 84 V/V.
+     - rrl bench, rrl_ramp row (at most 100 mV per volt; 28, 68 and -28 mV/V at tt, slow and fast) and rrl_gain rows
+   * - L3
+     - The integrator's input common mode moves with the output signal and with vint, and with a reset level of 0.64 V at fast and a release at the top of the output range it reaches about 0.06 V. Junction leakage at a and b drifts it further, because they have no DC path after the reset.
+     - risk
+     - vcm is now 1.15 to 1.3 V from a strong-inversion diode. The leakage drift has no fix yet, and en must be pulsed low from time to time.
+     - not covered by a bench; listed in signoff/pending
+   * - L4
+     - At 84 V/V the three idle Cs units sit between out and vcm, the transconductor's reference, so the ripple kicks vcm and the reference gate by 50 to 75 uV, 2 to 3 uV at the input. Switching them back at a range change steps vint by about 25 mV.
+     - risk to offset_84 and range_change_84
+     - The reference gate takes vcm through its own hold stages, equal to those of vint, so vcm is read only at the middle of each phase.
+     - range deck (range_change_84) and offset84 deck
+   * - L5
+     - The design note called the demodulator's switch charge symmetric and gave a settling of three periods, and csa had no en pin.
+     - note
+     - The loop was rebuilt as above, and en is a pin of csa (README and datasheet pin tables).
+     - the runs above
+

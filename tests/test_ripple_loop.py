@@ -151,35 +151,47 @@ def test_bench_rrl_missing_run(tmp_path):
         measure.bench_rrl(str(tmp_path))
 
 
-# Offset bench with the loop released after the hold
-def offset_with_loop(folder, open_pp=20e-3, loop_pp=(20e-3, 2e-3), end_pp=3e-3, stop=107.5e-6):
-    t = grid(47.5e-6, 20e-9)
-    write_table(folder / "offset_cm0.txt", ["time", "vout"], [t, 21 * 8e-6 + triangle(t, open_pp)])
+# Ripple bench: the loop released at the start, 21 V/V until 42.5 us and 84 V/V after
+def ripple_run(path, loop_pp=(20e-3, 2e-3), end_pp=3e-3, drop=20e-6, stop=72.5e-6):
     t = grid(stop, 20e-9)
-    pp = np.where(t < 47.5e-6, open_pp, np.where(t < 62.5e-6, loop_pp[0], loop_pp[1]))
-    pp = np.where(t > 82.5e-6, end_pp, pp)
-    write_table(folder / "offset_cm200.txt", ["time", "vout"], [t, 21 * 9e-6 + triangle(t, pp)])
+    pp = np.where(t < drop, loop_pp[0], loop_pp[1])
+    pp = np.where(t > 42.5e-6, end_pp, pp)
+    write_table(path, ["time", "vout"], [t, 21 * 9e-6 + triangle(t, pp)])
 
 
-def test_bench_offset_with_loop(tmp_path, capsys):
-    offset_with_loop(tmp_path)
-    measure.bench_offset(str(tmp_path), 21, 47.5e-6)
+def test_bench_ripple_known(tmp_path, capsys):
+    ripple_run(tmp_path / "ripple.txt")
+    measure.bench_ripple(str(tmp_path))
     lines = figures(capsys)
-    assert lines["offset_uv"] == pytest.approx(8.0, abs=0.05)
-    assert lines["offset_cm200_uv"] == pytest.approx(9.0, abs=0.05)
-    assert lines["ripple_open_mvpp"] == pytest.approx(20.0, rel=0.01)
     assert lines["ripple_mvpp"] == pytest.approx(2.0, rel=0.01)
     assert lines["ripple_84_mvpp"] == pytest.approx(3.0, rel=0.01)
-    assert lines["rrl_settle_us"] == pytest.approx(62.5 - 47.5 + 10, abs=5.01)
+    # the last window above 5 mVpp still holds the large ripple in its inner half
+    assert lines["rrl_settle_us"] == pytest.approx(20 + 10 - 0.06, abs=5.01)
 
 
-def test_bench_offset_with_loop_not_settled(tmp_path, capsys):
-    offset_with_loop(tmp_path, loop_pp=(20e-3, 8e-3))
-    measure.bench_offset(str(tmp_path), 21, 47.5e-6)
+def test_bench_ripple_ranges_in_both_orders(tmp_path, capsys):
+    ripple_run(tmp_path / "ripple.txt", loop_pp=(20e-3, 4e-3), end_pp=1e-3)
+    measure.bench_ripple(str(tmp_path))
+    lines = figures(capsys)
+    assert lines["ripple_mvpp"] == pytest.approx(4.0, rel=0.01)
+    assert lines["ripple_84_mvpp"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_bench_ripple_not_settled(tmp_path, capsys):
+    ripple_run(tmp_path / "ripple.txt", loop_pp=(20e-3, 8e-3))
+    measure.bench_ripple(str(tmp_path))
     assert figures(capsys)["rrl_settle_us"] == measure.NOT_SETTLED * 1e6
 
 
-def test_bench_offset_with_loop_short_run(tmp_path):
-    offset_with_loop(tmp_path, stop=90e-6)
-    with pytest.raises(MeasureError, match="too early"):
-        measure.bench_offset(str(tmp_path), 21, 47.5e-6)
+def test_bench_ripple_short_run(tmp_path):
+    ripple_run(tmp_path / "ripple.txt", stop=55e-6)
+    with pytest.raises(MeasureError, match="two periods are needed"):
+        measure.bench_ripple(str(tmp_path))
+
+
+def test_bench_ripple_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.bench_ripple(str(tmp_path))
+    (tmp_path / "ripple.txt").write_text("time vout\n0 1\n1e-6 x\n2e-6 3\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.bench_ripple(str(tmp_path))

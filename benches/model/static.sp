@@ -28,16 +28,22 @@ vout1b out1b shift 1.5
 
 * one input stage held in each chopper phase by its divider state
 vclk clk 0 0
-xclka vdd 0 clk p1a p1ba p2a p2ba d1ba d2ba cka ckba clkgen
+xclka vdd 0 clk p1a p1ba p2a p2ba d1ba d2ba ck_a ckn_a clkgen
 xcia sp sn ga1a ga2a p1a p2a 0 chop_in
 xcfa tap vref gb1a gb2a p1a p1ba p2a p2ba 0 chop_fb
 xddaa vdd 0 ga1a ga2a gb1a gb2a out1a dioa d1ba d2ba vbpa vbpca vbna vbnca vbpma vcba f1a f2a dda_in
 xbiasa vdd 0 ibias1 vref vbpa vbpca vbna vbnca vbpma vcba bias
-xclkb vdd 0 clk p1b p1bb p2b p2bb d1bb d2bb ckb2 ckbb clkgen
+xclkb vdd 0 clk p1b p1bb p2b p2bb d1bb d2bb ck_b ckn_b clkgen
 xcib sp sn ga1b ga2b p1b p2b 0 chop_in
 xcfb tap vref gb1b gb2b p1b p1bb p2b p2bb 0 chop_fb
 xddab vdd 0 ga1b ga2b gb1b gb2b out1b diob d1bb d2bb vbpb vbpcb vbnb vbncb vbpmb vcbb f1b f2b dda_in
 xbiasb vdd 0 ibias2 vref vbpb vbpcb vbnb vbncb vbpmb vcbb bias
+
+* ripple loops held in reset, for their transconductor's current into f1 and f2
+ven en 0 0
+vgsel gsel 0 0
+xrrla vdd 0 vref gsel en p1a p2a ck_a ckn_a vbpa f1a f2a rrl
+xrrlb vdd 0 vref gsel en p1b p2b ck_b ckn_b vbpb f1b f2b rrl
 
 * Pull each divider output to its phase through 10 kohm, because nodesets alone leave the latch to
 * the solver. The pull carries no current once the latch holds that state.
