@@ -16,7 +16,7 @@ xccm vcm vss cap_cmim w=26u l=26u $ 1 pF
 
 * sense capacitors
 * The ripple per volt of raw offset is 3.6 times larger at 84 V/V, so gsel drops Cs from 1.9 pF to
-* 0.6 pF and the loop gain per period stays between 0.3 and 1.2 in both ranges.
+* 0.6 pF and the loop gain per period stays between about 0.35 and 0.8 in both ranges.
 xcs1 out s cap_cmim w=20u l=20u $ 0.6 pF, alone at 84 V/V
 xcs2 out s3 cap_cmim w=17u l=17u $ 0.43 pF
 xcs3 out s3 cap_cmim w=17u l=17u $ 0.43 pF
