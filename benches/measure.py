@@ -10,8 +10,6 @@ CLOCK_START = 1e-6
 GAIN = 21.0
 GAIN_HIGH = 84.0
 SPAN = 2.1
-RIPPLE_LIMIT = 5e-3
-RELEASE = 60e-9
 
 
 class MeasureError(Exception):
@@ -287,11 +285,10 @@ def bench_inl(folder):
 # brackets the final value, so its last average stands. Steps of one sign that shrink slowly still
 # fail, because their tail can exceed the tolerance. A ratio given by the caller, measured on a node
 # that settles by the same mode with larger steps, replaces the ratio of each triple's own steps.
-def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD, ratio=None, end=None):
+def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD, ratio=None):
     if ratio is not None and not 0 < ratio < 0.8:
         raise MeasureError(f"a given settling ratio of {ratio:.3f} is not a settling")
-    end = t[-1] if end is None else end
-    averages = [period_average(t, v, end - k * period, 1, period) for k in (3, 2, 1, 0)]
+    averages = [period_average(t, v, t[-1] - k * period, 1, period) for k in (3, 2, 1, 0)]
     estimates = []
     for first, middle, last in (averages[0:3], averages[1:4]):
         step, previous = last - middle, middle - first
@@ -326,28 +323,10 @@ def settling_ratio(t, v, tolerance, period=CHOP_PERIOD):
 
 
 # Settled offset of one common mode, from a cancelled start
-def offset_level(folder, common, gain=GAIN, end=None):
+def offset_level(folder, common, gain=GAIN):
     table = read_table(os.path.join(folder, f"offset_{common}.txt"))
     t = column(table, "time")
-    return extrapolated_average(t, column(table, "vout") / gain, 0.2e-6, end=end)
-
-
-# Time from the release of the ripple loop until the ripple over two periods stays within the limit
-# A run that ends above the limit has not shown its settling, so it reads NOT_SETTLED.
-NOT_SETTLED = 1.0
-
-
-def settle_below(t, v, limit, release=0.0, stop=None, period=CHOP_PERIOD):
-    stop = t[-1] if stop is None else stop
-    ends = np.arange(release + 2 * period, stop + 1e-12, period / 2)
-    if len(ends) == 0:
-        raise MeasureError("run too short for a two-period ripple")
-    above = [end for end in ends if ripple_pp(t, v, end, 2, period) > limit]
-    if not above:
-        return 0.0
-    if above[-1] >= ends[-1]:
-        return NOT_SETTLED
-    return float(above[-1] - release)
+    return extrapolated_average(t, column(table, "vout") / gain, 0.2e-6)
 
 
 # Offset bench: shorted input at two common modes, each run from a cancelled start
@@ -364,21 +343,6 @@ def bench_offset(folder, gain=GAIN):
     figure("shift_uv", (offsets[1] - offsets[0]) * 1e6)
     table = read_table(os.path.join(folder, "offset_cm0.txt"))
     figure("ripple_mvpp", ripple_pp(column(table, "time"), column(table, "vout"), column(table, "time")[-1], 2) * 1e3)
-
-
-# Ripple bench: zero-input ripple with the ripple loop released at the start, at 21 V/V until the range
-# change and at 84 V/V after it
-def bench_ripple(folder, change=42.5e-6):
-    table = read_table(os.path.join(folder, "ripple.txt"))
-    t, vout = column(table, "time"), column(table, "vout")
-    if t[-1] < change + 2 * CHOP_PERIOD:
-        raise MeasureError(f"the run ends {(t[-1] - change) * 1e6:.1f} us after the range change, two periods are needed")
-    figure("ripple_mvpp", ripple_pp(t, vout, change, 2) * 1e3)
-    settled = settle_below(t, vout, RIPPLE_LIMIT, release=RELEASE, stop=change)
-    if settled == NOT_SETTLED:
-        print(f"ripple loop: not within {RIPPLE_LIMIT * 1e3:g} mVpp by the range change", file=sys.stderr)
-    figure("rrl_settle_us", settled * 1e6)
-    figure("ripple_84_mvpp", ripple_pp(t, vout, t[-1], 2) * 1e3)
 
 
 # Supply bench: average current over whole periods
@@ -658,7 +622,6 @@ def main(argv):
         "range": bench_range,
         "loop": bench_loop,
         "rrl": bench_rrl,
-        "ripple": bench_ripple,
         "bandwidth": bench_bandwidth,
     }
     if bench not in benches:

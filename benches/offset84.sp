@@ -33,12 +33,7 @@ vcan inp inpd pwl(0 0 1n 0)
 * 84 V/V range
 vgsel gsel 0 {vdd}
 
-* ripple loop held in reset
-* The loop's settling moves the output mean for several periods, which this deck's extrapolation of
-* whole-period means cannot follow within its run, so the figures are read with the loop in reset.
-ven en 0 0
-
-xdut vdd 0 inpd inn vref out ibias clk gsel en csa
+xdut vdd 0 inpd inn vref out ibias clk gsel csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess

@@ -131,7 +131,7 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - With the chopper static (linearity, loop and noise benches, and every operating point), the ripple-loop integrator has no DC feedback through Cs and its own capacitor, so it rails and drives its full correction into f1 and f2.
      - misses INL, phase margin and noise as run
      - A reset switch across the integrator capacitor, held in every static bench and released at the start of the chopped ones.
-     - the pin en of csa (low holds the loop in reset); the INL and noise benches print the integrator's output against vcm and fail beyond 20 mV, and the loop and bandwidth benches hold en low
+     - the rrl cell has the reset (en low closes Cint and ties the transconductor inputs to vcm), and its bench starts from it; the loop is not connected in csa yet, so the static benches do not meet it (listed in signoff/pending)
    * - G2
      - After demodulation the edge kick has the same sign at every edge, so a ripple loop that demodulates at fchop cannot see it, while the ripple row at +40 mV reads mostly that kick (5.60 to 5.73 mVpp).
      - the ripple stretch row stays missed
@@ -186,10 +186,10 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - At 84 V/V the three idle Cs units sit between out and vcm, the transconductor's reference, so the ripple kicks vcm and the reference gate by 50 to 75 uV, 2 to 3 uV at the input. Switching them back at a range change steps vint by about 25 mV.
      - risk to offset_84 and range_change_84
      - The reference gate takes vcm through its own hold stages, equal to those of vint, so vcm is read only at the middle of each phase.
-     - range deck (range_change_84) and offset84 deck
+     - not covered while the loop is not connected in csa (listed in signoff/pending)
    * - L5
      - The design note called the demodulator's switch charge symmetric and gave a settling of three periods, and csa had no en pin.
      - note
-     - The loop was rebuilt as above, and en is a pin of csa (README and datasheet pin tables).
+     - The loop was rebuilt as above, and en is the reset input of the rrl cell, which csa takes as a pin when the loop is connected.
      - the runs above
 

@@ -20,8 +20,6 @@ The feedback divider is one string of 84 equal units. The 21 V/V tap is four uni
              ^
     gsel ----+ (low 21 V/V, high 84 V/V)
     clk --> clkgen (divide by two, non-overlap) --> p1, p2, d1b, d2b, ck     ibias --> bias
-    out --Cs--> rrl (demodulator, integrator, mid-phase hold, transconductor) --> f1, f2 of dda_in
-    en ---> rrl reset (low)
 
 | Cell | Contents |
 |---|---|
@@ -33,7 +31,7 @@ The feedback divider is one string of 84 equal units. The 21 V/V tap is four uni
 | clkgen | divide-by-two flip-flop, non-overlapping p1/p2 for S1 and S2, overlapping d1b/d2b for S3 and S3b |
 | fbnet | 84 equal rppd units of 2.5 kohm (written by cells/fbnet.py), the 21 V/V tap four units and the 84 V/V tap one unit above vref, Cf = 53 pF across the upper 80 units, Cd = 26.5 pF from the 21 V/V tap to vref |
 | tapsel | two CMOS transmission gates from the two taps to port B, their PMOS in the well at vref, and the gsel inverter |
-| rrl | ripple-reduction loop: Cs from out (1.9 pF, 0.6 pF at 84 V/V), a demodulator on the S1 phases, a pseudo-differential integrator with its reset, sample-and-hold stages that step at the middle of each chopper phase, and a 4 uS transconductor into the folding nodes f1 and f2 |
+| rrl | ripple-reduction loop, built and benched alone and not connected in csa yet: Cs from out (1.9 pF, 0.6 pF at 84 V/V), a demodulator on the S1 phases, a pseudo-differential integrator with its reset, sample-and-hold stages that step at the middle of each chopper phase, and a 4 uS transconductor into the folding nodes f1 and f2 |
 
 The main design choices are these.
 
@@ -48,7 +46,7 @@ The main design choices are these.
 - Pair B runs at about 0.7 V source-drain, set by a 281 kohm resistor in the bias cell, so that its gm sits a little below that of pair A. This cancels part of the gain that chopping and the tap loading add, and an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.13 and +0.06 % over the corners and common modes. doc/notes/gain_centring.md records the tries.
 - The pair B cascodes are small (40/0.4 um) and sit in the pair B well, and the pair B drain nodes db1 and db2 are routed short with empty tracks beside them. Their charge would otherwise make pair B's current reach the folding nodes later than pair A's at every chopping edge, which kicked out by 4.4 mV at +40 mV (design review K1). doc/notes/edge_kick.md gives the cause, the fix and the figures.
 - The folding nodes sit at 0.24 to 0.28 V, because the L = 2 um sinks need 0.14 to 0.17 V to stay saturated. Pair A keeps at least 60 mV of saturation margin at fast with its gate at -25 mV.
-- The ripple-reduction loop rrl senses the chopping ripple of out through Cs, demodulates the Cs current with the input chopper's phases, integrates it and feeds a DC current into f1 and f2, where the raw offset is itself a DC current. Its transconductor inputs step only at the falling edge of the pin clock, the middle of each chopper phase, so that S3 turns neither a chopping-rate part of the integrator output nor a settling correction into offset. en low holds it in reset, and the static benches, the gain deck and the offset holds run that way. doc/notes/ripple_loop.md keeps the tries and what is still open: the loop does not yet bring every mismatch sample under 5 mVpp.
+- The ripple-reduction loop rrl senses the chopping ripple of out through Cs, demodulates the Cs current with the input chopper's phases, integrates it and feeds a DC current into f1 and f2, where the raw offset is itself a DC current. Its transconductor inputs step only at the middle of each chopper phase, so that S3 turns neither a chopping-rate part of the integrator output nor a settling correction into offset. The cell has its own bench (benches/rrl.sp) and is not connected in csa yet: connected, it left 23 of 60 mismatch samples above 5 mVpp at 21 V/V and made every chopped deck about a third more costly than CI can afford (doc/notes/ripple_loop.md). dda_in has the ports f1 and f2 and clkgen the buffered clock levels ck and ckb that it will use.
 
 The IP has no digital logic. The clock divider and the non-overlap driver are transistor circuits in clkgen, clocked from the clk pin, so no logic bench, reset test or OpenROAD flow applies.
 
@@ -66,7 +64,6 @@ doc/datasheet.md is the user guide with the electrical characteristics, the curv
 | ibias | input | 10 uA into the pin | |
 | clk | input | 0 to vdd, 200 kHz | chopping clock, any duty cycle from 40 to 60 % |
 | gsel | input | 0 or vdd | gain range, low for 21 V/V (±50 mV), high for 84 V/V (±12.5 mV), static between conversions |
-| en | input | 0 or vdd | high runs the ripple-reduction loop, low holds it in reset; raise it after the supply, and pulse it low from time to time, because the integrator's inputs have no DC path while it runs |
 
 The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every device whose gate can see vdd has at least those lengths, and at a 3.6 V supply those gates are stressed 0.3 V beyond that maximum.
 
@@ -143,6 +140,10 @@ The model bench of signoff/csa.toml (model/bench.py) runs the blocks at each cor
 The zero-input ripple of the 84 V/V range over 20 mismatch samples at each corner is too long for CI. This target runs it through doc/records/ripple84.toml and writes doc/records/ripple84_mismatch.csv, with the model's columns when you name a run folder of the model bench:
 
     make ripple84 MODEL_RUNS=build/signoff/csa
+
+The zero-input ripple with the ripple-reduction loop running, over 20 mismatch samples at each corner in both ranges, is also too long for CI. This target runs it through doc/records/ripple_loop.toml and writes doc/records/ripple_loop_mismatch.csv:
+
+    make ripple-loop MODEL_RUNS=build/signoff/csa
 
 tools/startup84.sh runs the start-up bench in the 84 V/V range at the three corners, and tools/crossings.sh runs any bench at the crossings of the ranges.
 

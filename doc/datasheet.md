@@ -16,8 +16,6 @@ for a shunt voltage of ±50 mV at a common mode of 0 to 200 mV, so out spans 0.4
              ^
     gsel ----+ (low 21 V/V, high 84 V/V)
     clk --> clkgen (divide by two, non-overlap) --> p1, p2, d1b, d2b, ck     ibias --> bias
-    out --Cs--> rrl (demodulator, integrator, mid-phase hold, transconductor) --> f1, f2 of dda_in
-    en ---> rrl reset (low)
 
 Port A takes the shunt and port B takes the tap of a feedback divider against vref. The loop forces the two port voltages equal, so the gain is (gmA/gmB)(1 + R2/R1) with R2/R1 = 20 (gsel low) or 83 (gsel high). S1 and S2 chop both ports at 100 kHz, the two PMOS pairs add their currents at the folding nodes of one folded-cascode stage, and S3 demodulates at the NMOS cascode drains inside the active load, where S3b also swaps the two mirror devices every phase. The offset and 1/f noise of the pairs, the sinks, the NMOS cascodes and the mirror therefore move to 100 kHz, and Cf across R2 filters them out of the output band (-3 dB at 14.3 kHz at 21 V/V and 11.4 kHz at 84 V/V, tt). A two-stage output amplifier with nested-Miller compensation closes the loop.
 
@@ -31,7 +29,7 @@ Port A takes the shunt and port B takes the tap of a feedback divider against vr
 | clkgen | divide-by-two flip-flop, non-overlapping p1/p2 for S1 and S2, overlapping d1b/d2b for S3 and S3b | schematic with estimated wire loads |
 | fbnet | 84 equal rppd units of 2.5 kohm (11 x 105.5 um), the 21 V/V tap four units and the 84 V/V tap one unit above vref, Cf = 53 pF across the upper 80 units, Cd = 26.5 pF from the 21 V/V tap to vref | schematic with estimated wire loads |
 | tapsel | two CMOS transmission gates from the two taps to port B, their PMOS in the well at vref, and the gsel inverter | schematic with estimated wire loads |
-| rrl | ripple-reduction loop: Cs from out, a demodulator on the S1 phases, a pseudo-differential integrator with its reset, mid-phase sample-and-hold stages and a 4 uS transconductor into f1 and f2 | schematic with estimated wire loads |
+| rrl | ripple-reduction loop: Cs from out, a demodulator on the S1 phases, a pseudo-differential integrator with its reset, mid-phase sample-and-hold stages and a 4 uS transconductor into f1 and f2; not connected in csa yet | schematic, in its own bench |
 
 ## Pins
 
@@ -45,7 +43,6 @@ Port A takes the shunt and port B takes the tap of a feedback divider against vr
 | ibias | input | 10 uA into the pin | bench current through 20 Mohm and 1 pF; the start-up bench draws it from vdd with the 0.2 V headroom of a PMOS mirror, as your reference would |
 | clk | input | 0 to vdd, 200 kHz | 40 to 60 % duty, 10 ns edges through 1 kohm |
 | gsel | input | 0 or vdd | gain range, low for 21 V/V (±50 mV), high for 84 V/V (±12.5 mV), static between conversions |
-| en | input | 0 or vdd | high runs the ripple-reduction loop, low holds it in reset; you can tie it to vdd, but pulse it low from time to time (see Ripple-reduction loop) |
 
 ## Operating conditions
 
@@ -206,7 +203,7 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 ## Ripple-reduction loop
 
-The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle at 100 kHz, about 12 mVpp per mV of raw offset at 21 V/V and 43 mVpp per mV at 84 V/V, because the 84 V/V feedback factor is a quarter as large. Over the 20 mismatch samples of each corner the raw offset reaches 5.6 mV. rrl removes that ripple where it arises: the raw offset is a DC current I(f1) - I(f2) at the folding nodes, and rrl feeds an opposite DC current into the same nodes, ahead of the demodulator S3.
+The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle at 100 kHz, about 12 mVpp per mV of raw offset at 21 V/V and 43 mVpp per mV at 84 V/V, because the 84 V/V feedback factor is a quarter as large. Over the 20 mismatch samples of each corner the raw offset reaches 5.6 mV. The cell rrl is built to remove that ripple where it arises: the raw offset is a DC current I(f1) - I(f2) at the folding nodes, and rrl feeds an opposite DC current into the same nodes, ahead of the demodulator S3. It is not connected in csa yet, so the amplifier you get today has no ripple loop, and your ADC must average whole chopping periods (10 us) or filter at 100 kHz.
 
 | Part | Value | Reason |
 |---|---|---|
@@ -214,14 +211,12 @@ The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle 
 | demodulator | s to a in p2 and to b in p1, with a charge partner for each switch | makes the offset's square-wave current a DC charge; with the partners, each integrator input gains one switch and loses one at every edge, so their channel charges cancel |
 | integrator | PMOS-input OTA at 4 uA, Cint = 3 pF from vint to a, b loaded to Cint - Cs | integrates the difference of the charges that reach a and b, so the output signal, which reaches both, moves only the OTA's input common mode |
 | hold stages | two per transconductor input, clocked by the pin clock | the correction changes only at the middle of each chopper phase, so each held level spans one chopper edge symmetrically, and S3 demodulates neither a chopping-rate part of vint nor a settling correction into the output mean |
-| transconductor | PMOS pair 2/4 um at 1.2 uA, about 4 uS | 1/25 of a pair A device, so it adds 3.75 nV/rtHz at 100 kHz (noise bench, tt, loop in reset); its 1.2 uA tail covers a raw offset current of 0.6 uA |
+| transconductor | PMOS pair 2/4 um at 1.2 uA, about 4 uS | 1/25 of a pair A device, so it adds 3.75 nV/rtHz at 100 kHz (noise bench with the loop connected and in reset, tt); its 1.2 uA tail covers a raw offset current of 0.6 uA |
 | reset | en low closes Cint and ties both transconductor inputs to vcm | gives the integrator a DC operating point whenever the chopper stands still, and a known start |
 
-The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/I, which the rrl bench measures as the change of the correction for a 5 mVpp ripple: -19.5, -24.7 and -14.5 nA per period at 21 V/V and -7.7, -9.3 and -6.1 nA at 84 V/V at tt, slow and fast (rrl bench, schematic). With g = 0.34 to 0.78 per period, the crossover g/(2 pi T) lies at 5 to 12 kHz, well below the 200 kHz at which the held correction is updated. The loop draws 7.2 uA at 3.3 V.
+The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/I, which the rrl bench measures as the change of the correction for a 5 mVpp ripple: -19.5, -24.7 and -14.5 nA per period at 21 V/V and -7.7, -9.3 and -6.1 nA at 84 V/V at tt, slow and fast (rrl bench, schematic). With g = 0.34 to 0.78 per period, the crossover g/(2 pi T) lies at 5 to 12 kHz, well below the 200 kHz at which the held correction is updated. The loop draws 7.2 uA at 3.3 V and adds 0.017 nA of correction in step with the chopper on a quiet output (0.17 uV at the input).
 
-You can tie en to vdd. Nodes a and b have no DC path while the loop runs, so their common mode drifts with junction leakage, and you should pulse en low from time to time; each release costs the loop's settling. The gain, offset and offset84 benches read their figures with the loop in reset, because the output mean moves while the loop settles and their extrapolation cannot follow it within their runs. The loop adds 0.017 nA of correction in step with the chopper (0.17 uV at the input), which the rrl_demod row holds to 0.2 nA.
-
-The loop does not yet bring every mismatch sample under 5 mVpp (make ripple-loop, doc/records/ripple_loop_mismatch.csv). Its floor is about the OTA's input offset, because s carries Cs (Va - Vb) between a and b at every edge, and the step that follows each chopping edge is sensed with the wrong sign for the phase it falls into. doc/notes/ripple_loop.md keeps the tries.
+While the loop was connected in csa (commits 251de60 to 5595679), it removed most of a large raw offset but left 23 of 60 mismatch samples above 5 mVpp at 21 V/V and 49 of 60 at 84 V/V, it moved the output mean while it settled, so that the offset and gain benches had to hold it in reset, and it made every chopped deck about a third more costly, beyond the CI budget. Its floor is about the OTA's input offset, because s carries Cs (Va - Vb) between a and b at every edge, and the step that follows each chopping edge is sensed with the wrong sign for the phase it falls into. doc/notes/ripple_loop.md keeps the tries and the runs.
 
 ## Layout
 
