@@ -9,15 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-
-PERIOD = measure.CHOP_PERIOD
-
-
-def write_table(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+from test_measure import PERIOD, write_table  # noqa: E402
 
 
 # A run whose whole-period means, counted back from its end, are the given values in time order

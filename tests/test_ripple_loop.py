@@ -8,18 +8,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-
-PERIOD = measure.CHOP_PERIOD
-
-
-def write_table(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+from test_measure import PERIOD, write_table  # noqa: E402
 
 
-# p1 high in the first half of every period from start, with 20 ns edges
+# p1 high in the first half of every period from start
 def phase_p1(t, start=2.5e-6, high=3.3):
     position = np.mod(t - start, PERIOD)
     p1 = np.where(position < PERIOD / 2, high, 0.0)
