@@ -71,46 +71,52 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 <!-- results: written by tools/results_table.py from spec/values.csv of a signoff run -->
 
-Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (signoff --release on csa, csa_schematic and core: SIGNOFF PASS, every row of csa met and its three faults caught).
+Figures from the .ci/run of commit 6b49ccd in a clean clone on 2026-12-25 (signoff --release on csa, csa_schematic and core: SIGNOFF PASS, every row of csa met and its four faults caught).
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| gain_error | -0.5 to 0.5 | 0.2802 | 0.2797 | 0.2917 | % |
-| inl | at most 0.1 | 0.002253 | 0.002365 | 0.00206 | %FS |
-| offset | -60 to 60 | 17.68 | 18.83 | 26.83 | uV |
-| offset_shift | -20 to 20 | -0.05828 | -0.04027 | -0.3057 | uV |
-| phase_margin | at least 55 | 72.07 | 69.21 | 71.94 | deg |
+| gain_error | -0.5 to 0.5 | 0.1569 | 0.1828 | 0.1364 | % |
+| inl | at most 0.1 | 0.001862 | 0.001745 | 0.001859 | %FS |
+| offset | -60 to 60 | 18.12 | 23.16 | 26.83 | uV |
+| offset_shift | -20 to 20 | -0.0542 | -0.0459 | -0.2622 | uV |
+| phase_margin | at least 55 | 73.96 | 70.98 | 73.97 | deg |
 | noise | at most 60 | 44.09 | not a row here | not a row here | nV/rtHz |
 | supply_current | at most 220 | 101.3 | not a row here | not a row here | uA |
-| model_agreement | -0.2 to 0.2 | -0.007199 | -0.003246 | -0.002834 | %FS |
-| function_typical | -1 to 1 | 0.2692 | not a row here | not a row here | % |
-| function | -1 to 1 | 0.2692 | 0.2577 | 0.2788 | % |
+| model_agreement | -0.2 to 0.2 | -0.002206 | -0.0007965 | 0.002074 | %FS |
+| function_typical | -1 to 1 | 0.1451 | not a row here | not a row here | % |
+| function | -1 to 1 | 0.1451 | -0.2009 | 0.1221 | % |
 | startup | at most 300 | 80 | 90 | 70 | us |
 | dynamic_range | at least 85 | 88.09 | 89.99 | 86.17 | dB |
-| ripple | at most 5 | 5.56 | 5.791 | 5.666 | mVpp |
-| model_gain_match | -0.05 to 0.05 | -0.02699 | -0.01661 | -0.02114 | % |
-| model_offset_match | -5 to 5 | 1.297 | 2.499 | 1.833 | uV |
-| model_offset | -60 to 60 | 7.131 | 7.729 | 10.64 | uV |
-| dc_gain | -0.5 to 0.5 | 0.04001 | 0.03836 | -0.1243 | % |
-| gain_error_84 | -0.5 to 0.5 | 0.2108 | 0.2005 | 0.2281 | % |
-| function_84 | -1 to 1 | 0.2212 | -0.2905 | 0.2672 | % |
+| ripple | at most 5 | 1.713 | 2.109 | 1.594 | mVpp |
+| model_gain_match | -0.05 to 0.05 | -0.01457 | -0.01043 | -0.008875 | % |
+| model_offset_match | -5 to 5 | 1.257 | 2.428 | 1.671 | uV |
+| model_offset | -60 to 60 | 6.826 | 7.504 | 10.02 | uV |
+| dc_gain | -0.5 to 0.5 | 0.05678 | 0.06389 | -0.1143 | % |
+| gain_error_84 | -0.5 to 0.5 | 0.1039 | 0.1242 | 0.08565 | % |
+| function_84 | -1 to 1 | -0.29 | -0.3596 | -0.2556 | % |
 | range_change_84 | at most 100 | 80 | 90 | 70 | us |
-| phase_margin_84 | at least 55 | 103.4 | 96.98 | 112.7 | deg |
-| offset_84 | -15 to 15 | 6.062 | 5.459 | 9.16 | uV |
-| inl_84 | at most 0.1 | 0.0003534 | 0.0003539 | 0.0003352 | %FS |
-| dc_gain_84 | -0.5 to 0.5 | 0.03841 | 0.03654 | -0.127 | % |
+| phase_margin_84 | at least 55 | 103.9 | 97.44 | 113.2 | deg |
+| offset_84 | -15 to 15 | 5.658 | 5.232 | 8.483 | uV |
+| inl_84 | at most 0.1 | 0.0003315 | 0.0003179 | 0.0003304 | %FS |
+| dc_gain_84 | -0.5 to 0.5 | 0.05646 | 0.06406 | -0.1162 | % |
 | divider_ratio_84 | -0.15 to 0.15 | -0.1232 | -0.1232 | -0.1232 | % |
-| model_agreement_84 | -0.2 to 0.2 | 0.004798 | 0.01459 | 0.008654 | %FS |
-| model_gain_match_84 | -0.05 to 0.05 | -0.005197 | 0.01395 | 0.006917 | % |
-| ripple_84 | at most 5 | 2.11 | 2.255 | 2.227 | mVpp |
+| model_agreement_84 | -0.2 to 0.2 | 0.00341 | 0.008578 | 0.008617 | %FS |
+| model_gain_match_84 | -0.05 to 0.05 | -0.009541 | -0.005378 | 0.006295 | % |
+| ripple_84 | at most 5 | 1.038 | 1.289 | 1.081 | mVpp |
+| edge_kick | at most 2 | 1.504 | 1.904 | 1.356 | mV |
+| rrl_gain | -50 to -12.5 | -19.5 | -24.74 | -14.54 | nA |
+| rrl_gain_84 | -14 to -3.5 | -7.742 | -9.301 | -6.128 | nA |
+| rrl_ramp | -100 to 100 | 28.38 | 67.97 | -27.81 | mV/V |
+| rrl_demod | -0.2 to 0.2 | 0.01722 | 0.01643 | 0.01681 | nA |
+| rrl_supply | at most 20 | 7.202 | not a row here | not a row here | uA |
 
 <!-- results end -->
 
 The offset rows and divider_ratio_84 are worst values over 20 mismatch samples (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. The rows from model_gain_match down are the project's own in signoff/csa.toml, the ones ending in _84 for the 84 V/V range. model_gain_match, model_offset_match and their 84 V/V twins hold the Python model to the transistor figures that the model and model_offset benches measure at the same corner, and model_offset catches the planted switch-width fault. Because the extraction drops part of the switch gate overlap, the schematic is also held to 15 uV at nominal matching in signoff/csa_schematic.toml. The drawn cells alone passed DRC, LVS and their rows in signoff/core.toml (SIGNOFF PASS).
 
-In that run every row of csa was met and the three planted faults were caught: s3_width moved model_offset to 102, 110 and 140 uV at tt, slow and fast, missing_r2_unit moved dc_gain to -1.20 to -1.31 %, and tapsel_polarity moved dc_gain_84 to -75.0 %. The transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 100, 168 and 89 mV at tt, slow and fast, against the 20 mV that the design review asks for. The ripple stretch row is missed at nominal matching, and over the mismatch samples the ripple at zero input reaches 74.8 mVpp at 21 V/V (doc/records/ripple_mismatch.csv) and 214 mVpp at 84 V/V (doc/records/ripple84_mismatch.csv). doc/datasheet.md gives every figure with its minimum, typical and maximum, and signoff/pending lists what is open.
+In that run every row of csa was met and the four planted faults were caught: s3_width moved model_offset to 101.7 to 138.5 uV, missing_r2_unit moved dc_gain to -1.18 to -1.30 %, tapsel_polarity moved dc_gain_84 to -75.0 %, and rrl_phase_swap turned the ripple loop's correction to +28.7 to +37.1 nA per period against at most -12.5. The stretch ripple row is met at nominal matching since the edge kick was removed (1.59 to 2.11 mVpp against 5.56 to 5.79 before). The transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 95, 164 and 84 mV at tt, slow and fast, against the 20 mV that the design review asks for. Without a ripple loop the ripple at zero input over the mismatch samples still reaches 80.1 mVpp at 21 V/V (55 of 60 samples above 5 mVpp, doc/records/ripple_mismatch.csv) and 214 mVpp at 84 V/V (doc/records/ripple84_mismatch.csv, make ripple84 at commit 03a5555). The rows of the ripple-reduction loop come from its own bench, because the loop is not connected in csa yet. doc/datasheet.md gives every figure with its minimum, typical and maximum, and signoff/pending lists what is open.
 
-The same .ci/run took 1,169 s on 8 cores and summed 6,756 core-seconds of ngspice analysis against the 9,000 that a CI run may cost: transfer 1,781 s, offset 1,815 s (85 s of it the schematic guard), range 1,199 s, model 700 s, model_offset 471 s (226 s of it in the S3 width fault copy), gain 282 s, startup 235 s and the rest under 120 s each. The analysis time of a deck moves with the machine: an earlier run of the same decks summed 8,988 core-seconds, and a machine as slow as the slowest run seen would exceed the budget. doc/notes/ci_cost.md keeps the budget per deck and the cuts that were weighed.
+The same .ci/run took 1,401 s on 8 cores and summed 8,405 core-seconds of ngspice analysis against the 9,000 that a CI run may cost: offset 2,253 s, transfer 2,001 s, range 1,452 s, model 755 s, model_offset 566 s, rrl 429 s (with its fault copy), gain 387 s, startup 237 s and the rest under 140 s each. The transfer deck took 176,188 time points per corner on average, about the 179,184 that it took at tt on 2026-12-24, while its seconds per corner rose from 594 in the run of commit 03a5555 to 667. Both the drawn input stage and the machine changed in between, so the seconds alone cannot tell which made the difference. doc/notes/ci_cost.md keeps the budget per deck, the points, and the cuts that were weighed.
 
 ## Running
 

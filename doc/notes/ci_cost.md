@@ -4,27 +4,25 @@ One CI run may cost at most 9,000 core-seconds of ngspice analysis, so that it e
 
 ## Budget per deck
 
-The figures are analysis seconds from the .ci/run of commit 03a5555 in a clean clone on 8 cores (1,169 s of wall time), with the 84 V/V range in CI, the extracted input stage (fingers merged), the model bench covering both ranges and the model's residual offset on its own short bench.
+The figures are analysis seconds and time points from the .ci/run of commit 6b49ccd in a clean clone on 8 cores (1,401 s of wall time), with the pair B cascodes of the edge-kick change, the bandwidth bench (not run, as no row uses it), and the ripple-reduction loop on its own bench and not connected in csa.
 
-| Deck | Runs per CI | Seconds per run | Core-seconds | Budget |
-|---|---|---|---|---|
-| offset, 20 samples at each corner, 47.5 us per common mode | 60 | 24.0 to 34.9 | 1,730 | 4,200 |
-| transfer | 3 | 568 to 639 | 1,781 | 2,100 |
-| range (84 V/V step, one burst period, gsel toggles) | 3 | 382 to 436 | 1,199 | shares the margin |
-| model bench, both ranges (block decks, gain and noise decks) | 3 | 221 to 254 | 700 | 600 |
-| model_offset (seven edge runs, static, out_amp, offset deck at 0 V) | 3 | 75 to 90 | 245 | shares the model budget |
-| fault s3_width, model_offset in the fault copy | 3 | 71 to 81 | 226 | 600 (all faults) |
-| gain, both ranges (8 cases) | 3 | 89 to 101 | 282 | 450 |
-| startup | 3 | 65 to 89 | 236 | 450 |
-| inl, both ranges, and its two fault copies (missing_r2_unit, tapsel_polarity) | 9 | 8 to 22 | 117 | 150 |
-| offset84, nominal matching | 3 | 36 to 41 | 113 | shares the margin |
-| csa_schematic offset at nominal matching | 3 | 27 to 30 | 85 | 150 |
-| supply, loop, noise, divider | 65 | 0 to 17 | 35 | 50 |
-| bandwidth (added after this run; .ac, DC and a full-scale step in each range, choppers static; 1,150 to 1,180 points) | 3 | 10.5 to 13.6 | about 37 | shares the margin |
-| core benches | 9 | 0 to 4 | 9 | 50 |
-| whole run | | | 6,756 | 9,000 |
+| Deck | Runs per CI | Seconds per run | Core-seconds | Time points | Budget |
+|---|---|---|---|---|---|
+| offset, 20 samples at each corner, 47.5 us per common mode | 60 | 31.5 to 41.1 | 2,158 | 479,751 with the schematic guard | 4,200 |
+| transfer | 3 | 643 to 712 | 2,001 | 528,564 | 2,100 |
+| range (84 V/V step, one burst period, gsel toggles) | 3 | 462 to 516 | 1,452 | 381,791 | shares the margin |
+| model bench, both ranges (block decks, gain and noise decks) | 3 | about 250 | 755 | 159,617 in the runs that print points | 600 |
+| model_offset, and its copy in the s3_width fault | 6 | about 95 | 566 | 126,618 | shares the model budget |
+| rrl, and its copy in the rrl_phase_swap fault | 6 | 70 to 75 | 429 | 169,166 | 600 (all faults) |
+| gain, both ranges (8 cases) | 3 | 121 to 138 | 387 | 78,563 | 450 |
+| startup | 3 | 72 to 87 | 237 | 61,223 | 450 |
+| inl, both ranges, and its two fault copies | 9 | 11 to 14 | 136 | no points line | 150 |
+| offset84, nominal matching | 3 | 39 to 45 | 125 | 29,930 | shares the margin |
+| csa_schematic offset at nominal matching | 3 | about 32 | 95 | in the offset line | 150 |
+| supply, loop, noise, divider, core benches | 75 | 0 to 21 | 63 | 5,010 (supply) | 100 |
+| whole run | | | 8,405 | 2,020,233 in the 103 runs that print them | 9,000 |
 
-The run is 2,244 core-seconds within its budget. The same decks summed 8,988 core-seconds in a .ci/run on 2026-12-24 on an earlier boot of the machine, with the same figures in every row; that work was committed again as commits 2c04b82 to 03a5555 after its first commits were lost. On a 2-core machine the simulations take about 60 to 75 minutes of CI's 120.
+The run is 595 core-seconds within its budget. The transfer deck took about as many points as before the edge-kick change (179,184 at tt on 2026-12-24), but 594 to 667 seconds per corner, so a slower machine or boot, or the redrawn input stage, took about 12 % more time per point. With the loop connected in csa (commit 5595679), the same kind of run summed 11,866 core-seconds before its fault runs: every chopped deck rose by about a third (the gain deck alone at tt took 171 s with the loop and 126 s with its instance removed), which is why the loop stays on its own bench (doc/notes/ripple_loop.md).
 
 ## Spread from run to run
 

@@ -21,7 +21,7 @@ The rrl bench (benches/rrl.sp, rrl alone with the bias cell and clkgen) gave, at
 
 Commits 251de60 to 5595679 connected the loop in csa, with a pin en, f1 and f2 as ports of dda_in and the clock pin's buffered levels ck and ckb from clkgen. These runs were made in that state, with the extracted input stage:
 
-- A record run of the ripple with the loop released at the start of a zero-input run from the offset deck's cancelled start, 20 mismatch samples at each corner (`signoff sim` of a record configuration on the working copy between commits 3499721 and 1dd4ece), read 0.90 to 12.5 mVpp at 21 V/V 42.5 us after the release, with 23 of 60 samples above 5 mVpp, and 1.1 to 38.9 mVpp at 84 V/V 30 us after gsel rose, with 49 of 60 above. On 23 samples the 21 V/V ripple was still above 5 mVpp when the run ended. Without the loop the CI run of commit 03a5555 read up to 74.8 mVpp at 21 V/V, and make ripple84 up to 214 mVpp at 84 V/V.
+- A record run of the ripple with the loop released at the start of a zero-input run from the offset deck's cancelled start, 20 mismatch samples at each corner (`signoff sim` of a record configuration on the working copy between commits 3499721 and 1dd4ece), read 0.90 to 12.5 mVpp at 21 V/V 42.5 us after the release, with 23 of 60 samples above 5 mVpp, and 1.1 to 38.9 mVpp at 84 V/V 30 us after gsel rose, with 49 of 60 above. On 23 samples the 21 V/V ripple was still above 5 mVpp when the run ended. Without the loop the .ci/run of commit 6b49ccd reads up to 80.1 mVpp at 21 V/V over its 60 offset samples (doc/records/ripple_mismatch.csv), and make ripple84 at commit 03a5555 read up to 214 mVpp at 84 V/V.
 - At tt and nominal matching the transfer bench read a ripple of 2.70 mVpp, an edge kick of 1.56 mV and a function error of +0.143 %, the range deck 1.78 mVpp at +10 mV and a range change of 80 us, the start-up bench 80 us, the loop bench 73.4 and 104.0 degrees, and the supply bench 107.3 uA. The model bench met its rows at tt.
 - The .ci/run of commit 5595679 in a clean clone, stopped during its fault runs, met 27 of the 33 rows of csa; the six left were the model rows at slow, where the model bench stopped on an edge run whose last two period means differ by 19.5 pA against the 10 pA of the settling rule. It summed 11,866 core-seconds before its fault runs, against 9,000: transfer 2,997, offset 2,732, range 2,166, model 1,256, model_offset 1,001, gain 473. The transfer deck took 178,480 time points at tt, as many as the CI run of commit 03a5555 had, so the cost per point rose.
 - The gain deck alone at tt on commit 5595679 took 171 s with the loop and 126 s with the loop's instance removed from the same netlist, so the loop's 29 transistors cost about a third of every chopped deck.
