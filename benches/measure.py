@@ -330,7 +330,6 @@ def offset_level(folder, common, gain=GAIN):
 
 
 # Offset bench: shorted input at two common modes, each run from a cancelled start
-# Offset bench: shorted input at two common modes, each run from a cancelled start
 def bench_offset(folder, gain=GAIN):
     offsets = []
     for common in ("cm0", "cm200"):
