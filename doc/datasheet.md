@@ -61,70 +61,71 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 ## Electrical characteristics
 
-Figures from the .ci/run of commit 03a5555 in a clean clone on 2026-12-25 (every configuration SIGNOFF PASS with `--release`). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples. The peak vref pin current comes from `signoff sim signoff/csa.toml startup --corner tt,slow,fast` on branch repairs with the start-up deck of commit 718797f, after the start-up bench's bias source was made to follow the supply (doc/notes/crossings.md, section Start-up); the start-up times did not change (80, 90 and 70 us). The bandwidth and step-settling rows of both tables come from the bandwidth bench (benches/bandwidth.sp), which is not in that CI run: `signoff sim signoff/csa.toml bandwidth --corner tt`, then slow and fast, on the working copy that became commit a075ff7, 2026-12-25, extracted input stage, nominal matching.
+Figures from the .ci/run of commit 6b49ccd in a clean clone on 2026-12-25 (core, csa and csa_schematic SIGNOFF PASS with `--release`, all 32 items of the csa specification passed). "Extracted" means the amplifier with chop_in, chop_fb and dda_in simulated from their extracted layout (parallel fingers merged) and the other cells as schematics with estimated wire loads. Minimum and maximum are over the three corners (tt, slow and fast), and over the 20 mismatch samples of each corner where the row has samples. Typical is tt at nominal matching, or the tt mean over the samples. The bandwidth and step-settling rows of both tables come from the bandwidth bench (benches/bandwidth.sp), which that CI run does not run: `signoff sim signoff/csa.toml bandwidth --corner tt`, then slow and fast, on the working copy that became commit a075ff7, 2026-12-25, extracted input stage, nominal matching. That run predates the change of the pair B cascodes described under Pair B drain bias.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain error against 21 V/V | chopped, ±40 mV, common mode 0 and 200 mV | +0.133 % | +0.221 % (0 mV), +0.280 % (200 mV) | +0.292 % | ±0.5 % | extracted |
-| Static gain error | phase-averaged DC sweep, common mode 0 and 200 mV | -0.124 % | -0.021 % (0 mV), +0.040 % (200 mV) | +0.040 % | ±0.5 % (own row) | extracted |
-| INL | ±50 mV, both phases averaged | 0.0021 %FS | 0.0023 %FS | 0.0024 %FS | 0.1 %FS | extracted |
-| Residual input offset, one sample | 0 mV common mode | -2.0 uV | 5.6 uV (mean) | 19.1 uV | | extracted |
-| Residual input offset, abs(mean) + 3 sigma | 20 samples per corner | 17.7 uV (tt) | 17.7 uV | 26.8 uV (fast) | 60 uV | extracted |
-| Residual input offset, nominal matching | | 5.1 uV (slow) | 8.0 uV | 12.9 uV (fast) | 15 uV (own row) | schematic |
-| Offset shift, 0 to 200 mV common mode | every sample | -0.31 uV | | +0.001 uV | ±20 uV | extracted |
-| Phase margin | 10 pF, feedback network with Cf, each static phase | 69.2 deg (slow) | 72.1 deg | 72.1 deg | 55 deg | extracted |
+| Gain error against 21 V/V | chopped, ±40 mV, common mode 0 and 200 mV | -0.022 % (fast, 0 mV) | +0.097 % (0 mV), +0.157 % (200 mV) | +0.183 % (slow, 200 mV) | ±0.5 % | extracted |
+| Static gain error | phase-averaged DC sweep, common mode 0 and 200 mV | -0.114 % (fast, 0 mV) | -0.005 % (0 mV), +0.057 % (200 mV) | +0.064 % (slow, 200 mV) | ±0.5 % (own row) | extracted |
+| INL | ±50 mV, both phases averaged | 0.0017 %FS (slow) | 0.0019 %FS | 0.0019 %FS | 0.1 %FS | extracted |
+| Residual input offset, one sample | 0 mV common mode | -7.7 uV | 7.4 uV (mean) | 17.3 uV | | extracted |
+| Residual input offset, abs(mean) + 3 sigma | 20 samples per corner | 18.1 uV (tt) | 18.1 uV | 26.8 uV (fast) | 60 uV | extracted |
+| Residual input offset, nominal matching | | 4.7 uV (slow) | 7.3 uV | 11.9 uV (fast) | 15 uV (own row) | schematic |
+| Offset shift, 0 to 200 mV common mode | every sample | -0.26 uV | -0.033 uV (mean) | +0.027 uV | ±20 uV | extracted |
+| Phase margin | 10 pF, feedback network with Cf, each static phase | 71.0 deg (slow) | 74.0 deg | 74.0 deg (fast) | 55 deg | extracted |
 | Loop unity-gain frequency | same | 1.44 MHz (fast) | 1.64 MHz | 1.85 MHz (slow) | | extracted |
 | Input-referred noise at 100 kHz | .noise of the unchopped path, tt | | 44.1 nV/rtHz | | 60 nV/rtHz | extracted |
 | Folded noise density in the baseband | model | 35.4 nV/rtHz (slow) | 44.0 nV/rtHz | 54.9 nV/rtHz (fast) | | model |
 | Dynamic range, 1 kHz band | model | 86.2 dB (fast) | 88.1 dB | 90.0 dB (slow) | 85 dB (stretch) | model |
 | Supply current | 3.3 V, 27 C, chopping | | 101.3 uA | | 220 uA | extracted |
-| Gain error of the shunt transfer | DC step to +40 mV and 1 kHz burst, into 2 pF | +0.258 % | +0.269 % | +0.279 % | ±1 % | extracted |
-| Burst gain error at 1 kHz | 1 kHz, ±40 mV | -0.120 % | -0.024 % | +0.041 % | | extracted |
+| Gain error of the shunt transfer | DC step to +40 mV from the shunt model, into 2 pF | +0.122 % (fast) | +0.145 % | +0.160 % (slow) | ±1 % | extracted |
+| Burst gain error at 1 kHz | 1 kHz, ±40 mV, same bench | -0.201 % (slow) | -0.131 % | -0.097 % (fast) | ±1 % (same row) | extracted |
 | Output bandwidth, -3 dB | closed loop, choppers held in phase 1, 2 pF load, bandwidth bench | 12.1 kHz (slow) | 14.3 kHz | 16.9 kHz (fast) | | extracted |
 | Step settling to 1 % FS (21 mV) | full-scale step, -50 to +50 mV (2.1 V at out), same bench | 43.5 us (fast) | 51.7 us | 61.1 us (slow) | | extracted |
 | Step settling to 0.1 % FS (2.1 mV) | same | 65.4 us (fast) | 77.9 us | 92.0 us (slow) | | extracted |
 | Start-up | 10 us supply ramp to within 2.1 mV at +40 mV | 70 us (fast) | 80 us | 90 us (slow) | 300 us | extracted |
-| Output ripple, nominal matching | +40 mV, transfer bench | 5.56 mVpp | 5.56 mVpp | 5.79 mVpp | 5 mVpp (stretch, missed) | extracted |
-| Output ripple over mismatch | zero input, last two periods of each offset sample | 2.9 mVpp | | 74.8 mVpp | 5 mVpp (stretch, missed) | extracted |
-| Output step at an S2 edge | +40 mV | 0.81 mV | 0.98 mV | 1.39 mV | | extracted |
-| Demodulator node spike | c1 and c2 within 100 ns of an edge | 89 mV | 100 mV | 168 mV | 20 mV (design review R3, missed) | extracted |
-| Peak vref pin current in the supply ramp | vref present before vdd, bias current from vdd (start-up bench after review case K2) | 4.7 uA (slow) | 49.3 uA | 49.3 uA (tt) | 10 uA (design review R8, missed) | extracted |
-| Model against transistors at +40 mV | | -0.0072 %FS | -0.0072 %FS | -0.0028 %FS | ±0.2 %FS | model and extracted |
+| Output ripple, nominal matching | +40 mV, transfer bench | 1.59 mVpp (fast) | 1.71 mVpp | 2.11 mVpp (slow) | 5 mVpp (stretch) | extracted |
+| Output ripple over mismatch | zero input, last two periods of each offset sample | 1.0 mVpp | 25.0 mVpp (mean) | 80.1 mVpp | 5 mVpp (stretch, missed by 55 of 60 samples) | extracted |
+| Output step at an S2 edge | +40 mV | 0.41 mV (slow) | 0.43 mV | 0.52 mV (fast) | | extracted |
+| Edge kick at a chopping edge | +40 mV, largest excursion of out within 1 us after an edge | 1.36 mV (fast) | 1.50 mV | 1.90 mV (slow) | 2 mV | extracted |
+| Demodulator node spike | c1 and c2 within 100 ns of an edge | 84 mV (fast) | 95 mV | 164 mV (slow) | 20 mV (design review R3, missed) | extracted |
+| Peak vref pin current in the supply ramp | vref present before vdd, bias current from vdd (start-up bench after review case K2) | 4.7 uA (slow) | 51.3 uA | 51.3 uA (tt) | 10 uA (design review R8, missed) | extracted |
+| Model against transistors at +40 mV | | -0.0022 %FS (tt) | -0.0022 %FS | +0.0021 %FS (fast) | ±0.2 %FS | model and extracted |
 
 ### 84 V/V range (gsel high)
 
-Figures from the same .ci/run of commit 03a5555, with the same views as above. Minimum and maximum are over tt, slow and fast at nominal matching, and typical is tt. The rows are the project's own in signoff/csa.toml, with the limits of the 21 V/V rows they mirror.
+Figures from the same .ci/run of commit 6b49ccd, with the same views and the same bandwidth runs as above. The ripple over mismatch names its own run. Minimum and maximum are over tt, slow and fast at nominal matching, and typical is tt. The rows are the project's own in signoff/csa.toml, with the limits of the 21 V/V rows they mirror.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain error against 84 V/V | chopped, ±10 mV, common mode 0 and 200 mV | +0.069 % | +0.149 % (0 mV), +0.211 % (200 mV) | +0.228 % | ±0.5 % | extracted |
-| Static gain error | phase-averaged DC sweep over ±12.5 mV | -0.127 % | -0.024 % (0 mV), +0.038 % (200 mV) | +0.038 % | ±0.5 % | extracted |
-| INL | ±12.5 mV, both phases averaged | 0.00034 %FS | 0.00035 %FS | 0.00035 %FS | 0.1 %FS | extracted |
-| Residual input offset, nominal matching | worse of 0 and 200 mV common mode | 5.5 uV (slow) | 6.1 uV | 9.2 uV (fast) | 15 uV | extracted |
-| Phase margin | 10 pF, whole feedback network and tapsel, each static phase | 97.0 deg (slow) | 103.4 deg | 112.7 deg (fast) | 55 deg | extracted |
+| Gain error against 84 V/V | chopped, ±10 mV, common mode 0 and 200 mV | -0.073 % (fast, 0 mV) | +0.043 % (0 mV), +0.104 % (200 mV) | +0.124 % (slow, 200 mV) | ±0.5 % | extracted |
+| Static gain error | phase-averaged DC sweep over ±12.5 mV, common mode 0 and 200 mV | -0.116 % (fast, 0 mV) | -0.006 % (0 mV), +0.056 % (200 mV) | +0.064 % (slow, 200 mV) | ±0.5 % | extracted |
+| INL | ±12.5 mV, both phases averaged | 0.00032 %FS (slow) | 0.00033 %FS | 0.00033 %FS | 0.1 %FS | extracted |
+| Residual input offset, nominal matching | worse of 0 and 200 mV common mode | 5.2 uV (slow) | 5.7 uV | 8.5 uV (fast) | 15 uV | extracted |
+| Phase margin | 10 pF, whole feedback network and tapsel, each static phase | 97.4 deg (slow) | 103.9 deg | 113.2 deg (fast) | 55 deg | extracted |
 | Loop unity-gain frequency | same | 0.34 MHz (fast) | 0.42 MHz | 0.48 MHz (slow) | | extracted |
-| Gain error of the shunt transfer | DC step to +10 mV and one 1 kHz burst period, into 2 pF | -0.290 % (burst, slow) | +0.221 % (step) | +0.267 % (step, fast) | ±1 % | extracted |
+| Gain error of the shunt transfer | DC step to +10 mV and one 1 kHz burst period, into 2 pF | -0.360 % (burst, slow) | +0.110 % (step), -0.290 % (burst) | +0.118 % (step, fast) | ±1 % | extracted |
 | Output bandwidth, -3 dB | closed loop, choppers held in phase 1, 2 pF load, bandwidth bench | 10.1 kHz (slow) | 11.4 kHz | 12.7 kHz (fast) | | extracted |
 | Step settling to 1 % FS (21 mV) | full-scale step, -12.5 to +12.5 mV (2.1 V at out), same bench | 57.2 us (fast) | 63.8 us | 71.8 us (slow) | | extracted |
 | Step settling to 0.1 % FS (2.1 mV) | same | 85.7 us (fast) | 95.9 us | 107.9 us (slow) | | extracted |
 | Range change | gsel toggled at +10 mV, period-averaged output within 2.1 mV | 50 us (84 to 21 V/V, fast) | 60 us down, 80 us up | 90 us (21 to 84 V/V, slow) | 100 us | extracted |
-| Output ripple, nominal matching | +10 mV | 2.11 mVpp | 2.11 mVpp | 2.25 mVpp | 5 mVpp (stretch) | extracted |
-| Output ripple over mismatch | zero input, 20 samples at each corner (make ripple84) | 6.95 mVpp | | 214 mVpp | 5 mVpp (stretch, missed) | extracted |
+| Output ripple, nominal matching | +10 mV, range bench | 1.04 mVpp (tt) | 1.04 mVpp | 1.29 mVpp (slow) | 5 mVpp | extracted |
+| Output ripple over mismatch | zero input, 20 samples at each corner (make ripple84 at commit 03a5555) | 6.95 mVpp | | 214 mVpp | 5 mVpp (stretch, missed) | extracted |
 | Divider ratio error, abs(mean) + 3 sigma | 20 samples at each corner | 0.123 % | 0.123 % | 0.123 % | 0.15 % | schematic |
 | Selection gate resistance | model bench | 351 ohm (fast) | 374 ohm | 492 ohm (slow) | | schematic |
 | Folded noise density in the baseband | model | 34.7 nV/rtHz (slow) | 43.2 nV/rtHz | 54.1 nV/rtHz (fast) | | model |
 | Dynamic range, 1 kHz band | model, ±12.5 mV full scale | 74.3 dB (fast) | 76.2 dB | 78.1 dB (slow) | | model |
-| Model against transistors at +10 mV | | +0.0048 %FS | +0.0048 %FS | +0.0146 %FS | ±0.2 %FS | model and extracted |
+| Model against transistors at +10 mV | | +0.0034 %FS (tt) | +0.0034 %FS | +0.0086 %FS (fast) | ±0.2 %FS | model and extracted |
 
-The 84 V/V gain error sits about 0.06 % below the 21 V/V one, because the tap loading by S2 falls with the 2.47 kohm source resistance of the one-unit tap (0.019 % against 0.067 % at tt in the model). The input-referred offset, noise and linearity are those of the 21 V/V range, since the pairs, the choppers and the demodulator are shared. Six mismatch samples at tt gave a residual offset sigma of 4.74 uV at 21 V/V and 4.98 uV at 84 V/V with the same seeds (offset and offset84 decks, 2026-12-24), which six samples cannot tell apart. The burst of the range deck reads 0.39 to 0.46 % below its step, as the burst of the transfer bench does at 21 V/V (0.29 % at tt), which is about what a first-order lag of 11 to 14 us takes from a 1 kHz amplitude. The bandwidth bench measures that lag directly: -3 dB at 11.4 kHz at tt (10.1 to 12.7 kHz over the corners) against 14.3 kHz at 21 V/V. The passive network alone has the same pole in both ranges, 1/(2 pi R2 Cf), because the one-unit tap divides the four-unit node by four at every frequency. The amplifier's gain-bandwidth product, about 2.5 MHz (loop crossover times the high-frequency feedback factor), adds a second pole at that product over the closed-loop gain: about 120 kHz at 21 V/V, which moves the -3 dB point only from 15 to 14.3 kHz, but about 30 kHz at 84 V/V, where the loop gain at 15 kHz is only about 3. A full-scale step therefore settles to 0.1 % of the span in 96 us at tt in the 84 V/V range against 78 us at 21 V/V, so an ADC that converts after a change of the shunt current should wait about 110 us in the 84 V/V range at the slow corner. The range deck fits its only burst period, start included.
+The 84 V/V gain error sits 0.05 to 0.06 % below the 21 V/V one at every corner and common mode, because the tap loading by S2 falls with the 2.47 kohm source resistance of the one-unit tap (0.019 % against 0.067 % at tt in the model). The input-referred offset, noise and linearity are those of the 21 V/V range, since the pairs, the choppers and the demodulator are shared. Six mismatch samples at tt gave a residual offset sigma of 4.74 uV at 21 V/V and 4.98 uV at 84 V/V with the same seeds (offset and offset84 decks, 2026-12-24), which six samples cannot tell apart. The burst of the range deck reads 0.37 to 0.45 % below its step, as the burst of the transfer bench does at 21 V/V (0.28 % at tt), which is about what a first-order lag of 11 to 14 us takes from a 1 kHz amplitude. The bandwidth bench measures that lag directly: -3 dB at 11.4 kHz at tt (10.1 to 12.7 kHz over the corners) against 14.3 kHz at 21 V/V. The passive network alone has the same pole in both ranges, 1/(2 pi R2 Cf), because the one-unit tap divides the four-unit node by four at every frequency. The amplifier's gain-bandwidth product, about 2.5 MHz (loop crossover times the high-frequency feedback factor), adds a second pole at that product over the closed-loop gain: about 120 kHz at 21 V/V, which moves the -3 dB point only from 15 to 14.3 kHz, but about 30 kHz at 84 V/V, where the loop gain at 15 kHz is only about 3. A full-scale step therefore settles to 0.1 % of the span in 96 us at tt in the 84 V/V range against 78 us at 21 V/V, so an ADC that converts after a change of the shunt current should wait about 110 us in the 84 V/V range at the slow corner. The range deck fits its only burst period, start included.
 
-The raw-offset ripple grows with the range. A step of the raw offset at the tap moves the Cf node four units up by four times the step, and the string relaxes through the 80 units above it, so a raw offset Vos returns as about 43 Vos peak to peak at 84 V/V, against about 11 Vos at 21 V/V (model at tt, with the parameters of the model bench in the CI run of commit 03a5555). At nominal matching only the edge kick remains (2.1 to 2.3 mVpp), but over mismatch every sample misses 5 mVpp (doc/records/ripple84_mismatch.csv, where the model reads 5 to 37 % above the transistors). Until the ripple-reduction loop lands, your ADC must average whole chopping periods (10 us) in this range.
+The raw-offset ripple grows with the range. A step of the raw offset at the tap moves the Cf node four units up by four times the step, and the string relaxes through the 80 units above it, so a raw offset Vos returns as about 43 Vos peak to peak at 84 V/V, against about 11 Vos at 21 V/V (model at tt, with the parameters of the model bench in the .ci/run of commit 6b49ccd). At nominal matching only the edge kick remains (1.04 to 1.29 mVpp in the range deck), but over mismatch every sample misses 5 mVpp (doc/records/ripple84_mismatch.csv of make ripple84 at commit 03a5555, before the pair B cascodes were changed, where the model reads 5 to 37 % above the transistors). Until the ripple-reduction loop lands, your ADC must average whole chopping periods (10 us) in this range.
 
-The drawn input stage alone passes DRC and LVS and its own rows in signoff/core.toml: S1 and S2 on-resistance, and an open-loop gmA/gmB - 1 of -0.135 to +0.031 % (limit ±0.15 %).
+The drawn input stage alone passes DRC and LVS and its own rows in signoff/core.toml: S1 and S2 on-resistance, and an open-loop gmA/gmB - 1 of -0.124 to +0.056 % over the corners and both common modes (limit ±0.15 %, .ci/run of commit 6b49ccd).
 
 ## Typical curves
 
-The plots are made by tools/plots.py (`make plots`) from the run folders of the .ci/run of commit 03a5555. The transfer, INL, offset, loop and noise plots come from the amplifier with the extracted input stage and the other cells as schematics.
+The plots are made by tools/plots.py (`make plots`) from the run folders of the .ci/run of commit 6b49ccd. The transfer, INL, offset, loop and noise plots come from the amplifier with the extracted input stage and the other cells as schematics.
 
 ![Transfer of a DC step and a 1 kHz burst at tt](plots/transfer.png)
 
@@ -150,50 +151,50 @@ model/amplifier.py computes the gain error, residual offset, ripple, folded nois
 
 The gain is (gmA/gmB)(1 + R2/R1)(1 + 2 fchop Cgg (R1 || R2 + Rtg))/(1 + 1/T), with Rtg the selected tapsel gate, the residual offset is the static unchopped current plus 2 fchop Q of each group, over gm, and the noise is the unchopped density folded by the odd harmonics of the chopper, which brings the 1/f part back as 0.8525 Sw fk/fchop (Enz and Temes, "Circuit techniques for reducing the effects of op-amp imperfections", section on chopper stabilization). The same bench runs the gain and noise decks of the transistors at that corner, so that the model's gain error is held against the transistors' figure of that corner. A shorter bench, model_offset, runs only the edge runs that the residual offset needs, the static sweeps, out_amp and the offset deck at 0 V common mode, and holds the model's residual offset against the transistors' offset at 0 V common mode.
 
-The model bench of the same CI run gave these terms (nominal matching, extracted input stage). The rows model_gain_match (±0.05 %), model_offset_match (±5 uV) and model_offset (±60 uV) are held at every corner.
+The model bench of the .ci/run of commit 6b49ccd gave these terms (nominal matching, extracted input stage). The rows model_gain_match (±0.05 %), model_offset_match (±5 uV) and model_offset (±60 uV) are met at every corner.
 
 | Term | tt | slow | fast |
 |---|---|---|---|
-| gmA/gmB - 1, static, balanced sweep at 0 V | -0.024 % | -0.015 % | -0.126 % |
-| gmA/gmB - 1, chopped, 0 mV common mode | +0.131 % | +0.142 % | +0.059 % |
-| Tap loading, 2 fchop Cgg (R1 \|\| R2) | +0.067 % | +0.074 % | +0.061 % |
-| Capacitance that S2 takes from the tap per edge and volt | 337 fF | 340 fF | 338 fF |
+| gmA/gmB - 1, static, balanced sweep at 0 V | -0.006 % | +0.012 % | -0.115 % |
+| gmA/gmB - 1, chopped, 0 mV common mode | +0.020 % | +0.051 % | -0.084 % |
+| Tap loading, 2 fchop Cgg (R1 \|\| R2) | +0.067 % | +0.075 % | +0.062 % |
+| Capacitance that S2 takes from the tap per edge and volt | 340 fF | 344 fF | 340 fF |
 | Loop gain at DC | 121 dB | 118 dB | 113 dB |
-| Gain error, model, 0 and 200 mV | +0.198, +0.253 % | +0.217, +0.263 % | +0.120, +0.271 % |
-| Gain error, transistors, 0 and 200 mV | +0.221, +0.280 % | +0.231, +0.280 % | +0.133, +0.292 % |
-| Model less transistors, worse common mode | -0.027 % | -0.016 % | -0.021 % |
-| Net charge per edge: S1, S2, S3 and S3b | -0.31, +0.21, +3.35 fC | -0.15, +0.27, +3.76 fC | -0.30, +0.22, +4.05 fC |
-| Residual offset from S1, S2, S3 and S3b | -0.69, +0.47, +7.35 uV | -0.30, +0.55, +7.49 uV | -0.79, +0.59, +10.80 uV |
-| Residual offset, model and transistors at 0 V (model_offset bench) | 7.13, 5.83 uV | 7.73, 5.23 uV | 10.64, 8.81 uV |
+| Gain error, model, 0 and 200 mV | +0.087, +0.142 % | +0.126, +0.172 % | -0.023, +0.128 % |
+| Gain error, transistors, 0 and 200 mV | +0.097, +0.157 % | +0.134, +0.183 % | -0.022, +0.136 % |
+| Model less transistors, worse common mode | -0.015 % | -0.010 % | -0.009 % |
+| Net charge per edge: S1, S2, S3 and S3b | -0.23, +0.07, +3.27 fC | -0.11, +0.21, +3.68 fC | -0.20, -0.04, +3.98 fC |
+| Residual offset from S1, S2, S3 and S3b | -0.51, +0.14, +7.18 uV | -0.22, +0.42, +7.31 uV | -0.52, -0.11, +10.60 uV |
+| Residual offset, model and transistors at 0 V (model_offset bench) | 6.83, 5.57 uV | 7.50, 5.08 uV | 10.02, 8.35 uV |
 | White noise floor and 1/f corner of the unchopped path | 38.3 nV/rtHz, 28.7 kHz | 30.4 nV/rtHz, 32.0 kHz | 48.4 nV/rtHz, 24.1 kHz |
-| INL, model (transistors above) | 0.0023 %FS | 0.0024 %FS | 0.0034 %FS |
-| Ripple at +40 mV, model (transistors above) | 7.32 mVpp | 7.44 mVpp | 7.92 mVpp |
-| Output at +40 mV, model and transistors | 0.84180, 0.84196 V | 0.84197, 0.84204 V | 0.84122, 0.84128 V |
-| Agreement at +40 mV | -0.0072 %FS | -0.0032 %FS | -0.0028 %FS |
+| INL, model (transistors above) | 0.0020 %FS | 0.0024 %FS | 0.0035 %FS |
+| Ripple at +40 mV, model (transistors above) | 2.86 mVpp | 3.38 mVpp | 2.89 mVpp |
+| Output at +40 mV, model and transistors | 0.84087, 0.84091 V | 0.84120, 0.84122 V | 0.84001, 0.83996 V |
+| Agreement at +40 mV | -0.0022 %FS | -0.0008 %FS | +0.0021 %FS |
 
-The model covers both ranges. `amplifier.range_parameters` sets the divider, the tap source resistance, the selection gate resistance and the edge kick of a range, so every term above is computed at 84 V/V as well. The tap noise term is exchanged for that of the one-unit tap, 4kT Re Z of the string at the tap plus the gate. The model bench measures R1 and R2 at both taps (2.50 and 207.3 kohm at the 84 V/V tap at tt), the gate resistance with gsel low and high, and the edge kick at +10 mV in the 84 V/V range. In the same CI run the model's 84 V/V gain error lay within 0.014 % of the transistors' (row model_gain_match_84) and its output at +10 mV within 0.015 %FS (row model_agreement_84) at every corner.
+The model covers both ranges. `amplifier.range_parameters` sets the divider, the tap source resistance, the selection gate resistance and the edge kick of a range, so every term above is computed at 84 V/V as well. The tap noise term is exchanged for that of the one-unit tap, 4kT Re Z of the string at the tap plus the gate. The model bench measures R1 and R2 at both taps (2.50 and 207.3 kohm at the 84 V/V tap at tt), the gate resistance with gsel low and high, and the edge kick at +10 mV in the 84 V/V range. In the same CI run the model's 84 V/V gain error lay within 0.010 % of the transistors' (row model_gain_match_84) and its output at +10 mV within 0.009 %FS (row model_agreement_84) at every corner.
 
-The model shows where the gain error comes from. The static pair ratio is set slightly below 1, the tap loading adds 0.06 to 0.07 %, and chopping adds +0.16 to +0.19 % to the pair ratio, which is the term left (doc/notes/gain_centring.md). The residual offset is almost entirely the net charge of the S3 and S3b group. At nominal matching the model's ripple is the edge kick alone (charge swing over C1), which reads 28 to 40 % above the transfer bench. The model's offset reads 1.3 to 2.5 uV above the transistors'. The block runs hold out1 at a fixed level, while in the amplifier out_amp lets it move at each edge, and the difference was not looked into further.
+The model shows where the gain error comes from. At 0 mV common mode the static pair ratio lies between -0.115 and +0.012 %, the tap loading adds 0.06 to 0.07 %, and chopping adds only +0.03 to +0.04 % to the pair ratio now that the pair B cascodes have been changed (doc/notes/edge_kick.md, doc/notes/gain_centring.md). The static gain error of the transistors rises by 0.05 to 0.16 % from 0 to 200 mV common mode (inl bench), which makes 200 mV the worse common mode at every corner. The residual offset is almost entirely the net charge of the S3 and S3b group. At nominal matching the model's ripple is the edge kick alone (charge swing over C1), which now reads 60 to 81 % above the transfer bench. The model's offset reads 1.3 to 2.4 uV above the transistors'. The block runs hold out1 at a fixed level, while in the amplifier out_amp lets it move at each edge, and the difference was not looked into further.
 
-The ripple record shows the risk of review case R7: with mismatch, the raw offset of a static phase is 0.17 to 5.9 mV, and it returns as a square wave of 2 Vos (1 + (R2/R1) tanh(1/(4 fchop R2 Cf))), about 11 Vos peak to peak. The model reproduces the transistors' zero-input ripple of the 60 samples within 31 %, and no sample meets the 5 mVpp stretch row. Your ADC must therefore average over whole chopping periods (10 us) or filter at 100 kHz.
+The ripple record shows the risk of review case R7: with mismatch, the raw offset of a static phase is 0.018 to 6.3 mV, and it returns as a square wave of 2 Vos (1 + (R2/R1) tanh(1/(4 fchop R2 Cf))), about 11 Vos peak to peak. On the 55 samples whose zero-input ripple exceeds 5 mVpp, the model reads 1.5 to 19 % below the transistors. On the five smaller ones it reads up to 78 % low, because the zero-input model has no edge term. Only 3 of the 60 samples stay within 5 mVpp both in the transistors at zero input and in the model at +40 mV. Your ADC must therefore average over whole chopping periods (10 us) or filter at 100 kHz.
 
 model/records.py (`make records`) writes the records that are too long for CI from the same run: the model's INL curve (doc/records/inl_curve.csv), the noise spectrum with its folded density (doc/records/noise_spectrum.csv), and the model's ripple for every offset mismatch sample (doc/records/ripple_mismatch.csv, review case R7).
 
 ## Design choices
 
-**Chopping frequency.** clk runs at 200 kHz and clkgen divides it by two, so the chopping frequency is 100 kHz with phases of exactly equal length whatever the duty cycle of the pin. A raw offset Vos averages to Vos (2D - 1) when the phases follow a pin of duty D, which a 51 % clock would turn into 80 uV for a 4 mV raw offset. 100 kHz lies above the 1/f corner of the unchopped path (24 to 32 kHz in the model bench of the CI run) and keeps the tap loading by S2 near 0.06 %.
+**Chopping frequency.** clk runs at 200 kHz and clkgen divides it by two, so the chopping frequency is 100 kHz with phases of exactly equal length whatever the duty cycle of the pin. A raw offset Vos averages to Vos (2D - 1) when the phases follow a pin of duty D, which a 51 % clock would turn into 80 uV for a 4 mV raw offset. 100 kHz lies above the 1/f corner of the unchopped path (24 to 32 kHz in the model bench of the .ci/run of commit 6b49ccd) and keeps the tap loading by S2 at 0.06 to 0.07 %.
 
 **Cf across R2.** Cf = 53 pF (eight 6.6 pF units) puts the output pole at 1/(2 pi R2 Cf) = 15 kHz and filters the chopping ripple. The -3 dB bandwidth is 14.3 kHz at 21 V/V and 11.4 kHz at 84 V/V at tt (bandwidth bench), because the amplifier's gain-bandwidth over the closed-loop gain adds a second pole, which the 84 V/V range brings down to about 30 kHz. A raw offset Vos returns as 2 Vos |1 + Z2/R1| = 6.5 Vos peak to peak at 100 kHz. Above about 300 kHz the feedback factor becomes Cf/(Cf + Cd) = 2/3, so out_amp is compensated for nearly unity feedback.
 
-**Cd.** Cd = 26.5 pF from the tap to vref is about 80 times the 0.34 pF that S2 and a pair B gate take from the tap at each edge (model bench). It holds the charge that each S2 edge takes from the tap, so the step at out stays at 0.81 to 1.39 mV (transfer bench of the CI run). Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
+**Cd.** Cd = 26.5 pF from the tap to vref is about 80 times the 0.34 pF that S2 and a pair B gate take from the tap at each edge (model bench). It holds the charge that each S2 edge takes from the tap, so the step at out stays at 0.41 to 0.52 mV (transfer bench of the .ci/run of commit 6b49ccd). Its units equal those of Cf, which fixes the high-frequency feedback factor by ratio.
 
-**Nested-Miller compensation with a zero resistor.** C1 = 4.5 pF from out to out1 sets the loop crossover near 2 MHz with the 100 uS of pair B and the 2/3 feedback factor (1.44 to 1.85 MHz in the loop bench of the CI run). C2 = 5.4 pF splits the poles of n2 and out, and Rz = 36 kohm puts a left-half-plane zero near 800 kHz that adds phase at the crossover and damps the pole pair that Cf in series with Cd pulls down (Chan, Ng and Zhang, "A CMOS Chopper-Stabilized Differential Difference Amplifier for Biomedical Integrated Circuits", Sections II and III).
+**Nested-Miller compensation with a zero resistor.** C1 = 4.5 pF from out to out1 sets the loop crossover near 2 MHz with the 100 uS of pair B and the 2/3 feedback factor (1.44 to 1.85 MHz in the loop bench of the .ci/run of commit 6b49ccd). C2 = 5.4 pF splits the poles of n2 and out, and Rz = 36 kohm puts a left-half-plane zero near 800 kHz that adds phase at the crossover and damps the pole pair that Cf in series with Cd pulls down (Chan, Ng and Zhang, "A CMOS Chopper-Stabilized Differential Difference Amplifier for Biomedical Integrated Circuits", Sections II and III).
 
 **Demodulator and mirror-swap switches.** S3 and S3b are 0.3 um wide, the minimum, with L = 0.5 um for the gate rating. Their channel charge per edge sets the mean of the residual offset, which the model shows as the S3 and S3b group. Their drop at 5 uA is about 0.1 V, so the mirror cascode bias (250 kohm) leaves the mirror mains 0.15 V above saturation at fast (design review case C1). S3 and S3b take overlapping phases (make before break) that enclose every S1 and S2 edge, so no folding node floats.
 
 **Divide-by-two clock.** The divider makes both phases equal, and the non-overlapping p1/p2 and the overlapping d1b/d2b come from the same divider output, so the demodulator overlap encloses the input chopper edges at every corner, by 3.0 to 3.6 ns in a cut of the transfer deck (doc/notes/clock_edge_timestep.md).
 
-**Pair B drain bias.** Pair B runs at about 0.7 V source-drain, set by a 281 kohm resistor in the bias cell. This lowers gmA/gmB and cancels part of the gain that chopping and the tap loading add. The pair B cascodes are 40/0.4 um devices in the pair B well, so that their source nodes db1 and db2 carry little charge and see gm + gmb: pair B's signal current then reaches the folding nodes nearly as soon as pair A's at every edge. This took the edge kick of out at +40 mV from 5.4 to 1.5 mV at tt (extracted input stage) and the chopped gain error from +0.28 to +0.16 % (doc/notes/edge_kick.md). The datasheet figures elsewhere still come from the CI run before that change.
+**Pair B drain bias.** Pair B runs at about 0.7 V source-drain, set by a 281 kohm resistor in the bias cell. This lowers gmA/gmB and cancels part of the gain that chopping and the tap loading add. The pair B cascodes are 40/0.4 um devices in the pair B well, so that their source nodes db1 and db2 carry little charge and see gm + gmb. Pair B's signal current then reaches the folding nodes nearly as soon as pair A's at every edge. This took the edge kick of out at +40 mV from 5.4 to 1.5 mV at tt (extracted input stage, doc/notes/edge_kick.md), and the .ci/run of commit 6b49ccd reads 1.36 to 1.90 mV over the corners against the 2 mV row. The chopped gain error at the worse common mode fell with it, from +0.280 to +0.292 % in the CI run of commit 03a5555 to +0.136 to +0.183 %.
 
 **Two gain ranges of 4:1.** The 84 V/V range covers ±12.5 mV with the same 2.1 V output span, so you get four times the resolution of the ADC at small currents. 4:1 is the ratio of dual-range shunt monitors (for example ±163.84 and ±40.96 mV), and both taps come from one string of equal units, so each gain rests on unit matching alone. At 84 V/V R1 is a single unit, so its area sets the ratio mismatch: each unit is 11 x 105.5 um, 0.044 % sigma for 1 + R2/R1, which the row divider_ratio_84 holds to 0.15 % at 3 sigma over mismatch (doc/notes/gain_range.md).
 
@@ -203,7 +204,7 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 ## Ripple-reduction loop
 
-The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle at 100 kHz, about 12 mVpp per mV of raw offset at 21 V/V and 43 mVpp per mV at 84 V/V, because the 84 V/V feedback factor is a quarter as large. Over the 20 mismatch samples of each corner the raw offset reaches 5.6 mV. The cell rrl is built to remove that ripple where it arises: the raw offset is a DC current I(f1) - I(f2) at the folding nodes, and rrl feeds an opposite DC current into the same nodes, ahead of the demodulator S3. It is not connected in csa yet, so the amplifier you get today has no ripple loop, and your ADC must average whole chopping periods (10 us) or filter at 100 kHz.
+The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle at 100 kHz, about 11 mVpp per mV of raw offset at 21 V/V and 43 mVpp per mV at 84 V/V (model at tt with the parameters of the model bench in the .ci/run of commit 6b49ccd), because the 84 V/V feedback factor is a quarter as large. Over the 60 mismatch samples of the offset bench in the .ci/run of commit 6b49ccd the raw offset reaches 6.3 mV. The cell rrl is built to remove that ripple where it arises: the raw offset is a DC current I(f1) - I(f2) at the folding nodes, and rrl feeds an opposite DC current into the same nodes, ahead of the demodulator S3. It is not connected in csa yet, so the amplifier you get today has no ripple loop, and your ADC must average whole chopping periods (10 us) or filter at 100 kHz.
 
 | Part | Value | Reason |
 |---|---|---|
@@ -214,7 +215,7 @@ The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle 
 | transconductor | PMOS pair 2/4 um at 1.2 uA, about 4 uS | 1/25 of a pair A device, so it adds 3.75 nV/rtHz at 100 kHz (noise bench with the loop connected and in reset, tt); its 1.2 uA tail covers a raw offset current of 0.6 uA |
 | reset | en low closes Cint and ties both transconductor inputs to vcm | gives the integrator a DC operating point whenever the chopper stands still, and a known start |
 
-The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/I, which the rrl bench measures as the change of the correction for a 5 mVpp ripple: -19.5, -24.7 and -14.5 nA per period at 21 V/V and -7.7, -9.3 and -6.1 nA at 84 V/V at tt, slow and fast (rrl bench, schematic). With g = 0.34 to 0.78 per period, the crossover g/(2 pi T) lies at 5 to 12 kHz, well below the 200 kHz at which the held correction is updated. The loop draws 7.2 uA at 3.3 V and adds 0.017 nA of correction in step with the chopper on a quiet output (0.17 uV at the input).
+The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/I, which the rrl bench measures as the change of the correction for a 5 mVpp ripple: -19.5, -24.7 and -14.5 nA per period at 21 V/V and -7.7, -9.3 and -6.1 nA at 84 V/V at tt, slow and fast (rrl bench of the .ci/run of commit 6b49ccd, schematic). With g = 0.34 to 0.78 per period, the crossover g/(2 pi T) lies at 5 to 12 kHz, well below the 200 kHz at which the held correction is updated. The loop draws 7.2 uA at 3.3 V and adds 0.017 nA of correction in step with the chopper on a quiet output (0.17 uV at the input).
 
 While the loop was connected in csa (commits 251de60 to 5595679), it removed most of a large raw offset but left 23 of 60 mismatch samples above 5 mVpp at 21 V/V and 49 of 60 at 84 V/V, it moved the output mean while it settled, so that the offset and gain benches had to hold it in reset, and it made every chopped deck about a third more costly, beyond the CI budget. Its floor is about the OTA's input offset, because s carries Cs (Va - Vb) between a and b at every edge, and the step that follows each chopping edge is sensed with the wrong sign for the phase it falls into. doc/notes/ripple_loop.md keeps the tries and the runs.
 
@@ -226,7 +227,7 @@ The input stage (chop_in, chop_fb and dda_in) is drawn by layout/core.py from th
 |---|---|
 | chop_in | 18.9 x 14.8 um |
 | chop_fb | 21.6 x 23.4 um |
-| dda_in | 79.0 x 163.0 um |
+| dda_in | 82.0 x 154.4 um |
 
 ## Open items
 
@@ -234,13 +235,17 @@ These items are open in signoff/pending. None is a row of the specification that
 
 | Item | Figure | Target |
 |---|---|---|
-| Ripple over mismatch at 84 V/V | 6.95 to 214 mVpp at zero input, every one of 60 samples | 5 mVpp |
-| 21 V/V gain error margin | 0.002 to 0.003 % less than before tapsel | kept or improved |
-| Ripple stretch row | 5.56 to 5.79 mVpp at nominal matching, 2.9 to 74.8 mVpp over the mismatch samples at zero input | 5 mVpp |
-| Demodulator node spike | 89 to 168 mV | 20 mV (design review R3) |
-| Peak vref pin current during the supply ramp | up to 49.3 uA at the corners and 61.3 uA at slow and cold with 3.6 V, with the bias current drawn from vdd (29.5 and 41.7 uA with the ideal bench source before) | 10 uA (design review R8) |
-| Gain centring | +0.13 to +0.29 % | ±0.1 % |
-| Open-loop gm ratio of dda_in at the crossing of fast transistors and slow passives | -0.353 % | ±0.15 % |
+| Ripple-reduction loop in csa | built and held by its own bench (rows rrl_gain, rrl_gain_84, rrl_ramp, rrl_demod and rrl_supply), but not connected, because connected (commits 251de60 to 5595679) it made every chopped deck about a third more costly and a CI run summed 11,866 core-seconds before its faults | connected, within the 9,000 core-seconds of a CI run |
+| Ripple over mismatch at 21 V/V | 1.0 to 80.1 mVpp at zero input without the loop (.ci/run of commit 6b49ccd), and 0.90 to 12.5 mVpp with the loop connected (record run on the working copy between commits 3499721 and 1dd4ece), where 23 of 60 samples stayed above 5 mVpp 42.5 us after its release | 5 mVpp |
+| Ripple over mismatch at 84 V/V | 6.95 to 214 mVpp at zero input without the loop (make ripple84), and 1.1 to 38.9 mVpp with the loop connected, 30 us after gsel rose in the same record run, where 49 of 60 samples stayed above 5 mVpp | 5 mVpp |
+| Noise of the ripple-reduction loop | 3.75 nV/rtHz at 100 kHz at tt for the loop's own devices, with the loop connected and in reset, and its row waits for the connection | 5 nV/rtHz |
+| Leakage at the loop's integrator | nodes a and b have no DC path while the loop runs, and no bench shows their drift or their range over a full-scale swing, so a product would have to pulse en low | (design review L3) |
+| Ripple-reduction loop in the model and the plots | the model has no ripple loop, and no plot shows the ripple with and without the loop over the mismatch samples | |
+| Demodulator node spike | 84 to 164 mV (.ci/run of commit 6b49ccd) | 20 mV (design review R3) |
+| Peak vref pin current during the supply ramp | 4.7 to 51.3 uA at the corners (.ci/run of commit 6b49ccd), and 61.3 uA at slow and cold with 3.6 V (schematic, doc/notes/crossings.md, section Start-up), with the bias current drawn from vdd | 10 uA (design review R8) |
+| Gain centring | -0.022 to +0.183 % at 21 V/V and -0.073 to +0.124 % at 84 V/V over both common modes, +0.136 to +0.183 % and +0.086 to +0.124 % at the worse one (.ci/run of commit 6b49ccd) | ±0.1 % |
+| Open-loop gm ratio of dda_in at the crossing of fast transistors and slow passives | -0.353 % with the 373 kohm pair B drain bias, not rerun since the pair B cascodes changed | ±0.15 % |
 | Extracted offset | reads low, because the extraction drops most of the S3 and S3b gate overlap, so the schematic row stands in | |
+| Settling rule of the model bench | the model's edge runs keep their own rule, because the gain bench's extrapolation rule rejected 4 of 11 settled edge runs at tt | |
 
-The residual offset is specified for the schematic at nominal matching as well as for the extracted layout for that reason. Only the input stage is drawn, and the other cells (fbnet and tapsel among them) are simulated as schematics with estimated wire loads. The ripple-reduction loop and the drawing of the remaining leaves are not built yet.
+The residual offset is specified for the schematic at nominal matching as well as for the extracted layout for that reason. Only the input stage is drawn. fbnet, tapsel, out_amp, bias, clkgen and rrl are simulated as schematics with estimated wire loads, and the top-level assembly with routes between the leaves is not built yet. Design review case G4 (vias in series with the one-unit R1 at 84 V/V) belongs to the drawing of fbnet.
