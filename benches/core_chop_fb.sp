@@ -33,6 +33,8 @@ itest gb1 0 pwl(0 0 3u 0 3.01u 5u 6u 5u 6.01u -5u)
 set num_threads=1
 save v(tap) v(gb1) v(p1) v(p1b) v(vdd)
 tran 5n 9u
+let points = length(time)
+echo "points = $&points"
 
 * voltage across the phase 1 transmission gate at the end of each current step
 let drop = v(tap) - v(gb1)

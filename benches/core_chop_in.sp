@@ -30,6 +30,8 @@ itest ga1 0 pwl(0 0 3u 0 3.01u 10u 6u 10u 6.01u -10u)
 set num_threads=1
 save v(inp) v(ga1) v(p1) v(p2) v(vdd)
 tran 5n 9u
+let points = length(time)
+echo "points = $&points"
 
 * voltage across the phase 1 switch at the end of each current step
 let drop = v(inp) - v(ga1)
