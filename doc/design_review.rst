@@ -168,15 +168,15 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - tools/sim_cost.py prints each bench's time points beside its seconds, and the budget is 9,000 core-seconds on the developers' machine and 12,000 on the slowest machine seen.
      - .ci/run cost lines
    * - L1
-     - With two demodulator switches, each edge puts one switch's channel charge into a and takes the other's from b, so vint sits about 1.1 mV higher in one phase. The transconductor and S3 turn that into -21.9 uV of input offset (amplifier at tt, loop running against loop in reset).
+     - With two demodulator switches, each edge puts one switch's channel charge into a and takes the other's from b, so vint sits about 1.1 mV higher in one phase. The transconductor and S3 turn that into -21.9 uV of input offset (the reviewer's run of the amplifier at tt, loop running against loop in reset).
      - misses the model offset match and takes a third of the offset row
      - Each demodulator switch has a charge partner, and both transconductor inputs are held by equal sample-and-hold stages that step at the middle of each chopper phase, so each held level spans one chopper edge symmetrically.
-     - rrl bench, rrl_demod row (correction in step with the chopper at most 0.2 nA, 0.017 nA at tt)
+     - rrl bench, rrl_demod row (correction in step with the chopper at most 0.2 nA, 0.017 nA at tt in the .ci/run of commit 6b49ccd)
    * - L2
      - Charge into a reaches a virtual ground, while charge into b divides between Cs and Cb, so the two phases integrate with 0.67 and 0.40. The loop gain is about half the estimate, and a slow output movement moves vint by 0.13 V per volt.
      - misses the settling budget, risk to the ripple after steps
      - Cb is trimmed so that the capacitance at b is Cint - Cs, with Cbx added by gsel at 84 V/V.
-     - rrl bench, rrl_ramp row (at most 100 mV per volt; 28, 68 and -28 mV/V at tt, slow and fast) and rrl_gain rows
+     - rrl bench, rrl_ramp row (at most 100 mV per volt; 28, 68 and -28 mV/V at tt, slow and fast in the .ci/run of commit 6b49ccd) and rrl_gain rows
    * - L3
      - The integrator's input common mode moves with the output signal and with vint, and with a reset level of 0.64 V at fast and a release at the top of the output range it reaches about 0.06 V. Junction leakage at a and b drifts it further, because they have no DC path after the reset.
      - risk

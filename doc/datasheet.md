@@ -215,7 +215,7 @@ The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle 
 | transconductor | PMOS pair 2/4 um at 1.2 uA, about 4 uS | 1/25 of a pair A device, so it adds 3.75 nV/rtHz at 100 kHz (noise bench with the loop connected and in reset, tt); its 1.2 uA tail covers a raw offset current of 0.6 uA |
 | reset | en low closes Cint and ties both transconductor inputs to vcm | gives the integrator a DC operating point whenever the chopper stands still, and a known start |
 
-The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/I, which the rrl bench measures as the change of the correction for a 5 mVpp ripple: -19.5, -24.7 and -14.5 nA per period at 21 V/V and -7.7, -9.3 and -6.1 nA at 84 V/V at tt, slow and fast (rrl bench of the .ci/run of commit 6b49ccd, schematic). With g = 0.34 to 0.78 per period, the crossover g/(2 pi T) lies at 5 to 12 kHz, well below the 200 kHz at which the held correction is updated. The loop draws 7.2 uA at 3.3 V and adds 0.017 nA of correction in step with the chopper on a quiet output (0.17 uV at the input).
+The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/dI, with Vpp/dI the ripple per unit of raw offset current, which the rrl bench measures as the change of the correction for a 5 mVpp ripple: -19.5, -24.7 and -14.5 nA per period at 21 V/V and -7.7, -9.3 and -6.1 nA at 84 V/V at tt, slow and fast (rrl bench of the .ci/run of commit 6b49ccd, schematic). With g = 0.34 to 0.78 per period, the crossover g/(2 pi T) lies at 5 to 12 kHz, well below the 200 kHz at which the held correction is updated. The loop draws 7.2 uA at 3.3 V and adds 0.017 nA of correction in step with the chopper on a quiet output (0.17 uV at the input).
 
 While the loop was connected in csa (commits 251de60 to 5595679), it removed most of a large raw offset but left 23 of 60 mismatch samples above 5 mVpp at 21 V/V and 49 of 60 at 84 V/V, it moved the output mean while it settled, so that the offset and gain benches had to hold it in reset, and it made every chopped deck about a third more costly, beyond the CI budget. Its floor is about the OTA's input offset, because s carries Cs (Va - Vb) between a and b at every edge, and the step that follows each chopping edge is sensed with the wrong sign for the phase it falls into. doc/notes/ripple_loop.md keeps the tries and the runs.
 
