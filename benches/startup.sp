@@ -34,7 +34,8 @@ cin inp inn 10n
 * 21 V/V range
 vgsel gsel 0 0
 
-xdut vdd 0 inp inn vref out ibias clk gsel csa
+* ripple loop enabled from the supply, as a pin tied high would be
+xdut vdd 0 inp inn vref out ibias clk gsel vdd csa
 cload out 0 2p
 
 .control

@@ -1,91 +1,80 @@
 * Ripple-reduction loop
 .subckt rrl vdd vss out gsel en p1 p2 ck ckb vbp f1 f2
 
-* control inverters
-xmi1 enb en vss vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate
-xmi2 enb en vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
-xmi3 gselb gsel vss vss sg13_hv_nmos w=0.6u l=0.6u $ unit gate
-xmi4 gselb gsel vdd vdd sg13_hv_pmos w=1.2u l=0.5u $ 2x for hole mobility
-
 * common-mode level
-* Hold it near 1.2 V, so that the integrator inputs keep their range when the output signal moves their
-* common mode by up to a third of a full-scale step.
+* The integrator input a sits here in both phases, and the PMOS OTA keeps its headroom at 3 V.
 xmcs vcm vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=2 $ 2 uA from the 10 uA tail gate
 xmcd vcm vcm vss vss sg13_hv_nmos w=1u l=10u $ strong inversion, 1.15 to 1.3 V over the corners
 xccm vcm vss cap_cmim w=26u l=26u $ 1 pF
 
-* sense capacitors
+* sense capacitors into the virtual ground a
 * The ripple per volt of raw offset is 3.6 times larger at 84 V/V, so gsel drops Cs from 1.9 pF to
-* 0.6 pF and the loop gain per period stays between about 0.35 and 0.8 in both ranges.
-xcs1 out s cap_cmim w=20u l=20u $ 0.6 pF, alone at 84 V/V
-xcs2 out s3 cap_cmim w=17u l=17u $ 0.43 pF
-xcs3 out s3 cap_cmim w=17u l=17u $ 0.43 pF
-xcs4 out s3 cap_cmim w=17u l=17u $ 0.43 pF
-xmg1 s3 gselb s vss sg13_hv_nmos w=0.5u l=0.6u $ nA of sense current
+* 0.6 pF and the loop gain per period stays near one in both ranges.
+xcs1 out a cap_cmim w=16.3u l=16.3u $ 0.4 pF, alone at 84 V/V
+xcs2 out s3 cap_cmim w=18.3u l=18.3u $ 0.5 pF
+xcs3 out s3 cap_cmim w=18.3u l=18.3u $ 0.5 pF
+xcs4 out s3 cap_cmim w=18.3u l=18.3u $ 0.5 pF
+xmg1 s3 gsel a s3 sg13_hv_pmos w=0.5u l=0.5u $ on at 21 V/V, its well on s3 against body effect
 xmg2 s3 gsel vcm vss sg13_hv_nmos w=0.5u l=0.6u $ parks the idle units
 
-* demodulator
-* Each integrator input gains one switch and loses one at every edge, so their channel charges cancel.
-* Two switches alone left a chopping-rate square wave on vint, which S3 turns into offset.
-xmd1 s p2 a vss sg13_hv_nmos w=0.5u l=0.6u $ minimum L for a vdd gate swing
-xmd2 s p1 b vss sg13_hv_nmos w=0.5u l=0.6u $ same
-xmd3 sd p1 a vss sg13_hv_nmos w=0.5u l=0.6u $ charge partner of xmd1
-xmd4 sd p2 b vss sg13_hv_nmos w=0.5u l=0.6u $ charge partner of xmd2
-xcsd sd vss cap_cmim w=25.8u l=25.8u $ 1 pF, about the source impedance of s
-
-* integrator
-* Cint takes the charge into a at a virtual ground, while the charge into b divides between Cs and the
-* capacitance at b. Cb makes that capacitance Cint - Cs, so both phases integrate with Cs/Cint, and the
-* output signal, which reaches a and b alike, moves only their common mode. gsel adds Cbx with Cs.
+* integrator with a flying capacitor
+* Cs stays on the virtual ground a in both phases, and Cint swaps its plates at every chopper edge, so
+* the charge of p1 and the charge of p2 reach Cint with opposite signs: a demodulator with no node that
+* moves by the OTA offset. A Cs that moved between two integrator inputs carried Cs times the offset at
+* every edge, a ripple floor of 1.5 to 2.7 times the offset (doc/notes/ripple_loop.md). vint is a + Vc in
+* p2 and a - Vc in p1, so the hold reads it in p2 only.
 xmt ta vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=4 $ 4 uA
-xmp1 o1 b ta ta sg13_hv_pmos w=20u l=4u ng=2 $ large area for a low offset
+xmp1 o1 vcm ta ta sg13_hv_pmos w=20u l=4u ng=2 $ offset no longer matters
 xmp2 vint a ta ta sg13_hv_pmos w=20u l=4u ng=2 $ matched to xmp1
 xmn1 o1 o1 vss vss sg13_hv_nmos w=10u l=8u $ 2 uA
 xmn2 vint o1 vss vss sg13_hv_nmos w=10u l=8u $ matched to xmn1
-xci vint a cap_cmim w=44.7u l=44.7u $ 3 pF
-xcb b vss cap_cmim w=10.2u l=10.2u $ 0.16 pF, Cint - Cs less 0.95 pF at b
-xcbx bx vss cap_cmim w=29.4u l=29.4u $ 1.3 pF, the Cs that gsel removes
-xmb1 bx gsel b vss sg13_hv_nmos w=0.5u l=0.6u $ in at 84 V/V
-xmb2 bx gselb vcm vss sg13_hv_nmos w=0.5u l=0.6u $ parked at 21 V/V
+xci c1 c2 cap_cmim w=44.7u l=44.7u $ 3 pF, loop gain near one per period
+xmc1 c1 p2 vint vss sg13_hv_nmos w=0.5u l=0.6u $ c1 on vint in p2
+xmc2 c2 p2 a vss sg13_hv_nmos w=0.5u l=0.6u $ c2 on a in p2
+xmc3 c1 p1 a vss sg13_hv_nmos w=0.5u l=0.6u $ c1 on a in p1
+xmc4 c2 p1 vint vss sg13_hv_nmos w=0.5u l=0.6u $ c2 on vint in p1
 
 * reset while en is low
-xmr1 vint enb a vss sg13_hv_nmos w=0.5u l=0.6u $ integrator becomes a follower
-xmr2 b enb vcm vss sg13_hv_nmos w=0.5u l=0.6u $ input common mode to vcm
-xmr3 vf enb vcm vss sg13_hv_nmos w=0.5u l=0.6u $ transconductor inputs equal
-xmr4 vg enb vcm vss sg13_hv_nmos w=0.5u l=0.6u $ same
+* PMOS gated by en itself, each in a well on the node it holds, so the reset needs no inverter. Cint
+* empties through its plate switches, since one phase is always on and a and vint are one node in reset.
+xmr1 vint en a a sg13_hv_pmos w=0.5u l=0.5u $ follower
+xmr3 vf2 en vcm vcm sg13_hv_pmos w=0.5u l=0.5u $ transconductor inputs equal
+xmr4 vf1 en vcm vcm sg13_hv_pmos w=0.5u l=0.5u $ same
 
-* hold the transconductor inputs between the middles of the chopper phases
-* The first stage tracks while the pin clock is high and holds from its falling edge, the middle of a
-* chopper phase, and the second stage passes that sample on while the clock is low. Each held level then
-* spans one chopper edge symmetrically, so S3 demodulates neither the chopping-rate part of vint nor a
-* settling correction into the output mean. The reference side is held by the same switches, so their
-* charge reaches both transconductor gates alike.
-xmh1 vint ck h1 vss sg13_hv_nmos w=0.5u l=0.6u $ track while the pin clock is high
-xch1 h1 vss cap_cmim w=51.6u l=51.6u $ 4 pF, 0.8 of its level reaches vf
-xmh2 h1 ckb vf vss sg13_hv_nmos w=0.5u l=0.6u $ pass while it is low
-xch2 vf vss cap_cmim w=25.8u l=25.8u $ 1 pF
-xmh3 vcm ck h2 vss sg13_hv_nmos w=0.5u l=0.6u $ same as xmh1
-xch3 h2 vss cap_cmim w=51.6u l=51.6u $ same as xch1
-xmh4 h2 ckb vg vss sg13_hv_nmos w=0.5u l=0.6u $ same as xmh2
-xch4 vg vss cap_cmim w=25.8u l=25.8u $ same as xch2
+* hold vint at the middle of each phase
+* vint is a + Vc in p2 and a - Vc in p1. The first stages track it while the pin clock is high in their
+* phase, after the plate swap has settled, and hold from the clock's falling edge; the second stages pass
+* each sample on while the clock is low. So vf2 - vf1 = 2 Vc with no OTA offset, both inputs step at the
+* same point of opposite phases, and the switch charge of the second stages comes at every clock edge
+* alike, at twice the chopping rate. One sample in p2 alone left an open-loop drift that read as
+* correction in step with the chopper.
+xmh1 vint ck hm vss sg13_hv_nmos w=0.5u l=0.6u $ pin clock high
+xmh2 hm p2 h2 vss sg13_hv_nmos w=0.5u l=0.6u $ and p2
+xch2 h2 vss cap_cmim w=36.5u l=36.5u $ 2 pF, 0.9 of its level reaches vf2
+xmh3 h2 ckb vf2 vss sg13_hv_nmos w=0.5u l=0.6u $ pass while the clock is low
+xcf2 vf2 vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
+xmh4 hm p1 h1 vss sg13_hv_nmos w=0.5u l=0.6u $ and p1
+xch1 h1 vss cap_cmim w=36.5u l=36.5u $ same as xch2
+xmh5 h1 ckb vf1 vss sg13_hv_nmos w=0.5u l=0.6u $ same as xmh3
+xcf1 vf1 vss cap_cmim w=11.5u l=11.5u $ same as xcf2
 
 * transconductor into the folding nodes
 * A long pair in strong inversion gives 4 uS, 1/25 of a pair A device, so its noise stays small.
 xmgt tg vbp vdd vdd sg13_hv_pmos w=9.6u l=2u $ 1.2 uA, covers 0.6 uA of raw offset current
-xmg3 f1 vf tg tg sg13_hv_pmos w=2u l=4u $ gm 4 uS at 0.6 uA
-xmg4 f2 vg tg tg sg13_hv_pmos w=2u l=4u $ matched to xmg3
+xmg3 f1 vf2 tg tg sg13_hv_pmos w=2u l=4u $ gm 4 uS at 0.6 uA
+xmg4 f2 vf1 tg tg sg13_hv_pmos w=2u l=4u $ matched to xmg3
 
 * estimated wire loads
-cw_s s vss 5f
-cw_sd sd vss 3f
 cw_a a vss 5f
-cw_b b vss 5f
+cw_c1 c1 vss 3f
+cw_c2 c2 vss 3f
 cw_vint vint vss 5f
+cw_hm hm vss 2f
 cw_h1 h1 vss 3f
 cw_h2 h2 vss 3f
-cw_vf vf vss 3f
-cw_vg vg vss 3f
-cw_bx bx vss 3f
+cw_vf1 vf1 vss 3f
+cw_vf2 vf2 vss 3f
+cw_s3 s3 vss 3f
 cw_vcm vcm vss 5f
 cw_f1 f1 vss 5f
 cw_f2 f2 vss 5f

@@ -177,3 +177,50 @@ def test_model_runs_alone_fails(tmp_path):
     runs = make_runs(tmp_path, {1: 5.0})
     with pytest.raises(ModelError, match="--ripple84"):
         records.main([runs, str(tmp_path / "out"), "--run-name", "x", "--model-runs", runs])
+
+
+# Run folders of the ripple bench: a triangle of one size until 42.5 us and of another after it
+def make_ripple_loop_runs(tmp_path, samples):
+    for corner in records.CORNERS:
+        for sample, (offset, before, after) in samples.items():
+            run = tmp_path / "spec" / "ripple" / f"{corner}_sample_{sample}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text(f"static_cm0_uv = {offset}\nTotal analysis time (seconds) = 1\n")
+            t = np.arange(0, 72.5e-6 + 1e-12, 20e-9)
+            position = np.mod(t - 2.5e-6, 10e-6) / 5e-6
+            shape = np.where(position < 1, position, 2 - position) - 0.5
+            v = np.where(t < 42.5e-6, before, after) * shape
+            (run / "ripple.txt").write_text(" time vout\n" + "\n".join(f"{a:.9e} {b:.9e}" for a, b in zip(t, v)) + "\n")
+    return str(tmp_path)
+
+
+def test_ripple_loop_records(tmp_path):
+    print("records: ripple with the loop running, both ranges")
+    runs = make_ripple_loop_runs(tmp_path, {2: (-300.0, 3e-3, 8e-3), 1: (120.0, 2e-3, 1e-3)})
+    assert records.main(["--ripple-loop", runs, str(tmp_path / "out"), "--run-name", "a loop run"]) == 0
+    rows = read(tmp_path / "out" / "ripple_loop_mismatch.csv")
+    assert rows[0][:6] == ["corner", "sample", "static_offset_uv", "loop_21_mvpp", "loop_84_mvpp", "settle_us"]
+    tt = rows[1:3]
+    assert [row[1] for row in tt] == ["1", "2"]
+    assert [float(row[3]) for row in tt] == pytest.approx([2.0, 3.0], abs=0.01)
+    assert [float(row[4]) for row in tt] == pytest.approx([1.0, 8.0], abs=0.01)
+    assert [row[5] for row in tt] == ["0.0", "0.0"]
+    assert [row[8] for row in tt] == ["yes", "no"]
+
+
+def test_ripple_loop_records_with_model(tmp_path):
+    model_runs = make_runs(tmp_path / "signoff", {})
+    runs = make_ripple_loop_runs(tmp_path, {1: (100.0, 2e-3, 2e-3)})
+    assert records.main(["--ripple-loop", runs, str(tmp_path / "out"), "--run-name", "x", "--model-runs", model_runs]) == 0
+    tt = read(tmp_path / "out" / "ripple_loop_mismatch.csv")[1]
+    # the same 0.1 mV raw offset gives four times more ripple without the loop at 84 V/V, less the 15 kHz roll-off
+    assert 2.5 < float(tt[7]) / float(tt[6]) < 4.5
+
+
+def test_ripple_loop_records_need_their_runs(tmp_path):
+    with pytest.raises(ModelError, match="no ripple samples at tt"):
+        records.main(["--ripple-loop", str(tmp_path), str(tmp_path / "out"), "--run-name", "x"])
+    runs = make_ripple_loop_runs(tmp_path, {1: (5.0, 2e-3, 2e-3)})
+    with pytest.raises(ModelError, match="two runs"):
+        records.main(["--ripple-loop", "--ripple84", runs, str(tmp_path / "out"), "--run-name", "x"])
+
