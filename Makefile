@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 RUNS ?= build/signoff/csa
 SIM_JOBS ?= 3
 
-.PHONY: all netlist layout rules test signoff check transfer range plots records ripple84 ripple-loop clean
+.PHONY: all netlist layout rules test signoff check transfer range plots records ripple84 clean
 
 all: netlist layout rules
 
@@ -63,12 +63,6 @@ ripple84: layout
 	$(PYTHON) -m model.records --ripple84 build/ripple84 doc/records \
 	  --run-name "$(or $(RUN_NAME),make ripple84 at commit $(shell git describe --always --dirty))" \
 	  $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS))
-
-# Record the zero-input ripple with the ripple loop running over 20 mismatch samples at each corner, outside CI
-ripple-loop: layout
-	signoff sim doc/records/ripple_loop.toml ripple --samples 20 --corner tt,slow,fast -j $(SIM_JOBS) --out build/ripple_loop
-	$(PYTHON) -m model.records --ripple-loop build/ripple_loop doc/records \
-	  --run-name "$(or $(RUN_NAME),make ripple-loop at commit $(shell git describe --always --dirty))"
 
 clean:
 	rm -rf build

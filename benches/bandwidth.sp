@@ -27,10 +27,7 @@ en cm sn vd 0 0.5
 rsp sp inp 100
 rsn sn inn 100
 
-* ripple loop held in reset for the static runs
-ven en 0 0
-
-xdut vdd 0 inp inn vref out ibias clkp gsel en csa
+xdut vdd 0 inp inn vref out ibias clkp gsel csa
 rclk clk clkp 1k
 cclk clkp 0 0.2p
 cload out 0 2p

@@ -26,37 +26,15 @@ rsp sp inp 100
 rsn sn inn 100
 cin inp inn 10n
 
-* static-error cancel
-* The operating point holds one chopper phase, so the output starts the static gain error of that phase
-* away from its chopped value, on top of what the ripple loop's preset leaves. vcan cancels that in the
-* operating point and steps to zero 1 ns into the run.
+* static-offset cancel
+* The operating point holds one chopper phase, so the output starts the gain times the raw offset away
+* from its chopped value. vcan cancels that offset in the operating point and steps to zero 1 ns into the run.
 vcan inp inpd pwl(0 0 1n 0)
 
 * gain range, stepped by the control block
 vgsel gsel 0 0
 
-* ripple loop running from its preset
-* From its reset the loop needs about three periods to settle, and its correction moves the output mean
-* meanwhile, which the extrapolation of this deck's holds cannot follow. So the bench starts the loop
-* settled. While the operating point is found, these switches hold the integrator input a at its reset
-* level and set the integrator charge and both held transconductor inputs to a correction of vpre2 +
-* vpre1; they open 1 ns in. Two operating points give the correction that nulls the static output offset,
-* which also starts the output near its chopped level. The static and the chopped null differ only by
-* what chopping does to the offset, and the loop removes that within the hold.
-ven en 0 {vdd}
-vpctl pctl 0 pwl(0 1 1n 1 2n 0)
-vpre2 pre2 prea 0
-vpre1 prea pre1 0
-vprea prea xdut.xrrl.vcm 0
-spre1 pre2 xdut.xrrl.c1 pctl 0 preset
-spre2 pre2 xdut.xrrl.h2 pctl 0 preset
-spre3 pre2 xdut.xrrl.vf2 pctl 0 preset
-spre4 pre1 xdut.xrrl.h1 pctl 0 preset
-spre5 pre1 xdut.xrrl.vf1 pctl 0 preset
-spre6 prea xdut.xrrl.a pctl 0 preset
-.model preset sw vt=0.5 vh=0.1 ron=1 roff=1e15
-
-xdut vdd 0 inpd inn vref out ibias clk gsel en csa
+xdut vdd 0 inpd inn vref out ibias clk gsel csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess
@@ -69,37 +47,7 @@ cload out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vref) v(inp) v(inn) v(xdut.tap) v(vdd) v(xdut.xrrl.a) v(xdut.xrrl.vcm)
-
-* static offset at zero input and 0 V common mode with the loop in reset, and its integrator input level
-* The loop nulls the raw offset, not the static gain error that the input adds to a held phase.
-alter vdiff dc = 0
-alter ven dc = 0
-alter @vpctl[pwl] = [ 0 0 1n 0 ]
-tran 0.1n 1n
-let rail = v(vdd)[0]
-set supply = "$&rail"
-let bare = v(out)[0] - v(vref)[0]
-let level = v(xdut.xrrl.a)[0] - v(xdut.xrrl.vcm)[0]
-set bare = "$&bare"
-alter vprea dc = $&level
-
-* the loop running from a trial correction, then the correction that nulls the static offset
-* The correction nulls the raw offset current at the folding nodes, which neither the range nor the
-* common mode moves by more than a fraction of a percent, so every case below starts from it.
-let trial = -0.6 * $bare
-if abs(trial) < 2e-3
-  let trial = -2e-3
-end
-set trial = "$&trial"
-alter ven dc = $supply
-alter @vpctl[pwl] = [ 0 1 1n 1 2n 0 ]
-alter vpre2 dc = $trial
-alter vpre1 dc = $trial
-tran 0.1n 1n
-let null = $trial * $bare / ($bare - v(out)[0] + v(vref)[0])
-alter vpre2 dc = $&null
-alter vpre1 dc = $&null
+save v(out) v(vref) v(inp) v(inn) v(xdut.tap) v(vdd)
 
 * run both signs at both common modes in both ranges, each from a cancelled start
 * The 84 V/V range takes a quarter of the input, so that both ranges swing the output alike.
@@ -121,10 +69,10 @@ foreach range 21 84
       end
       alter vcm dc = $&level
       alter vdiff dc = $&step
-
-      * static gain error of the held phase, cancelled at the input
       alter @vcan[pwl] = [ 0 0 1n 0 ]
       tran 0.1n 1n
+      let rail = v(vdd)[0]
+      set supply = "$&rail"
       let cancel = (v(out)[0] - v(vref)[0] - $range * (v(inp)[0] - v(inn)[0])) / $range
       alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
       tran 20n 42.5u 0 250n

@@ -23,16 +23,13 @@ en cm sn vd 0 0.5
 * one amplifier held in each chopper phase by the divider state
 rsp1 sp inp1 100
 rsn1 sn inn1 100
-* ripple loop held in reset for the static runs
-ven en 0 0
-
-xdut1 vdd 0 inp1 inn1 vref out1 ibias1 clk1 gsel en csa
+xdut1 vdd 0 inp1 inn1 vref out1 ibias1 clk1 gsel csa
 rclk1 clk clk1 1k
 cclk1 clk1 0 0.2p
 cload1 out1 0 2p
 rsp2 sp inp2 100
 rsn2 sn inn2 100
-xdut2 vdd 0 inp2 inn2 vref out2 ibias2 clk2 gsel en csa
+xdut2 vdd 0 inp2 inn2 vref out2 ibias2 clk2 gsel csa
 rclk2 clk clk2 1k
 cclk2 clk2 0 0.2p
 cload2 out2 0 2p
@@ -47,7 +44,7 @@ rtip2 xdut2.xclk.q 0 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp1) v(inn1) v(out1) v(inp2) v(inn2) v(out2) v(vref) v(vdd) v(xdut1.p1) v(xdut2.p2) v(xdut1.xrrl.vf2) v(xdut1.xrrl.vf1) v(xdut2.xrrl.vf2) v(xdut2.xrrl.vf1)
+save v(inp1) v(inn1) v(out1) v(inp2) v(inn2) v(out2) v(vref) v(vdd) v(xdut1.p1) v(xdut2.p2)
 
 * sweep at both common modes
 alter vcm dc = 0
@@ -68,16 +65,6 @@ if held1 < 1
 end
 if held2 < 1
   echo "inl: error, the second amplifier is not in phase 2"
-  quit 1
-end
-
-* check that the ripple loop sits at its reset level, both transconductor inputs on vcm
-let reset1 = (v(xdut1.xrrl.vf2)[0] - v(xdut1.xrrl.vf1)[0]) * 1e3
-let reset2 = (v(xdut2.xrrl.vf2)[0] - v(xdut2.xrrl.vf1)[0]) * 1e3
-echo "rrl_reset_ph1_mv = $&reset1"
-echo "rrl_reset_ph2_mv = $&reset2"
-if abs(reset1) > 1 or abs(reset2) > 1
-  echo "inl: error, the ripple loop is not at its reset level"
   quit 1
 end
 

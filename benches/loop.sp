@@ -5,7 +5,7 @@
 * The main loop closes inside csa, so no pin of csa can break it. This copy of the csa wiring routes the
 * out_amp output to its own pin (drv) so that the probe can sit between drv and out. It must stay
 * identical to cells/csa.spice apart from that pin.
-.subckt csa_probed vdd vss inp inn vref out ibias clk gsel en drv
+.subckt csa_probed vdd vss inp inn vref out ibias clk gsel drv
 xclk vdd vss clk p1 p1b p2 p2b d1b d2b ck ckb clkgen
 xci inp inn ga1 ga2 p1 p2 vss chop_in
 xcf tap vref gb1 gb2 p1 p1b p2 p2b vss chop_fb
@@ -14,13 +14,12 @@ xbias vdd vss ibias vref vbp vbpc vbn vbnc vbpm vcb bias
 xamp vdd vss out1 dio vbn drv out_amp
 xts vdd vss vref gsel tap21 tap84 tap tapsel
 xfb out tap21 tap84 vref vss fbnet
-xrrl vdd vss out gsel en p1 p2 ck ckb vbp f1 f2 rrl
 .ends csa_probed
 
 .param phase=1
 .param range_high=0
 
-xdut vdd 0 inp inn vref out ibias clk gsel 0 drv csa_probed
+xdut vdd 0 inp inn vref out ibias clk gsel drv csa_probed
 
 * supplies and inputs
 vdd vdd 0 {vdd}

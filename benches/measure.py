@@ -10,8 +10,6 @@ CLOCK_START = 1e-6
 GAIN = 21.0
 GAIN_HIGH = 84.0
 SPAN = 2.1
-RIPPLE_LIMIT = 5e-3
-RELEASE = 60e-9
 
 
 class MeasureError(Exception):
@@ -86,15 +84,6 @@ def ripple_pp(t, v, stop, periods, period=CHOP_PERIOD):
     centre = times[inner]
     moving = (np.interp(centre + period / 2, times, area) - np.interp(centre - period / 2, times, area)) / period
     residual = values[inner] - moving
-    return float(residual.max() - residual.min())
-
-
-# Peak-to-peak output about its straight-line trend over the one chopping period before a time
-def period_ripple_pp(t, v, stop, period=CHOP_PERIOD, points=400):
-    times, values = window(t, v, stop - period, stop)
-    grid = np.linspace(times[0], times[-1], points)
-    slope, intercept = np.polyfit(grid - grid[0], np.interp(grid, times, values), 1)
-    residual = values - (slope * (times - times[0]) + intercept)
     return float(residual.max() - residual.min())
 
 
@@ -296,11 +285,10 @@ def bench_inl(folder):
 # brackets the final value, so its last average stands. Steps of one sign that shrink slowly still
 # fail, because their tail can exceed the tolerance. A ratio given by the caller, measured on a node
 # that settles by the same mode with larger steps, replaces the ratio of each triple's own steps.
-def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD, ratio=None, end=None):
+def extrapolated_average(t, v, tolerance, period=CHOP_PERIOD, ratio=None):
     if ratio is not None and not 0 < ratio < 0.8:
         raise MeasureError(f"a given settling ratio of {ratio:.3f} is not a settling")
-    end = t[-1] if end is None else end
-    averages = [period_average(t, v, end - k * period, 1, period) for k in (3, 2, 1, 0)]
+    averages = [period_average(t, v, t[-1] - k * period, 1, period) for k in (3, 2, 1, 0)]
     estimates = []
     for first, middle, last in (averages[0:3], averages[1:4]):
         step, previous = last - middle, middle - first
@@ -335,78 +323,25 @@ def settling_ratio(t, v, tolerance, period=CHOP_PERIOD):
 
 
 # Settled offset of one common mode, from a cancelled start
-def offset_level(folder, common, gain=GAIN, end=None):
+def offset_level(folder, common, gain=GAIN):
     table = read_table(os.path.join(folder, f"offset_{common}.txt"))
     t = column(table, "time")
-    return extrapolated_average(t, column(table, "vout") / gain, 0.2e-6, end=end)
+    return extrapolated_average(t, column(table, "vout") / gain, 0.2e-6)
 
 
-# Time from the release of the ripple loop until the ripple over two periods stays within the limit
-# A run that ends above the limit has not shown its settling, so it reads NOT_SETTLED.
-NOT_SETTLED = 1.0
-
-
-def settle_below(t, v, limit, release=0.0, stop=None, period=CHOP_PERIOD):
-    stop = t[-1] if stop is None else stop
-    ends = np.arange(release + 2 * period, stop + 1e-12, period / 2)
-    if len(ends) == 0:
-        raise MeasureError("run too short for a two-period ripple")
-    above = [end for end in ends if ripple_pp(t, v, end, 2, period) > limit]
-    if not above:
-        return 0.0
-    if above[-1] >= ends[-1]:
-        return NOT_SETTLED
-    return float(above[-1] - release)
-
-
-# Offset bench: shorted input at 0 and 200 mV common mode, each hold from the loop's preset, and one
-# period of the 84 V/V range after the 0 V hold
-HOLD_END = 47.5e-6
-RANGE_SETTLE = 2.5e-6
-
-
-def bench_offset(folder):
-    table = read_table(os.path.join(folder, "offset_cm0.txt"))
-    t, vout = column(table, "time"), column(table, "vout")
-    if t[-1] < HOLD_END + RANGE_SETTLE + CHOP_PERIOD - 1e-9:
-        raise MeasureError(f"the 0 V run ends at {t[-1] * 1e6:.1f} us, before a whole period at 84 V/V")
-    offsets = [extrapolated_average(t, vout / GAIN, 0.2e-6, end=HOLD_END)[0]]
-    offsets.append(offset_level(folder, "cm200")[0])
-    for common, offset in zip(("cm0", "cm200"), offsets):
-        print(f"{common}: offset {offset * 1e6:.3f} uV")
-    report_offsets(offsets)
-    figure("ripple_mvpp", ripple_pp(t, vout, HOLD_END, 2) * 1e3)
-    figure("ripple_84_mvpp", period_ripple_pp(t, vout, t[-1]) * 1e3)
-
-
-# Offset bench of the 84 V/V range: one run at each common mode
-def bench_offset84(folder):
+# Offset bench: shorted input at two common modes, each run from a cancelled start
+def bench_offset(folder, gain=GAIN):
     offsets = []
     for common in ("cm0", "cm200"):
-        final, last = offset_level(folder, common, GAIN_HIGH)
+        final, last = offset_level(folder, common, gain)
         print(f"{common}: offset {final * 1e6:.3f} uV, last period {last * 1e6:.3f} uV")
         offsets.append(final)
-    report_offsets(offsets)
-    table = read_table(os.path.join(folder, "offset_cm0.txt"))
-    figure("ripple_mvpp", ripple_pp(column(table, "time"), column(table, "vout"), column(table, "time")[-1], 2) * 1e3)
-
-
-def report_offsets(offsets):
     figure("offset_uv", offsets[0] * 1e6)
     figure("offset_cm200_uv", offsets[1] * 1e6)
     figure("offset_worst_uv", max(offsets, key=abs) * 1e6)
     figure("shift_uv", (offsets[1] - offsets[0]) * 1e6)
-
-
-# Ripple bench: zero-input ripple at 84 V/V with the ripple loop released from its reset at the start
-def bench_ripple(folder):
-    table = read_table(os.path.join(folder, "ripple.txt"))
-    t, vout = column(table, "time"), column(table, "vout")
-    settled = settle_below(t, vout, RIPPLE_LIMIT, release=RELEASE)
-    if settled == NOT_SETTLED:
-        raise MeasureError(f"the ripple is above {RIPPLE_LIMIT * 1e3:g} mVpp at the end of the run")
-    figure("rrl_settle_us", settled * 1e6)
-    figure("ripple_84_mvpp", ripple_pp(t, vout, t[-1], 2) * 1e3)
+    table = read_table(os.path.join(folder, "offset_cm0.txt"))
+    figure("ripple_mvpp", ripple_pp(column(table, "time"), column(table, "vout"), column(table, "time")[-1], 2) * 1e3)
 
 
 # Supply bench: average current over whole periods
@@ -546,6 +481,16 @@ def bench_rrl(folder, ripple=5e-3, periods=3):
         print(f"{suffix} V/V: correction {early * 1e9:.2f} to {late * 1e9:.2f} nA over {periods} periods")
         figure(f"gain_{suffix}_na", (late - early) / periods * 1e9)
 
+    # integrator input of a slow output ramp with no ripple, per volt of output
+    table = read_table(os.path.join(folder, "rrl_ramp_21.txt"))
+    t = column(table, "time")
+    stop, start = t[-1], t[-1] - periods * CHOP_PERIOD
+    rise = period_average(t, column(table, "vout"), stop, 1) - period_average(t, column(table, "vout"), start, 1)
+    if rise < 10e-3:
+        raise MeasureError(f"the ramp rises only {rise * 1e3:.3f} mV")
+    drift = period_average(t, column(table, "vint"), stop, 1) - period_average(t, column(table, "vint"), start, 1)
+    figure("ramp_mv_per_v", drift / rise * 1e3)
+
     # correction in step with the chopper on a quiet output, which S3 turns into offset
     table = read_table(os.path.join(folder, "rrl_quiet_21.txt"))
     t = column(table, "time")
@@ -670,14 +615,12 @@ def main(argv):
         "gain": bench_gain,
         "inl": bench_inl,
         "offset": bench_offset,
-        "offset84": bench_offset84,
         "supply": bench_supply,
         "transfer": bench_transfer,
         "startup": bench_startup,
         "range": bench_range,
         "loop": bench_loop,
         "rrl": bench_rrl,
-        "ripple": bench_ripple,
         "bandwidth": bench_bandwidth,
     }
     if bench not in benches:

@@ -24,16 +24,13 @@ en cm sn vd 0 0.5
 * one amplifier held in each chopper phase by the divider state
 rsp1 sp inp1 100
 rsn1 sn inn1 100
-* ripple loop held in reset for the static runs
-ven en 0 0
-
-xdut1 vdd 0 inp1 inn1 vref out1 ibias1 clk1 gsel en csa
+xdut1 vdd 0 inp1 inn1 vref out1 ibias1 clk1 gsel csa
 rclk1 clk clk1 1k
 cclk1 clk1 0 0.2p
 cload1 out1 0 2p
 rsp2 sp inp2 100
 rsn2 sn inn2 100
-xdut2 vdd 0 inp2 inn2 vref out2 ibias2 clk2 gsel en csa
+xdut2 vdd 0 inp2 inn2 vref out2 ibias2 clk2 gsel csa
 rclk2 clk clk2 1k
 cclk2 clk2 0 0.2p
 cload2 out2 0 2p
@@ -57,12 +54,6 @@ if v(xdut2.p2) < 1
   echo "noise: error, the second amplifier is not in phase 2"
   quit 1
 end
-let reset1 = (v(xdut1.xrrl.vf2) - v(xdut1.xrrl.vf1)) * 1e3
-echo "rrl_reset_mv = $&reset1"
-if abs(reset1) > 1
-  echo "noise: error, the ripple loop is not at its reset level"
-  quit 1
-end
 
 * input-referred noise of each phase at 100 kHz
 noise v(out1) vin lin 1 100k 100k 1
@@ -75,18 +66,6 @@ if unit_noise < 0.1
   echo "noise: error, a feedback resistor unit makes no noise"
   quit 1
 end
-
-* noise that the ripple loop adds, from its own devices in phase 1
-* The loop sits in reset here, with the integrator as a follower, as in every static bench.
-let rrl_squared = 0
-foreach device xmcs xmt xmp1 xmp2 xmgt xmg3 xmg4 xmg1 xmr1 xmr3 xmr4
-  let rrl_squared = rrl_squared + onoise_n.xdut1.xrrl.{$device}.nsg13_hv_pmos^2
-end
-foreach device xmcd xmn1 xmn2 xmc1 xmc2 xmc3 xmc4 xmg2 xmh1 xmh2 xmh3 xmh4 xmh5
-  let rrl_squared = rrl_squared + onoise_n.xdut1.xrrl.{$device}.nsg13_hv_nmos^2
-end
-let rrl_nv = sqrt(rrl_squared) * inoise_spectrum / onoise_spectrum * 1e9
-echo "rrl_nv = $&rrl_nv"
 
 noise v(out2) vin lin 1 100k 100k
 let vn1 = {$first}.inoise_spectrum * 1e9

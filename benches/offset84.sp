@@ -24,31 +24,16 @@ rsp cm inp 100
 rsn cm inn 100
 cin inp inn 10n
 
+* static-offset cancel
+* The operating point holds one chopper phase, so the output starts 84 times the raw offset away from
+* its chopped value. vcan cancels the raw offset of the operating point and steps to zero 1 ns after it,
+* so the loop starts near its chopped state.
+vcan inp inpd pwl(0 0 1n 0)
+
 * 84 V/V range
 vgsel gsel 0 {vdd}
 
-* ripple loop running from its preset
-* From its reset the loop needs about three periods to settle, and its correction moves the output mean
-* meanwhile, which the extrapolation of this deck's holds cannot follow. So the bench starts the loop
-* settled. While the operating point is found, these switches hold the integrator input a at its reset
-* level and set the integrator charge and both held transconductor inputs to a correction of vpre2 +
-* vpre1; they open 1 ns in. Two operating points give the correction that nulls the static output offset,
-* which also starts the output near its chopped level. The static and the chopped null differ only by
-* what chopping does to the offset, and the loop removes that within the hold.
-ven en 0 {vdd}
-vpctl pctl 0 pwl(0 1 1n 1 2n 0)
-vpre2 pre2 prea 0
-vpre1 prea pre1 0
-vprea prea xdut.xrrl.vcm 0
-spre1 pre2 xdut.xrrl.c1 pctl 0 preset
-spre2 pre2 xdut.xrrl.h2 pctl 0 preset
-spre3 pre2 xdut.xrrl.vf2 pctl 0 preset
-spre4 pre1 xdut.xrrl.h1 pctl 0 preset
-spre5 pre1 xdut.xrrl.vf1 pctl 0 preset
-spre6 prea xdut.xrrl.a pctl 0 preset
-.model preset sw vt=0.5 vh=0.1 ron=1 roff=1e15
-
-xdut vdd 0 inp inn vref out ibias clk gsel en csa
+xdut vdd 0 inpd inn vref out ibias clk gsel csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess
@@ -62,56 +47,35 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* static offset at 0 V common mode with the loop in reset, and the level of its integrator input
-save v(out) v(vref) v(vdd) v(xdut.xrrl.a) v(xdut.xrrl.vcm)
-alter ven dc = 0
-alter @vpctl[pwl] = [ 0 0 1n 0 ]
-tran 0.1n 1n
-let bare = v(out)[0] - v(vref)[0]
-let static = bare / 84 * 1e6
-echo "static_cm0_uv = $&static"
-let level = v(xdut.xrrl.a)[0] - v(xdut.xrrl.vcm)[0]
-let rail = v(vdd)[0]
-set bare = "$&bare"
-set rail = "$&rail"
-alter vprea dc = $&level
-
-* the loop running from a trial correction, then the correction that nulls the static offset
-* The correction nulls the raw offset current at the folding nodes, which the common mode moves by a
-* fraction of a percent, so both holds start from it.
-alter ven dc = $rail
-alter @vpctl[pwl] = [ 0 1 1n 1 2n 0 ]
-let trial = -0.15 * $bare
-if abs(trial) < 2e-3
-  let trial = -2e-3
-end
-set trial = "$&trial"
-alter vpre2 dc = $trial
-alter vpre1 dc = $trial
-tran 0.1n 1n
-let null = $trial * $bare / ($bare - v(out)[0] + v(vref)[0])
-alter vpre2 dc = $&null
-alter vpre1 dc = $&null
-let nullmv = null * 1e3
-echo "preset_mv = $&nullmv"
-
-* offset holds at 0 and 200 mV common mode
+* run each common mode from its own cancelled start
 * Each run lasts longer than at 21 V/V. Over the 60 mismatch samples of make ripple84 at commit 03a5555
 * the two extrapolations disagreed by up to 0.196 uV with the runs cut at 52.5 us, 0.075 uV at 57.5 us
 * and 0.033 uV at 62.5 us, against the 0.2 uV limit.
-foreach run 1 2
-  set name = cm0
-  alter vcm dc = 0
-  if $run = 2
-    set name = cm200
-    alter vcm dc = 0.2
-  end
-  tran 20n 62.5u 0 250n
-  let vout = v(out) - v(vref)
-  wrdata offset_{$name}.txt vout
-  let points = length(time)
-  echo "points_{$name} = $&points"
-end
+save v(out) v(vref)
+alter vcm dc = 0
+tran 0.1n 1n
+let cancel = (v(out)[0] - v(vref)[0]) / 84
+let static = cancel * 1e6
+echo "static_cm0_uv = $&static"
+alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+tran 20n 62.5u 0 250n
+let vout = v(out) - v(vref)
+wrdata offset_cm0.txt vout
+let points = length(time)
+echo "points_cm0 = $&points"
+
+alter vcm dc = 0.2
+alter @vcan[pwl] = [ 0 0 1n 0 ]
+tran 0.1n 1n
+let cancel = (v(out)[0] - v(vref)[0]) / 84
+let static = cancel * 1e6
+echo "static_cm200_uv = $&static"
+alter @vcan[pwl] = [ 0 $&cancel 1n 0 ]
+tran 20n 62.5u 0 250n
+let vout = v(out) - v(vref)
+wrdata offset_cm200.txt vout
+let points = length(time)
+echo "points_cm200 = $&points"
 
 rusage time
 .endc

@@ -32,10 +32,7 @@ vgsel gseld 0 pwl(0 {vdd} 1.15995m {vdd} 1.16m {vdd} 1.16001m 0 1.35995m 0 1.36m
 rgsel gseld gsel 1k
 cgsel gsel 0 0.2p
 
-* ripple loop released after the operating point
-ven en 0 pwl(0 0 50n 0 60n {vdd})
-
-xdut vdd 0 inp inn vref out ibias clk gsel en csa
+xdut vdd 0 inp inn vref out ibias clk gsel csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess

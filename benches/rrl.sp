@@ -37,21 +37,25 @@ vgsel gsel 0 0
 ven en 0 pwl(0 0 50n 0 60n {vdd})
 xrrl vddl 0 out gsel en p1 p2 ck ckb vbp f1 f2 rrl
 
-* stimuli of the three runs: ripple at 21 and 84 V/V, a quiet output
+* stimuli of the four runs: ripple at 21 and 84 V/V, a slow ramp with no ripple, a quiet output
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(p1) v(vdd) vf1#branch vf2#branch vddl#branch v(xrrl.vf2) v(xrrl.vf1)
-foreach index 1 2 3
+foreach index 1 2 3 4
   set run = ripple_21
   if $index = 2
     set run = ripple_84
     alter vgsel dc = $supply
   end
   if $index = 3
-    set run = quiet_21
+    set run = ramp_21
     alter vgsel dc = 0
+    alter @vout[pwl] = [ 0 1.5 2.5u 1.5 52.5u 1.55 ]
+  end
+  if $index = 4
+    set run = quiet_21
     alter @vout[pwl] = [ 0 1.5 52.5u 1.5 ]
   end
   tran 20n 52.5u 0 100n

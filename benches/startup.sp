@@ -34,8 +34,7 @@ cin inp inn 10n
 * 21 V/V range
 vgsel gsel 0 0
 
-* ripple loop enabled from the supply, as a pin tied high would be
-xdut vdd 0 inp inn vref out ibias clk gsel vdd csa
+xdut vdd 0 inp inn vref out ibias clk gsel csa
 cload out 0 2p
 
 .control

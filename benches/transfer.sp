@@ -28,10 +28,7 @@ cin inp inn 10n
 * 21 V/V range
 vgsel gsel 0 0
 
-* ripple loop released after the operating point
-ven en 0 pwl(0 0 50n 0 60n {vdd})
-
-xdut vdd 0 inp inn vref out ibias clk gsel en csa
+xdut vdd 0 inp inn vref out ibias clk gsel csa
 cload out 0 2p
 
 * start the operating point in phase 2, because it fails to converge from the default guess

@@ -7,9 +7,8 @@
 .include out_amp.spice
 .include fbnet.spice
 .include tapsel.spice
-.include rrl.spice
 
-.subckt csa vdd vss inp inn vref out ibias clk gsel en
+.subckt csa vdd vss inp inn vref out ibias clk gsel
 xclk vdd vss clk p1 p1b p2 p2b d1b d2b ck ckb clkgen
 xci inp inn ga1 ga2 p1 p2 vss chop_in
 xcf tap vref gb1 gb2 p1 p1b p2 p2b vss chop_fb
@@ -18,5 +17,4 @@ xbias vdd vss ibias vref vbp vbpc vbn vbnc vbpm vcb bias
 xamp vdd vss out1 dio vbn out out_amp
 xts vdd vss vref gsel tap21 tap84 tap tapsel
 xfb out tap21 tap84 vref vss fbnet
-xrrl vdd vss out gsel en p1 p2 ck ckb vbp f1 f2 rrl
 .ends csa

@@ -310,7 +310,7 @@ def reduce_gains(folder, prefix):
 
 # Transistor offset at 0 V common mode, reduced as the offset bench reduces it
 def reduce_offset(folder):
-    return measure.offset_level(folder, "cm0", end=measure.HOLD_END)[0]
+    return measure.offset_level(folder, "cm0")[0]
 
 
 # Parameters that the residual offset needs, common to both benches
@@ -476,8 +476,8 @@ def run_blocks(folder, edge_runs):
 
 
 # Run an amplifier deck of the sign-off benches
-def run_amplifier(folder, deck, runs=None):
-    copy_deck(os.path.join(ROOT, "benches", f"{deck}.sp"), folder, f"amplifier_{deck}.sp", runs)
+def run_amplifier(folder, deck, drop=None):
+    copy_deck(os.path.join(ROOT, "benches", f"{deck}.sp"), folder, f"amplifier_{deck}.sp", drop=drop)
     simulate(folder, f"amplifier_{deck}.sp")
 
 
@@ -523,7 +523,7 @@ def report_offset(p, transistor):
 def main_offset():
     folder = start()
     passives = run_blocks(folder, OFFSET_EDGE_RUNS)
-    run_amplifier(folder, "offset", runs=[1])
+    run_amplifier(folder, "offset", drop=("* 200 mV common mode", "rusage time"))
     p = params.validate_offset(offset_fields(reduce_offset_edges(folder), reduce_static(folder),
                                              reduce_out_amp(folder), passives))
     report_offset(p, transistor_figures("offset", reduce_offset, folder))

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import gate_rating  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-PORTS = ["vdd", "vss", "inp", "inn", "vref", "out", "ibias", "clk", "gsel", "en"]
+PORTS = ["vdd", "vss", "inp", "inn", "vref", "out", "ibias", "clk", "gsel"]
 
 
 def run(name):

@@ -32,36 +32,6 @@ def grid(stop, step=10e-9):
     return np.arange(0, stop + step / 2, step)
 
 
-# Settling of the ripple below a limit
-def test_settle_below_known():
-    t = grid(100e-6)
-    ripple = triangle(t, 20e-3 * np.exp(-t / 20e-6))
-    settled = measure.settle_below(t, ripple, 5e-3)
-    # the two-period window that ends at the settling time starts where the ripple is about 5 mVpp
-    assert 25e-6 <= settled <= 55e-6
-    assert measure.settle_below(t, ripple, 2.5e-3) > settled + 10e-6
-
-
-def test_settle_below_never_and_always():
-    t = grid(60e-6)
-    assert measure.settle_below(t, triangle(t, 10e-3), 5e-3) == measure.NOT_SETTLED
-    assert measure.settle_below(t, triangle(t, 2e-3), 5e-3) == 0.0
-
-
-def test_settle_below_from_release():
-    t = grid(100e-6)
-    ripple = triangle(t, np.where(t < 70e-6, 10e-3, 1e-3))
-    settled = measure.settle_below(t, ripple, 5e-3, release=40e-6)
-    # the last window above the limit still holds the large ripple in its inner half
-    assert settled == pytest.approx(70e-6 + PERIOD - 40e-6, abs=PERIOD / 2 + 1e-9)
-
-
-def test_settle_below_short_run():
-    t = grid(15e-6)
-    with pytest.raises(MeasureError, match="too short"):
-        measure.settle_below(t, triangle(t, 1e-3), 5e-3)
-
-
 # Slopes in each chopper phase
 def test_phase_slopes_known_and_swapped():
     t = grid(42.5e-6)
@@ -141,49 +111,3 @@ def test_bench_rrl_missing_run(tmp_path):
     os.remove(tmp_path / "rrl_quiet_21.txt")
     with pytest.raises(MeasureError, match="missing"):
         measure.bench_rrl(str(tmp_path))
-
-
-# Ripple bench: the loop released at the start, 21 V/V until 42.5 us and 84 V/V after
-def ripple_run(path, loop_pp=(20e-3, 2e-3), end_pp=3e-3, drop=20e-6, stop=72.5e-6):
-    t = grid(stop, 20e-9)
-    pp = np.where(t < drop, loop_pp[0], loop_pp[1])
-    pp = np.where(t > 42.5e-6, end_pp, pp)
-    write_table(path, ["time", "vout"], [t, 21 * 9e-6 + triangle(t, pp)])
-
-
-def test_bench_ripple_known(tmp_path, capsys):
-    ripple_run(tmp_path / "ripple.txt")
-    measure.bench_ripple(str(tmp_path))
-    lines = figures(capsys)
-    assert lines["ripple_mvpp"] == pytest.approx(2.0, rel=0.01)
-    assert lines["ripple_84_mvpp"] == pytest.approx(3.0, rel=0.01)
-    # the last window above 5 mVpp still holds the large ripple in its inner half
-    assert lines["rrl_settle_us"] == pytest.approx(20 + 10 - 0.06, abs=5.01)
-
-
-def test_bench_ripple_ranges_in_both_orders(tmp_path, capsys):
-    ripple_run(tmp_path / "ripple.txt", loop_pp=(20e-3, 4e-3), end_pp=1e-3)
-    measure.bench_ripple(str(tmp_path))
-    lines = figures(capsys)
-    assert lines["ripple_mvpp"] == pytest.approx(4.0, rel=0.01)
-    assert lines["ripple_84_mvpp"] == pytest.approx(1.0, rel=0.01)
-
-
-def test_bench_ripple_not_settled(tmp_path, capsys):
-    ripple_run(tmp_path / "ripple.txt", loop_pp=(20e-3, 8e-3))
-    measure.bench_ripple(str(tmp_path))
-    assert figures(capsys)["rrl_settle_us"] == measure.NOT_SETTLED * 1e6
-
-
-def test_bench_ripple_short_run(tmp_path):
-    ripple_run(tmp_path / "ripple.txt", stop=55e-6)
-    with pytest.raises(MeasureError, match="two periods are needed"):
-        measure.bench_ripple(str(tmp_path))
-
-
-def test_bench_ripple_missing_and_garbled(tmp_path):
-    with pytest.raises(MeasureError, match="missing"):
-        measure.bench_ripple(str(tmp_path))
-    (tmp_path / "ripple.txt").write_text("time vout\n0 1\n1e-6 x\n2e-6 3\n")
-    with pytest.raises(MeasureError, match="not a number"):
-        measure.bench_ripple(str(tmp_path))

@@ -106,9 +106,9 @@ def main(argv):
     if len(argv) < 2:
         print("usage: gate_rating.py NETLIST ...", file=sys.stderr)
         return 2
-    ports = ["vdd", "vss", "inp", "inn", "vref", "out", "ibias", "clk", "gsel", "en"]
+    ports = ["vdd", "vss", "inp", "inn", "vref", "out", "ibias", "clk", "gsel"]
     try:
-        devices, short = check(argv[1:], "csa", ports, {"vdd", "clk", "gsel", "en"})
+        devices, short = check(argv[1:], "csa", ports, {"vdd", "clk", "gsel"})
     except NetlistError as error:
         print(f"gate rating: error: {error}", file=sys.stderr)
         return 2

@@ -55,10 +55,6 @@ xcf tap vref gb1 gb2 pb1 pb1b pb2 pb2b 0 chop_fb
 xdda vdd 0 ga1 ga2 gb1 gb2 out1 dio d1b d2b vbp vbpc vbn vbnc vbpm vcb f1 f2 dda_in
 xbias vdd 0 ibias vref vbp vbpc vbn vbnc vbpm vcb bias
 
-* ripple loop held in reset, for its transconductor's current into f1 and f2
-ven en 0 0
-xrrl vdd 0 out gsel en p1 p2 ck ckb vbp f1 f2 rrl
-
 * start every generator in phase 2
 .ic v(xclk.q)=0
 .nodeset v(tap)={vref} v(p1)=0 v(p1b)={vdd} v(p2)={vdd} v(p2b)=0 v(d1b)={vdd} v(d2b)=0

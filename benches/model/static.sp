@@ -39,12 +39,6 @@ xcfb tap vref gb1b gb2b p1b p1bb p2b p2bb 0 chop_fb
 xddab vdd 0 ga1b ga2b gb1b gb2b out1b diob d1bb d2bb vbpb vbpcb vbnb vbncb vbpmb vcbb f1b f2b dda_in
 xbiasb vdd 0 ibias2 vref vbpb vbpcb vbnb vbncb vbpmb vcbb bias
 
-* ripple loops held in reset, for their transconductor's current into f1 and f2
-ven en 0 0
-vgsel gsel 0 0
-xrrla vdd 0 vref gsel en p1a p2a ck_a ckn_a vbpa f1a f2a rrl
-xrrlb vdd 0 vref gsel en p1b p2b ck_b ckn_b vbpb f1b f2b rrl
-
 * Pull each divider output to its phase through 10 kohm, because nodesets alone leave the latch to
 * the solver. The pull carries no current once the latch holds that state.
 rtipa xclka.q vdd 10k

@@ -11,7 +11,7 @@ xf vss s f vss sg13_hv_nmos w=2u
 + l=0.6u
 .ends pair
 
-.subckt csa vdd vss inp inn vref out ibias clk gsel en
+.subckt csa vdd vss inp inn vref out ibias clk gsel
 xinv clk clkb vdd vss inv
 xpair inp inn out vdd vss pair
 .ends csa
