@@ -131,7 +131,7 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - With the chopper static (linearity, loop and noise benches, and every operating point), the ripple-loop integrator has no DC feedback through Cs and its own capacitor, so it rails and drives its full correction into f1 and f2.
      - misses INL, phase margin and noise as run
      - A reset switch across the integrator capacitor, held in every static bench and released at the start of the chopped ones.
-     - the rrl cell has the reset (en low closes Cint and ties the transconductor inputs to vcm), and its bench starts from it; the loop is not connected in csa yet, so the static benches do not meet it (listed in signoff/pending)
+     - the rrl cell has the reset (en low makes the OTA a follower, which empties Cint through its plate switches, and ties both transconductor inputs to vcm), and its bench starts from it; the loop is not connected in csa yet, so the static benches do not meet it (listed in signoff/pending)
    * - G2
      - After demodulation the edge kick has the same sign at every edge, so a ripple loop that demodulates at fchop cannot see it, while the ripple row at +40 mV reads mostly that kick (5.60 to 5.73 mVpp).
      - the ripple stretch row stays missed
@@ -170,23 +170,23 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
    * - L1
      - With two demodulator switches, each edge puts one switch's channel charge into a and takes the other's from b, so vint sits about 1.1 mV higher in one phase. The transconductor and S3 turn that into -21.9 uV of input offset (the reviewer's run of the amplifier at tt, loop running against loop in reset).
      - misses the model offset match and takes a third of the offset row
-     - Each demodulator switch has a charge partner, and both transconductor inputs are held by equal sample-and-hold stages that step at the middle of each chopper phase, so each held level spans one chopper edge symmetrically.
-     - rrl bench, rrl_demod row (correction in step with the chopper at most 0.2 nA, 0.017 nA at tt in the .ci/run of commit 6b49ccd)
+     - First each demodulator switch got a charge partner. Since commit 3bcd012 no switch moves Cs between integrator inputs: Cint is a flying capacitor that swaps its plates between vint and the virtual ground a, and the two transconductor inputs hold vint in opposite phases through equal chains that step at the falling edge of the pin clock.
+     - rrl bench, rrl_demod row (correction in step with the chopper at most 0.2 nA, -0.10 nA at tt, slow and fast with `signoff sim` on the working copy of commit 3bcd012)
    * - L2
      - Charge into a reaches a virtual ground, while charge into b divides between Cs and Cb, so the two phases integrate with 0.67 and 0.40. The loop gain is about half the estimate, and a slow output movement moves vint by 0.13 V per volt.
      - misses the settling budget, risk to the ripple after steps
-     - Cb is trimmed so that the capacitance at b is Cint - Cs, with Cbx added by gsel at 84 V/V.
-     - rrl bench, rrl_ramp row (at most 100 mV per volt; 28, 68 and -28 mV/V at tt, slow and fast in the .ci/run of commit 6b49ccd) and rrl_gain rows
+     - First Cb was trimmed so that the capacitance at b is Cint - Cs. Since commit 3bcd012 both phases reach the same Cint through the plate swap, so there is no b to trim.
+     - rrl bench, rrl_ramp row (at most 100 mV per volt; 0.48, 1.36 and -0.34 mV/V at tt, slow and fast with `signoff sim` on the working copy of commit 3bcd012) and rrl_gain rows
    * - L3
      - The integrator's input common mode moves with the output signal and with vint, and with a reset level of 0.64 V at fast and a release at the top of the output range it reaches about 0.06 V. Junction leakage at a and b drifts it further, because they have no DC path after the reset.
      - risk
-     - vcm is now 1.15 to 1.3 V from a strong-inversion diode. The leakage drift has no fix yet, and en must be pulsed low from time to time.
-     - not covered by a bench; listed in signoff/pending
+     - vcm is 1.15 to 1.3 V from a strong-inversion diode. Since commit 3bcd012 a is a virtual ground in both phases and the plates sit on a or vint in every phase, so no node floats, and junction leakage into a is integrated like a raw offset current, which the loop nulls.
+     - not covered by a bench; follows from the circuit
    * - L4
      - At 84 V/V the three idle Cs units sit between out and vcm, the transconductor's reference, so the ripple kicks vcm and the reference gate by 50 to 75 uV, 2 to 3 uV at the input. Switching them back at a range change steps vint by about 25 mV.
      - risk to offset_84 and range_change_84
-     - The reference gate takes vcm through its own hold stages, equal to those of vint, so vcm is read only at the middle of each phase.
-     - not covered while the loop is not connected in csa (listed in signoff/pending)
+     - First the reference gate took vcm through its own hold stages. Since commit 3bcd012 the transconductor compares vf2 with vf1 and reads vcm no more. The idle units still move vcm and with it a, which takes part of the sensed ripple at 84 V/V, and the rrl_gain_84 row measures the loop gain with that.
+     - rrl bench, rrl_gain_84 row; the range step with the loop running is not covered while the loop is not connected in csa (listed in signoff/pending)
    * - L5
      - The design note called the demodulator's switch charge symmetric and gave a settling of three periods, and csa had no en pin.
      - note

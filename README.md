@@ -31,7 +31,7 @@ The feedback divider is one string of 84 equal units. The 21 V/V tap is four uni
 | clkgen | divide-by-two flip-flop, non-overlapping p1/p2 for S1 and S2, overlapping d1b/d2b for S3 and S3b |
 | fbnet | 84 equal rppd units of 2.5 kohm (written by cells/fbnet.py), the 21 V/V tap four units and the 84 V/V tap one unit above vref, Cf = 53 pF across the upper 80 units, Cd = 26.5 pF from the 21 V/V tap to vref |
 | tapsel | two CMOS transmission gates from the two taps to port B, their PMOS in the well at vref, and the gsel inverter |
-| rrl | ripple-reduction loop, built and benched alone and not connected in csa yet: Cs from out (1.9 pF, 0.6 pF at 84 V/V), a demodulator on the S1 phases, a pseudo-differential integrator with its reset, sample-and-hold stages that step at the middle of each chopper phase, and a 4 uS transconductor into the folding nodes f1 and f2 |
+| rrl | ripple-reduction loop, built and benched alone and not connected in csa yet: Cs from out into the virtual ground of an OTA integrator (1.9 pF, 0.4 pF at 84 V/V), a flying integrating capacitor that swaps its plates at every chopper edge, sample-and-hold stages that take the integrator output at the falling pin-clock edge in each phase, and a 4 uS transconductor into the folding nodes f1 and f2 |
 
 The main design choices are these.
 
@@ -46,7 +46,7 @@ The main design choices are these.
 - Pair B runs at about 0.7 V source-drain, set by a 281 kohm resistor in the bias cell, so that its gm sits a little below that of pair A. This cancels part of the gain that chopping and the tap loading add, and an open-loop run of dda_in with out1 held at the mirror diode level gives gmA/gmB - 1 between -0.13 and +0.06 % over the corners and common modes. doc/notes/gain_centring.md records the tries.
 - The pair B cascodes are small (40/0.4 um) and sit in the pair B well, and the pair B drain nodes db1 and db2 are routed short with empty tracks beside them. Their charge would otherwise make pair B's current reach the folding nodes later than pair A's at every chopping edge, which kicked out by 4.4 mV at +40 mV (design review K1). doc/notes/edge_kick.md gives the cause, the fix and the figures.
 - The folding nodes sit at 0.24 to 0.28 V, because the L = 2 um sinks need 0.14 to 0.17 V to stay saturated. Pair A keeps at least 60 mV of saturation margin at fast with its gate at -25 mV.
-- The ripple-reduction loop rrl senses the chopping ripple of out through Cs, demodulates the Cs current with the input chopper's phases, integrates it and feeds a DC current into f1 and f2, where the raw offset is itself a DC current. Its transconductor inputs step only at the middle of each chopper phase, so that S3 turns neither a chopping-rate part of the integrator output nor a settling correction into offset. The cell has its own bench (benches/rrl.sp) and is not connected in csa yet: connected, it left 23 of 60 mismatch samples above 5 mVpp at 21 V/V and made every chopped deck about a third more costly than CI can afford (doc/notes/ripple_loop.md). dda_in has the ports f1 and f2 and clkgen the buffered clock levels ck and ckb that it will use.
+- The ripple-reduction loop rrl senses the chopping ripple of out through Cs into the virtual ground of its integrator, whose capacitor swaps its plates at every chopper edge, so the charges of the two phases reach it with opposite signs and the OTA offset moves no charge. The integrator output is held at the falling edge of the pin clock in each phase, and the difference of the two held levels drives a DC current into f1 and f2, where the raw offset is itself a DC current. The cell has its own bench (benches/rrl.sp) and is not connected in csa yet. Connected (commit 0d74b9a), it held the zero-input ripple within 1.6 mVpp in both ranges on the tt mismatch samples, but made the offset bench about 60 % more costly than CI can afford (doc/notes/ripple_loop.md). dda_in has the ports f1 and f2 and clkgen the buffered clock levels ck and ckb that it will use.
 
 The IP has no digital logic. The clock divider and the non-overlap driver are transistor circuits in clkgen, clocked from the clk pin, so no logic bench, reset test or OpenROAD flow applies.
 
@@ -146,10 +146,6 @@ The model bench of signoff/csa.toml (model/bench.py) runs the blocks at each cor
 The zero-input ripple of the 84 V/V range over 20 mismatch samples at each corner is too long for CI. This target runs it through doc/records/ripple84.toml and writes doc/records/ripple84_mismatch.csv, with the model's columns when you name a run folder of the model bench:
 
     make ripple84 MODEL_RUNS=build/signoff/csa
-
-The zero-input ripple with the ripple-reduction loop running, over 20 mismatch samples at each corner in both ranges, is also too long for CI. This target runs it through doc/records/ripple_loop.toml and writes doc/records/ripple_loop_mismatch.csv:
-
-    make ripple-loop MODEL_RUNS=build/signoff/csa
 
 tools/startup84.sh runs the start-up bench in the 84 V/V range at the three corners, and tools/crossings.sh runs any bench at the crossings of the ranges.
 

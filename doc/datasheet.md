@@ -29,7 +29,7 @@ Port A takes the shunt and port B takes the tap of a feedback divider against vr
 | clkgen | divide-by-two flip-flop, non-overlapping p1/p2 for S1 and S2, overlapping d1b/d2b for S3 and S3b | schematic with estimated wire loads |
 | fbnet | 84 equal rppd units of 2.5 kohm (11 x 105.5 um), the 21 V/V tap four units and the 84 V/V tap one unit above vref, Cf = 53 pF across the upper 80 units, Cd = 26.5 pF from the 21 V/V tap to vref | schematic with estimated wire loads |
 | tapsel | two CMOS transmission gates from the two taps to port B, their PMOS in the well at vref, and the gsel inverter | schematic with estimated wire loads |
-| rrl | ripple-reduction loop: Cs from out, a demodulator on the S1 phases, a pseudo-differential integrator with its reset, mid-phase sample-and-hold stages and a 4 uS transconductor into f1 and f2; not connected in csa yet | schematic, in its own bench |
+| rrl | ripple-reduction loop: Cs from out into a virtual ground, a flying-capacitor integrator with its reset, mid-phase sample-and-hold stages in both phases and a 4 uS transconductor into f1 and f2; not connected in csa yet | schematic, in its own bench |
 
 ## Pins
 
@@ -208,16 +208,15 @@ The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle 
 
 | Part | Value | Reason |
 |---|---|---|
-| Cs | 1.9 pF from out, 0.6 pF with gsel high | turns the triangle into a square-wave current; gsel removes 1.3 pF, so the loop gain per period stays between about 0.35 and 0.8 in both ranges although the ripple per volt of raw offset grows 3.6 times |
-| demodulator | s to a in p2 and to b in p1, with a charge partner for each switch | makes the offset's square-wave current a DC charge; with the partners, each integrator input gains one switch and loses one at every edge, so their channel charges cancel |
-| integrator | PMOS-input OTA at 4 uA, Cint = 3 pF from vint to a, b loaded to Cint - Cs | integrates the difference of the charges that reach a and b, so the output signal, which reaches both, moves only the OTA's input common mode |
-| hold stages | two per transconductor input, clocked by the pin clock | the correction changes only at the middle of each chopper phase, so each held level spans one chopper edge symmetrically, and S3 demodulates neither a chopping-rate part of vint nor a settling correction into the output mean |
-| transconductor | PMOS pair 2/4 um at 1.2 uA, about 4 uS | 1/25 of a pair A device, so it adds 3.75 nV/rtHz at 100 kHz (noise bench with the loop connected and in reset, tt); its 1.2 uA tail covers a raw offset current of 0.6 uA |
-| reset | en low closes Cint and ties both transconductor inputs to vcm | gives the integrator a DC operating point whenever the chopper stands still, and a known start |
+| Cs | 1.9 pF from out into the virtual ground a, 0.4 pF with gsel high | turns the triangle into a square-wave current; gsel parks 1.5 pF on vcm, because the ripple per volt of raw offset is 3.6 times larger at 84 V/V and the amplifier answers a correction more slowly there |
+| integrator | PMOS-input OTA at 4 uA with its reference on vcm, Cint = 3 pF on two plate nodes that swap between vint and a at every chopper edge | the swap makes the charge of p1 and of p2 reach Cint with opposite signs, so Cint holds the demodulated ripple, a slow output ramp cancels, and the OTA offset moves no charge because Cs never leaves a |
+| hold stages | two chains that sample vint at the falling edge of the pin clock, one in p2 and one in p1 | vint is a + Vc in p2 and a - Vc in p1, so vf2 - vf1 = 2 Vc with no OTA offset; each input steps at the same point of its phase, and the switch charge of the second stages comes at every clock edge alike, at twice the chopping rate |
+| transconductor | PMOS pair 2/4 um at 1.2 uA, about 4 uS, gates on vf2 and vf1 | 1/25 of a pair A device, so it adds little noise near 100 kHz; its 1.2 uA tail covers a raw offset current of 0.6 uA |
+| reset | en low makes the OTA a follower and ties vf2 and vf1 to vcm, through PMOS gated by en | gives the integrator a DC operating point whenever the chopper stands still, and a known start; Cint empties through its plate switches, since one phase is always on |
 
-The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/dI, with Vpp/dI the ripple per unit of raw offset current, which the rrl bench measures as the change of the correction for a 5 mVpp ripple: -19.5, -24.7 and -14.5 nA per period at 21 V/V and -7.7, -9.3 and -6.1 nA at 84 V/V at tt, slow and fast (rrl bench of the .ci/run of commit 6b49ccd, schematic). With g = 0.34 to 0.78 per period, the crossover g/(2 pi T) lies at 5 to 12 kHz, well below the 200 kHz at which the held correction is updated. The loop draws 7.2 uA at 3.3 V and adds 0.017 nA of correction in step with the chopper on a quiet output (0.17 uV at the input).
+The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/dI times the share of each sample that reaches the transconductor, with Vpp/dI the ripple per unit of raw offset current. The rrl bench measures it as the change of the correction for a 5 mVpp ripple: -42.0, -48.4 and -36.2 nA per period at 21 V/V and -8.2, -9.5 and -7.0 nA at 84 V/V at tt, slow and fast, a loop gain of 0.87 to 1.16 and 0.60 to 0.82 per period (`signoff sim signoff/csa.toml rrl` on the working copy of commit 3bcd012, schematic). The loop draws 7.2 uA at 3.3 V, and a quiet output gives 0.10 nA of correction in step with the chopper (1 uV at the input).
 
-While the loop was connected in csa (commits 251de60 to 5595679), it removed most of a large raw offset but left 23 of 60 mismatch samples above 5 mVpp at 21 V/V and 49 of 60 at 84 V/V, it moved the output mean while it settled, so that the offset and gain benches had to hold it in reset, and it made every chopped deck about a third more costly, beyond the CI budget. Its floor is about the OTA's input offset, because s carries Cs (Va - Vb) between a and b at every edge, and the step that follows each chopping edge is sensed with the wrong sign for the phase it falls into. doc/notes/ripple_loop.md keeps the tries and the runs.
+Connected in csa (commit 0d74b9a), this loop held the zero-input ripple at 0.68 to 1.13 mVpp at 21 V/V and 0.66 to 1.58 mVpp at 84 V/V on 19 of 20 tt mismatch samples, against up to 80.1 mVpp without it, and left the gain and the other rows at tt where they were. The offset and gain benches then have to start the loop from a preset of its settled state, and the offset bench cost about 60 % more, which a CI run cannot afford, so the loop is not connected in the amplifier you get today. doc/notes/ripple_loop.md keeps the runs and the tries.
 
 ## Layout
 
@@ -235,11 +234,11 @@ These items are open in signoff/pending. None is a row of the specification that
 
 | Item | Figure | Target |
 |---|---|---|
-| Ripple-reduction loop in csa | built and held by its own bench (rows rrl_gain, rrl_gain_84, rrl_ramp, rrl_demod and rrl_supply), but not connected, because connected (commits 251de60 to 5595679) it made every chopped deck about a third more costly and a CI run summed 11,866 core-seconds before its faults | connected, within the 9,000 core-seconds of a CI run |
-| Ripple over mismatch at 21 V/V | 1.0 to 80.1 mVpp at zero input without the loop (.ci/run of commit 6b49ccd), and 0.90 to 12.5 mVpp with the loop connected (record run on the working copy between commits 3499721 and 1dd4ece), where 23 of 60 samples stayed above 5 mVpp 42.5 us after its release | 5 mVpp |
-| Ripple over mismatch at 84 V/V | 6.95 to 214 mVpp at zero input without the loop (make ripple84), and 1.1 to 38.9 mVpp with the loop connected, 30 us after gsel rose in the same record run, where 49 of 60 samples stayed above 5 mVpp | 5 mVpp |
-| Noise of the ripple-reduction loop | 3.75 nV/rtHz at 100 kHz at tt for the loop's own devices, with the loop connected and in reset, and its row waits for the connection | 5 nV/rtHz |
-| Leakage at the loop's integrator | nodes a and b have no DC path while the loop runs, and no bench shows their drift or their range over a full-scale swing, so a product would have to pulse en low | (design review L3) |
+| Ripple-reduction loop in csa | built and held by its own bench (rows rrl_gain, rrl_gain_84, rrl_ramp, rrl_demod and rrl_supply), but not connected, because connected (commit 0d74b9a) the offset bench took 1,040 core-seconds over the 20 tt samples against 651 without the loop | connected, within the 9,000 core-seconds of a CI run |
+| Ripple over mismatch at 21 V/V | 1.0 to 80.1 mVpp at zero input without the loop (.ci/run of commit 6b49ccd), and 0.68 to 1.13 mVpp with the loop connected on 19 of 20 tt samples (commit 0d74b9a) | 5 mVpp |
+| Ripple over mismatch at 84 V/V | 6.95 to 214 mVpp at zero input without the loop (make ripple84), and 0.66 to 1.58 mVpp with the loop connected on the same 19 tt samples | 5 mVpp |
+| Settling of the loop | about 40 us from its reset at 84 V/V on the largest of six tt samples (scratch run) | 200 us over mismatch |
+| Noise of the ripple-reduction loop | 3.90 nV/rtHz at 100 kHz at tt for the loop's own devices, with the loop connected and in reset, and its row waits for the connection | 5 nV/rtHz |
 | Ripple-reduction loop in the model and the plots | the model has no ripple loop, and no plot shows the ripple with and without the loop over the mismatch samples | |
 | Demodulator node spike | 84 to 164 mV (.ci/run of commit 6b49ccd) | 20 mV (design review R3) |
 | Peak vref pin current during the supply ramp | 4.7 to 51.3 uA at the corners (.ci/run of commit 6b49ccd), and 61.3 uA at slow and cold with 3.6 V (schematic, doc/notes/crossings.md, section Start-up), with the bias current drawn from vdd | 10 uA (design review R8) |

@@ -22,7 +22,7 @@ The figures are analysis seconds and time points from the .ci/run of commit 6b49
 | supply, loop, noise, divider, core benches | 75 | 0 to 21 | 63 | 5,010 (supply) | 100 |
 | whole run | | | 8,405 | 2,020,233 in the 103 runs that print them | 9,000 |
 
-The run is 595 core-seconds within its budget. The transfer deck took about as many points as before the edge-kick change (179,184 at tt on 2026-12-24), but 594 to 667 seconds per corner, so a slower machine or boot, or the redrawn input stage, took about 12 % more time per point. With the loop connected in csa (commit 5595679), the same kind of run summed 11,866 core-seconds before its fault runs: every chopped deck rose by about a third (the gain deck alone at tt took 171 s with the loop and 126 s with its instance removed), which is why the loop stays on its own bench (doc/notes/ripple_loop.md).
+The run is 595 core-seconds within its budget. The transfer deck took about as many points as before the edge-kick change (179,184 at tt on 2026-12-24), but 594 to 667 seconds per corner, so a slower machine or boot, or the redrawn input stage, took about 12 % more time per point. With the loop connected in csa (commit 5595679), the same kind of run summed 11,866 core-seconds before its fault runs: every chopped deck rose by about a third (the gain deck alone at tt took 171 s with the loop and 126 s with its instance removed), which is why the loop stays on its own bench (doc/notes/ripple_loop.md). The redesigned loop of commit 0d74b9a, connected with the offset and gain benches starting it from a preset, made the offset bench take 1,040 s of analysis over the 20 tt samples against 651 s in the .ci/run of commit ea88103, so a CI run would sum about 9,400 core-seconds. The clock generator is where the time goes: with clkgen replaced by ideal phase sources (a cost measurement only), the gain bench at tt took 25.7 s and 1,482 points per case against 105.0 s and 3,290 points.
 
 ## Spread from run to run
 
