@@ -202,6 +202,49 @@ def ripple_pp(p, raw=None):
     return square_ripple_pp(p, raw) + p["edge_swing_c"] / p["c1_f"]
 
 
+# Ripple-reduction loop
+# A triangle of Vpp at out brings 2 Cs Vpp into Cint per period, and the holds give the transconductor
+# vf2 - vf1 = 2 Vc, so its correction changes by 4 gm3 (Cs/Cint) Vpp per period. A raw offset current dI
+# makes the triangle Vpp = R dI, so every period leaves (1 - g) of dI, with g = 4 gm3 (Cs/Cint) R.
+def ripple_per_current(p, raw=1e-3):
+    return square_ripple_pp(p, raw) / (raw * p["gm_a_static_s"]["cm0"])
+
+
+def ripple_loop(p):
+    if "ripple_loop" not in p:
+        raise ModelError("the parameters hold no ripple loop")
+    return p["ripple_loop"]
+
+
+def ripple_loop_gain(p):
+    loop = ripple_loop(p)
+    ratio = loop["cs_cint_84"] if p["gain_range"] == 84 else loop["cs_cint"]
+    return 4 * loop["gm_s"] * ratio * ripple_per_current(p)
+
+
+# Ripple of a raw offset a whole number of periods after the loop's release, edge kick included
+def ripple_after_loop(p, raw, periods):
+    return square_ripple_pp(p, raw) * abs(1 - ripple_loop_gain(p)) ** periods + p["edge_swing_c"] / p["c1_f"]
+
+
+# Whole periods from the release until the ripple stays within a limit, or None if it never does
+def ripple_loop_settle_periods(p, raw, limit):
+    edge = p["edge_swing_c"] / p["c1_f"]
+    square = square_ripple_pp(p, raw)
+    if square + edge <= limit:
+        return 0
+    shrink = abs(1 - ripple_loop_gain(p))
+    if edge >= limit or shrink >= 1:
+        return None
+    return math.ceil(math.log((limit - edge) / square) / math.log(shrink))
+
+
+# Input noise of the transconductor pair, whose current enters the folding nodes beside pair A's
+def ripple_loop_noise(p):
+    current = math.sqrt(2 * 4 * BOLTZMANN * p["temperature_k"] * 2 / 3 * ripple_loop(p)["gm_s"])
+    return current / p["gm_a_static_s"]["cm0"]
+
+
 # Noise folded by chopping
 # A square-wave chopper moves the input-referred density at each odd harmonic k fchop to the baseband
 # with weight 8/(pi k)^2 for both sidebands, so the 1/f part comes back as 0.8525 Sw fk/fchop (Enz and

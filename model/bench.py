@@ -59,6 +59,27 @@ def prepare(folder, netlist):
         handle.write(f"vmiller miller 0 dc 0 ac 0\nxc1 miller 0 {miller.group(1)}\n")
 
 
+# Sense and integrating capacitor areas of the ripple loop, whose ratios set its gain
+# Every capacitor is the same cap_cmim, so the ratio of drawn areas is the ratio of capacitances at any
+# corner.
+def ripple_loop_capacitors(netlist):
+    with open(netlist) as handle:
+        text = handle.read()
+    body = re.search(r"^\.subckt rrl .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ModelError(f"{netlist}: no rrl subcircuit")
+    areas = {}
+    for name, first, second, width, length in re.findall(
+            r"^(xc\w+) (\S+) (\S+) cap_cmim w=([0-9.]+)u l=([0-9.]+)u", body.group(0), re.MULTILINE):
+        areas[name] = (first, second, float(width) * float(length))
+    sense = [area for first, _, area in areas.values() if first == "out"]
+    alone = [area for first, second, area in areas.values() if first == "out" and second == "a"]
+    if "xci" not in areas or len(alone) != 1 or len(sense) < 2:
+        raise ModelError(f"{netlist}: rrl needs Cint (xci) and sense capacitors from out, one of them on a")
+    cint = areas["xci"][2]
+    return {"cs_cint": sum(sense) / cint, "cs_cint_84": alone[0] / cint}
+
+
 # Copy a deck into the run folder, pointing an amplifier deck at the corner's netlist
 # A run list replaces the deck's own "foreach run" list, and a pair of lines (drop) leaves out the
 # lines from the first up to the second, so that a bench can take some runs of a deck alone.
@@ -387,6 +408,10 @@ def report_model(p):
     figure("flicker_corner_hz", amplifier.flicker_corner(p))
     figure("folded_noise_nv", amplifier.folded_density(p) * 1e9)
     figure("dr_db", amplifier.dynamic_range_db(p))
+    if "ripple_loop" in p:
+        figure("rrl_gm_us", p["ripple_loop"]["gm_s"] * 1e6)
+        figure("rrl_loop_gain", amplifier.ripple_loop_gain(p))
+        figure("rrl_noise_nv", amplifier.ripple_loop_noise(p) * 1e9)
 
 
 # Print the model's figures of the 84 V/V range
@@ -405,6 +430,8 @@ def report_range(p):
     figure("white_noise_84_nv", amplifier.white_floor(p) * 1e9)
     figure("folded_noise_84_nv", amplifier.folded_density(p) * 1e9)
     figure("dr_84_db", amplifier.dynamic_range_db(p))
+    if "ripple_loop" in p:
+        figure("rrl_loop_gain_84", amplifier.ripple_loop_gain(p))
 
 
 # Print the transistor gain errors of one range and return the larger model difference
@@ -487,11 +514,15 @@ def main():
     passives = run_blocks(folder, range(EDGE_RUNS))
     for deck in ("gain", "noise"):
         run_amplifier(folder, deck)
+    copy_deck(os.path.join(ROOT, "benches", "model", "rrl.sp"), folder, "rrl.sp")
+    loop = {"gm_s": abs(echoed(simulate(folder, "rrl.sp"), "rrl_gm_s", "rrl.sp")),
+            **ripple_loop_capacitors(os.path.join(folder, "cells.spice"))}
 
     parameters = build_parameters(os.environ.get("SIGNOFF_CORNER", ""),
                                   header_temperature(os.path.join(folder, "header.spice")),
                                   reduce_edges(folder), reduce_static(folder), reduce_out_amp(folder),
                                   passives, reduce_noise(folder))
+    parameters["ripple_loop"] = loop
     path = os.path.join(folder, "params.json")
     params.save(path, parameters)
     log(f"parameters written to {path}")

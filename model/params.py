@@ -29,6 +29,7 @@ SCALARS = {
 }
 COMMON_MODES = ("cm0", "cm200")
 CURRENTS = ("phase1", "phase2", "all", "dem", "dem_s1", "dem_s2")
+RIPPLE_LOOP = ("gm_s", "cs_cint", "cs_cint_84")
 
 
 def scalar(name, value, low=-math.inf, high=math.inf):
@@ -85,6 +86,10 @@ def validate(raw):
     frequency = series("noise.frequency_hz", noise["frequency_hz"])
     p["noise"] = {"frequency_hz": frequency,
                   "density_v": series("noise.density_v", noise["density_v"], len(frequency))}
+
+    # ripple loop, which is not connected in csa, so the amplifier terms do not need it
+    if "ripple_loop" in raw:
+        p["ripple_loop"] = group("ripple_loop", raw["ripple_loop"], RIPPLE_LOOP, 1e-9, 1e3)
     return p
 
 

@@ -97,30 +97,39 @@ def measured_ripple(folder):
 # +40 mV, where the edge charge adds its kick
 def ripple_rows(runs, parameters):
     rows = [["corner", "sample", "static_offset_uv", "transistor_zero_input_mvpp", "model_zero_input_mvpp",
-             "model_40mv_mvpp", "meets_5_mvpp"]]
+             "model_40mv_mvpp", "model_loop_settle_us", "meets_5_mvpp"]]
     for corner, p in parameters.items():
         for sample, offset, folder in static_offsets(runs, corner):
             measured = measured_ripple(folder)
             square = amplifier.square_ripple_pp(p, offset)
             ripple = amplifier.ripple_pp(p, raw=offset)
             rows.append([corner, sample, f"{offset * 1e6:.2f}", f"{measured * 1e3:.3f}", f"{square * 1e3:.3f}",
-                         f"{ripple * 1e3:.3f}", "yes" if max(measured, ripple) <= RIPPLE_LIMIT else "no"])
+                         f"{ripple * 1e3:.3f}", loop_settle(p, offset),
+                         "yes" if max(measured, ripple) <= RIPPLE_LIMIT else "no"])
     return rows
+
+
+# Time from the ripple loop's release until the model's zero-input ripple stays within the limit
+def loop_settle(p, offset):
+    if "ripple_loop" not in p:
+        return ""
+    periods = amplifier.ripple_loop_settle_periods(p, offset, RIPPLE_LIMIT)
+    return "never" if periods is None else f"{periods / p['fchop_hz'] * 1e6:.0f}"
 
 
 # Ripple of every 84 V/V mismatch sample: the transistors' at zero input, and the model's from the sample's
 # static offset, alone and with the edge charge of nominal matching, where model parameters are given
 def ripple84_rows(runs, parameters=None):
     rows = [["corner", "sample", "static_offset_uv", "transistor_zero_input_mvpp", "model_zero_input_mvpp",
-             "model_with_edge_mvpp", "meets_5_mvpp"]]
+             "model_with_edge_mvpp", "model_loop_settle_us", "meets_5_mvpp"]]
     for corner in CORNERS:
         p84 = None if parameters is None else amplifier.range_parameters(parameters[corner], HIGH_GAIN)
         for sample, offset, folder in static_offsets(runs, corner, "offset84"):
             measured = measured_ripple(folder)
-            model = ["", ""]
+            model = ["", "", ""]
             if p84 is not None:
                 model = [f"{amplifier.square_ripple_pp(p84, offset) * 1e3:.3f}",
-                         f"{amplifier.ripple_pp(p84, raw=offset) * 1e3:.3f}"]
+                         f"{amplifier.ripple_pp(p84, raw=offset) * 1e3:.3f}", loop_settle(p84, offset)]
             rows.append([corner, sample, f"{offset * 1e6:.2f}", f"{measured * 1e3:.3f}", *model,
                          "yes" if measured <= RIPPLE_LIMIT else "no"])
     return rows

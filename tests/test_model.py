@@ -569,3 +569,81 @@ def test_copy_deck_drops_a_section(tmp_path):
         bench.copy_deck(str(source), str(tmp_path), "first.sp", drop=("rusage time", "* second"))
     with pytest.raises(ModelError, match="not there once each"):
         bench.copy_deck(str(source), str(tmp_path), "first.sp", drop=("* third", "rusage time"))
+
+
+# Ripple-reduction loop
+def with_loop(gm=4e-6, ratio=0.5, ratio_84=0.1):
+    p = ideal()
+    p["ripple_loop"] = {"gm_s": gm, "cs_cint": ratio, "cs_cint_84": ratio_84}
+    return p
+
+
+def test_ripple_loop_gain():
+    print("model: ripple loop gain")
+    p = with_loop()
+    per_current = amplifier.square_ripple_pp(p, 1e-3) / (1e-3 * GM)
+    assert amplifier.ripple_per_current(p) == pytest.approx(per_current, rel=1e-9)
+    assert amplifier.ripple_loop_gain(p) == pytest.approx(4 * 4e-6 * 0.5 * per_current, rel=1e-9)
+    high = amplifier.range_parameters(p, 84)
+    per_current_84 = amplifier.square_ripple_pp(high, 1e-3) / (1e-3 * GM)
+    assert amplifier.ripple_loop_gain(high) == pytest.approx(4 * 4e-6 * 0.1 * per_current_84, rel=1e-9)
+    assert amplifier.ripple_loop_gain(with_loop(gm=8e-6)) == pytest.approx(2 * amplifier.ripple_loop_gain(p))
+
+
+def test_ripple_after_loop():
+    p = with_loop()
+    p["edge_swing_c"] = 4.5e-15
+    square = amplifier.square_ripple_pp(p, 2e-3)
+    shrink = abs(1 - amplifier.ripple_loop_gain(p))
+    assert amplifier.ripple_after_loop(p, 2e-3, 0) == pytest.approx(square + 1e-3, rel=1e-9)
+    assert amplifier.ripple_after_loop(p, 2e-3, 3) == pytest.approx(square * shrink ** 3 + 1e-3, rel=1e-9)
+    assert amplifier.ripple_after_loop(p, -2e-3, 3) == amplifier.ripple_after_loop(p, 2e-3, 3)
+
+
+# A gain of 0.5 halves a 50 mVpp square part each period, so it needs four periods to reach 5 mVpp, and a
+# gain of 2.2 grows it
+def test_ripple_loop_settle_periods():
+    p = with_loop()
+    raw = 50e-3 / amplifier.square_ripple_pp(p, 1.0)
+    p["ripple_loop"]["gm_s"] *= 0.5 / amplifier.ripple_loop_gain(p)
+    assert amplifier.ripple_loop_gain(p) == pytest.approx(0.5, rel=1e-9)
+    assert amplifier.ripple_loop_settle_periods(p, raw, 5e-3) == 4
+    assert amplifier.ripple_loop_settle_periods(p, raw / 100, 5e-3) == 0
+    p["ripple_loop"]["gm_s"] *= 4.4
+    assert amplifier.ripple_loop_settle_periods(p, raw, 5e-3) is None
+    p["ripple_loop"]["gm_s"] /= 4.4
+    p["edge_swing_c"] = 6e-3 * p["c1_f"]
+    assert amplifier.ripple_loop_settle_periods(p, raw, 5e-3) is None
+
+
+def test_ripple_loop_noise():
+    p = with_loop(gm=4e-6)
+    current = math.sqrt(2 * 4 * 1.380649e-23 * 300 * 2 / 3 * 4e-6)
+    assert amplifier.ripple_loop_noise(p) == pytest.approx(current / GM, rel=1e-9)
+    assert amplifier.ripple_loop_noise(with_loop(gm=16e-6)) == pytest.approx(2 * amplifier.ripple_loop_noise(p))
+
+
+def test_ripple_loop_missing():
+    with pytest.raises(ModelError, match="no ripple loop"):
+        amplifier.ripple_loop_gain(ideal())
+
+
+def test_ripple_loop_parameters():
+    raw = with_loop()
+    assert params.validate(raw)["ripple_loop"]["cs_cint"] == 0.5
+    garbled = with_loop()
+    garbled["ripple_loop"].pop("cs_cint_84")
+    with pytest.raises(ModelError, match="ripple_loop"):
+        params.validate(garbled)
+
+
+# Sense capacitors from out over Cint: (100 + 200 + 200) / 500 and 100 / 500
+def test_ripple_loop_capacitors():
+    cases = os.path.join(os.path.dirname(__file__), "cases")
+    ratios = bench.ripple_loop_capacitors(os.path.join(cases, "rrl_capacitors.spice"))
+    assert ratios["cs_cint"] == pytest.approx(1.0, rel=1e-9)
+    assert ratios["cs_cint_84"] == pytest.approx(0.2, rel=1e-9)
+    with pytest.raises(ModelError, match="Cint"):
+        bench.ripple_loop_capacitors(os.path.join(cases, "rrl_capacitors_no_cint.spice"))
+    with pytest.raises(ModelError, match="no rrl"):
+        bench.ripple_loop_capacitors(os.path.join(cases, "coupling_known.spice"))

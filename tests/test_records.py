@@ -13,7 +13,7 @@ from model.amplifier import ModelError  # noqa: E402
 from test_model import ideal  # noqa: E402
 
 
-def make_runs(tmp_path, offsets, ripples=None):
+def make_runs(tmp_path, offsets, ripples=None, loop=None):
     ripples = ripples or {}
     for corner in records.CORNERS:
         folder = tmp_path / "spec" / "model" / corner
@@ -21,6 +21,8 @@ def make_runs(tmp_path, offsets, ripples=None):
         p = ideal()
         p["edge_swing_c"] = 4.5e-15
         p["edge_swing_84_c"] = 4.5e-15
+        if loop is not None:
+            p["ripple_loop"] = loop
         params.save(str(folder / "params.json"), p)
         write_samples(tmp_path / "spec" / "offset", corner, offsets, ripples)
     return str(tmp_path)
@@ -59,7 +61,8 @@ def test_records_of_a_run(tmp_path):
     factor = 1 + 20 * math.tanh(1 / (4 * 1e5 * 200e3 * 53e-12))
     assert float(tt[1][4]) == pytest.approx(2 * 0.1 * factor, abs=0.01)
     assert float(tt[2][5]) == pytest.approx(1 + 2 * 0.9 * factor, abs=0.01)
-    assert [row[6] for row in tt] == ["yes", "yes", "no"]
+    assert [row[6] for row in tt] == ["", "", ""]
+    assert [row[7] for row in tt] == ["yes", "yes", "no"]
     inl = read(tmp_path / "out" / "inl_curve.csv")
     assert len(inl) == 1 + 3 * 2 * 401
     assert max(abs(float(row[4])) for row in inl[1:]) < 1e-6
@@ -105,7 +108,7 @@ def test_worse_of_transistor_and_model(tmp_path):
     runs = make_runs(tmp_path, {1: 0.0, 2: 900.0}, {1: 6e-3, 2: 0.5e-3})
     assert records.main([runs, str(tmp_path / "out"), "--run-name", "x"]) == 0
     tt = [row for row in read(tmp_path / "out" / "ripple_mismatch.csv")[1:] if row[0] == "tt"]
-    assert [row[6] for row in tt] == ["no", "no"]
+    assert [row[7] for row in tt] == ["no", "no"]
 
 
 def make_runs84(tmp_path, offsets, ripples=None):
@@ -133,7 +136,7 @@ def test_ripple84_without_model(tmp_path):
     assert [float(row[2]) for row in tt] == [-40.0, 250.0]
     assert [float(row[3]) for row in tt] == pytest.approx([2.0, 7.0], abs=0.01)
     assert [row[4:6] for row in tt] == [["", ""], ["", ""]]
-    assert [row[6] for row in tt] == ["yes", "no"]
+    assert [row[7] for row in tt] == ["yes", "no"]
     assert not (tmp_path / "out" / "ripple_mismatch.csv").exists()
 
 
@@ -177,3 +180,14 @@ def test_model_runs_alone_fails(tmp_path):
     runs = make_runs(tmp_path, {1: 5.0})
     with pytest.raises(ModelError, match="--ripple84"):
         records.main([runs, str(tmp_path / "out"), "--run-name", "x", "--model-runs", runs])
+
+
+# A loop gain of 0.5 per 10 us period: the 10.1 mV square part of -900 uV falls to 2.5 mV in two periods,
+# within 5 mVpp with the 1 mV edge part, the 45 mV of 4 mV needs four, and a zero offset none
+def test_loop_settle_column(tmp_path):
+    per_current = 2 * (1 + 20 * math.tanh(1 / (4 * 1e5 * 200e3 * 53e-12))) / 100e-6
+    loop = {"gm_s": 0.5 / (4 * 0.5 * per_current), "cs_cint": 0.5, "cs_cint_84": 0.1}
+    runs = make_runs(tmp_path, {1: 0.0, 2: -900.0, 3: 4000.0}, loop=loop)
+    assert records.main([runs, str(tmp_path / "out"), "--run-name", "a test run"]) == 0
+    tt = [row for row in read(tmp_path / "out" / "ripple_mismatch.csv")[1:] if row[0] == "tt"]
+    assert [row[6] for row in tt] == ["0", "20", "40"]

@@ -216,6 +216,8 @@ The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle 
 
 The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/dI times the share of each sample that reaches the transconductor, with Vpp/dI the ripple per unit of raw offset current. The rrl bench measures it as the change of the correction for a 5 mVpp ripple: -42.0, -48.4 and -36.2 nA per period at 21 V/V and -8.2, -9.5 and -7.0 nA at 84 V/V at tt, slow and fast, a loop gain of 0.87 to 1.16 and 0.60 to 0.82 per period (`signoff sim signoff/csa.toml rrl` on the working copy of commit 3bcd012, schematic). The loop draws 7.2 uA at 3.3 V, and a quiet output gives 0.10 nA of correction in step with the chopper (1 uV at the input).
 
+The model (model/amplifier.py) takes the loop gain per period as 4 gm3 (Cs/Cint) times the ripple per unit of raw offset current, with gm3 from a DC run of rrl at each corner and Cs/Cint from the drawn capacitor areas, and adds the transconductor pair's noise, sqrt(2 x 4kT (2/3) gm3), referred to the input through gm of pair A. At tt the model bench gave gm3 = 3.87 uS, a loop gain of 1.11 at 21 V/V and 0.93 at 84 V/V, and 3.06 nV/rtHz (`signoff sim signoff/csa.toml model --corner tt` on the working copy before this datasheet's commit). For a 5 mVpp ripple that is 16 % and 26 % more correction per period than the rrl bench measures, because the model leaves out the share of each sample that the second hold stage takes, the finite gain of the OTA and, at 84 V/V, the parked sense units that move vcm. The ripple records give the model's settling time from the reset for every mismatch sample.
+
 Connected in csa (commit 0d74b9a), this loop held the zero-input ripple at 0.68 to 1.13 mVpp at 21 V/V and 0.66 to 1.58 mVpp at 84 V/V on 19 of 20 tt mismatch samples, against up to 80.1 mVpp without it, and left the gain and the other rows at tt where they were. The offset and gain benches then have to start the loop from a preset of its settled state, and the offset bench cost about 60 % more, which a CI run cannot afford, so the loop is not connected in the amplifier you get today. doc/notes/ripple_loop.md keeps the runs and the tries.
 
 ## Layout

@@ -91,4 +91,4 @@ The first five belong to the first design.
 - The connection, which needs about 400 core-seconds more than a CI run may cost on this machine, or a cheaper clock generator (section What the connection costs). Commit 0d74b9a holds the connected benches.
 - The offset bench's extrapolation, which took one of 20 tt samples for a non-settling with the loop running, where the mean had settled within 0.05 uV.
 - The settling of the loop over mismatch from its reset, which only the scratch runs above show.
-- The model does not have the loop yet.
+- The model has the loop gain, the settling from the reset and the transconductor noise, but nothing to compare with sample by sample while the loop is not connected.
