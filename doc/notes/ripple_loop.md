@@ -52,7 +52,7 @@ Commit 0d74b9a connected the present cell in csa with the pin en, and commit 3bc
 - The offset bench started the loop from a preset (below) and read the ripple at the end of its 0 V hold and over one period at 84 V/V after it. Over the 20 tt samples, 19 gave 0.68 to 1.13 mVpp at 21 V/V and 0.66 to 1.58 mVpp at 84 V/V, where the .ci/run of commit 6b49ccd read up to 80.1 mVpp without the loop. Six fast samples gave 0.95 to 1.23 and 1.48 to 1.82 mVpp.
 - The residual offset of the same 19 tt samples moved by -2.4 to +0.7 uV against the .ci/run of commit ea88103, and abs(mean) + 3 sigma read 15.9 uV against 18.1 uV over all 20 there.
 - The gain bench gave +0.156 % and +0.103 % at tt (0.157 % and 0.104 % without the loop), the transfer bench +0.143 % with 1.69 mVpp of ripple and an edge kick of 1.49 mV, the range bench 1.05 mVpp at +10 mV and 80 us for a range change (with 0.6 pF of Cs at 84 V/V), the loop bench 73.6 and 104.0 degrees, the noise bench 44.3 nV/rtHz with 3.90 nV/rtHz from the loop's own devices in reset, the supply bench 107.3 uA, and the model and model_offset benches met their rows, all at tt.
-- The 20th tt sample failed the offset bench's extrapolation. Its period means at 0 V moved by -0.032, +0.003 and +0.046 uV, which the rule takes for a settling of one sign that does not shrink.
+- The 20th tt sample failed the offset bench's extrapolation. Its period means at 0 V moved by -0.032, +0.003 and +0.046 uV, which the rule takes for a settling of one sign that does not shrink. The preset had started that hold within a fraction of a microvolt of its chopped mean, so its steps fell into the solver's scatter. A 10 uV input step that ends 1 ns into each hold (a scratch copy of the offset bench of commit 0d74b9a) gives every hold the same clean settling, and then all 20 tt samples passed: 0.68 to 1.13 mVpp at 21 V/V, 0.66 to 1.58 mVpp at 84 V/V, abs(mean) + 3 sigma of 16.1 uV, and at most 0.057 uV of common-mode shift.
 
 The offset and gain benches start the loop from a preset, because from its reset the loop moves the output mean while it settles. On a raw offset of 1.47 mV the 0 V hold read -44 uV in its first period and had not settled at 47.5 us. A pin clock of 50 % duty gave the same, so it is not the timing of the hold. It is the correction itself, whose change S3 turns into a current in step with the chopper, and at the chopping edges the output also carries the square part of the ripple, which no moment of a step can keep out of the mean. The preset runs two operating points before each run: one with the loop in reset, which gives the static offset and the integrator input level, and one with the correction set to a trial value. Bench switches on the integrator plates, the hold nodes and a then start the run from the correction that nulls the static output offset, and they open 1 ns in. That null was within 0.7 % of the settled correction on the first sample.
 
@@ -91,6 +91,6 @@ The first five belong to the first design.
 ## Still open
 
 - The connection, which needs about 400 core-seconds more than a CI run may cost on this machine, or a cheaper clock generator (section What the connection costs). Commit 0d74b9a holds the connected benches.
-- The offset bench's extrapolation, which took one of 20 tt samples for a non-settling with the loop running, where the mean had settled within 0.05 uV.
+- The offset bench's extrapolation with the loop running, which needs the 10 uV start step above, tried on the 20 tt samples only.
 - The settling of the loop over mismatch from its reset, which only the scratch runs above show.
 - The model has the loop gain, the settling from the reset and the transconductor noise, but nothing to compare with sample by sample while the loop is not connected.
