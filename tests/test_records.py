@@ -191,3 +191,38 @@ def test_loop_settle_column(tmp_path):
     assert records.main([runs, str(tmp_path / "out"), "--run-name", "a test run"]) == 0
     tt = [row for row in read(tmp_path / "out" / "ripple_mismatch.csv")[1:] if row[0] == "tt"]
     assert [row[6] for row in tt] == ["0", "20", "40"]
+
+
+# Ripple record of offset bench samples with the loop connected
+def write_loop_samples(tmp_path, figures):
+    bench = tmp_path / "spec" / "offset"
+    for sample, (offset, printed) in figures.items():
+        run = bench / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"static_cm0_uv = {offset}\n")
+        (run / "post.log").write_text(printed)
+    return str(tmp_path)
+
+
+def test_ripple_loop_record(tmp_path):
+    runs = write_loop_samples(tmp_path, {1: (-2500.0, "ripple_mvpp = 0.9\nripple_84_mvpp = 1.4\n"),
+                                         2: (300.0, "offset_uv = 3\nripple_mvpp = 6.0\nripple_84_mvpp = 1.0\n")})
+    assert records.main(["--ripple-loop", runs, str(tmp_path / "out"), "--run-name", "a test run"]) == 0
+    rows = read(tmp_path / "out" / "ripple_loop_mismatch.csv")
+    assert rows[0] == ["corner", "sample", "static_offset_uv", "with_loop_21_mvpp", "with_loop_84_mvpp",
+                       "meets_5_mvpp"]
+    assert rows[1] == ["tt", "1", "-2500.00", "0.900", "1.400", "yes"]
+    assert rows[2] == ["tt", "2", "300.00", "6.000", "1.000", "no"]
+
+
+def test_ripple_loop_record_missing_and_garbled(tmp_path):
+    runs = write_loop_samples(tmp_path / "a", {1: (5.0, "ripple_mvpp = 0.9\n")})
+    with pytest.raises(ModelError, match="no ripple_84_mvpp"):
+        records.main(["--ripple-loop", runs, str(tmp_path / "out"), "--run-name", "x"])
+    runs = write_loop_samples(tmp_path / "b", {1: (5.0, "ripple_mvpp = many\nripple_84_mvpp = 1.0\n")})
+    with pytest.raises(ModelError, match="unreadable"):
+        records.main(["--ripple-loop", runs, str(tmp_path / "out"), "--run-name", "x"])
+    with pytest.raises(ModelError, match="no offset samples"):
+        records.main(["--ripple-loop", str(tmp_path / "empty"), str(tmp_path / "out"), "--run-name", "x"])
+    with pytest.raises(ModelError, match="two runs"):
+        records.main(["--ripple-loop", "--ripple84", runs, str(tmp_path / "out"), "--run-name", "x"])

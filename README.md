@@ -147,6 +147,8 @@ The zero-input ripple of the 84 V/V range over 20 mismatch samples at each corne
 
     make ripple84 MODEL_RUNS=build/signoff/csa
 
+doc/records/ripple_loop_mismatch.csv holds the zero-input ripple of the 20 tt samples with the ripple loop connected (commit 0d74b9a, doc/notes/ripple_loop.md). `python3 -m model.records --ripple-loop RUNS doc/records --run-name NAME` writes it from the run folder of such an offset bench, and the ripple_loop plot draws it beside the two records without the loop.
+
 tools/startup84.sh runs the start-up bench in the 84 V/V range at the three corners, and tools/crossings.sh runs any bench at the crossings of the ranges.
 
 | Folder | Contents |

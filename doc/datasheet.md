@@ -220,6 +220,10 @@ The model (model/amplifier.py) takes the loop gain per period as 4 gm3 (Cs/Cint)
 
 Connected in csa (commit 0d74b9a), this loop held the zero-input ripple at 0.68 to 1.13 mVpp at 21 V/V and 0.66 to 1.58 mVpp at 84 V/V on 19 of 20 tt mismatch samples, against up to 80.1 mVpp without it, and left the gain and the other rows at tt where they were. The offset and gain benches then have to start the loop from a preset of its settled state, and the offset bench cost about 60 % more, which a CI run cannot afford, so the loop is not connected in the amplifier you get today. doc/notes/ripple_loop.md keeps the runs and the tries.
 
+![Zero-input ripple of the mismatch samples over their raw offset, with and without the loop](plots/ripple_loop.png)
+
+The plot puts the zero-input ripple of each mismatch sample over its static raw offset: without the loop from the .ci/run of commit 6b49ccd (21 V/V) and make ripple84 at commit 03a5555 (84 V/V), and with the loop connected from the offset bench at tt (doc/records/ripple_loop_mismatch.csv). The samples with the loop come from tt alone, because the offset bench with the loop connected has not run in CI.
+
 ## Layout
 
 The input stage (chop_in, chop_fb and dda_in) is drawn by layout/core.py from the kit's PCells, with common-centroid pairs, interdigitated tails, sinks and cascodes, dummies, and separate n-wells for the two pairs and for the S2 PMOS. signoff/core.toml signs the three cells off with zero DRC errors, an LVS match and one row each. tools/rules.py measures the latch-up tie distance (LU.b) and the wide-metal spacing rules on the three layouts as well.
