@@ -64,7 +64,7 @@ Holding the offset runs for 42.5 us in place of 47.5 us failed the extrapolation
 
 The clock generator dominates every chopped deck. With clkgen replaced by ideal sources for the phase lines (a cost measurement only, the figures of that run were not used), the gain bench at tt took 25.7 s and 1,482 points per case against 105.0 s and 3,290 points with clkgen, both without the loop. A clock generator with fewer slow stages is therefore where the budget for the loop has to come from.
 
-A scratch study on commit 3bcd012 tried such a clkgen with 54 transistors in place of 76: qb taken from the slave latch, and each three-stage hold-off chain and each p1d/p2d inverter pair replaced by a 52 kohm rppd and a 58 fF cap_cmim. The logic levels matched the original at all three corners. Run beside the original at tt, the gain bench took 0.77 to 0.82 of the time with 2,840 to 2,868 points per case against 3,274 to 3,305, and gave +0.161 and +0.108 % against +0.157 and +0.104 %. The transfer bench took 512.5 s against 678.5 s with an edge kick of 1.57 against 1.50 mV, and the offset bench at nominal matching on the schematic 24.3 s against 34.9 s with 7.44 against 7.28 uV. The RC delays follow the passives corners where the long-L stages followed the transistors, so the smallest enclosure margin of the demodulator phases fell from 2.91 ns (original, slow) to 2.74 ns (fast), or 2.89 ns with 60 and 63 fF capacitors. That clkgen was not run at slow and fast on the amplifier, nor at the crossings, and it changes every mismatch draw, so it stays a study for the drawing of clkgen.
+A scratch study on commit 3bcd012 tried such a clkgen with 54 transistors in place of 76: qb taken from the slave latch, and each three-stage hold-off chain and each p1d/p2d inverter pair replaced by a 52 kohm rppd and a 58 fF cap_cmim. The logic levels matched the original at all three corners. Run beside the original at tt, the gain bench took 0.77 to 0.82 of the time with 2,840 to 2,868 points per case against 3,274 to 3,305, and gave +0.161 and +0.108 % against +0.157 and +0.104 %. The transfer bench took 512.5 s against 678.5 s with an edge kick of 1.57 against 1.50 mV, and the offset bench at nominal matching on the schematic 24.3 s against 34.9 s with 7.44 against 7.28 uV. The RC delays follow the passives corners where the long-L stages followed the transistors, so the smallest enclosure margin of the demodulator phases fell from 2.91 ns (original, slow) to 2.74 ns (fast), or 2.89 ns with 60 and 63 fF capacitors. At slow and fast (with 60 and 63 fF) it met the offset rows over 20 samples (19.8 and 24.3 uV), the gain rows (+0.183 and +0.144 % at 21 V/V) and the start-up row (90 and 70 us), all without the loop. At the crossings (tools/crossings.sh) the offset bench ran at all four, but the start-up bench stopped 2.06 us into the supply ramp with slow transistors and fast passives ("trouble with node ibias", the symptom of design review K2). It also changes every mismatch draw, so it stays a study for the drawing of clkgen.
 
 ## Failures
 
