@@ -236,7 +236,9 @@ def main(argv):
           noise_rows(parameters))
     write(os.path.join(arguments.output, "ripple_mismatch.csv"),
           [source, "Ripple of each offset mismatch sample: the transistors' last two chopping periods at zero input (offset bench),",
-           "and the model's from the sample's static offset, alone (zero input) and with the edge charge of nominal matching (+40 mV)"],
+           "and the model's from the sample's static offset, alone (zero input) and with the edge charge of nominal matching (+40 mV),",
+           "and the model's time from the ripple loop's release until the zero-input ripple stays within 5 mVpp; the loop is not",
+           "connected in csa, so the transistor column and meets_5_mvpp are without it"],
           ripple_rows(arguments.runs, parameters))
     return 0
 

@@ -71,7 +71,7 @@ The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L 
 
 <!-- results: written by tools/results_table.py from spec/values.csv of a signoff run -->
 
-Figures from the .ci/run of commit 6b49ccd in a clean clone on 2026-12-25 (signoff --release on csa, csa_schematic and core: SIGNOFF PASS, every row of csa met and its four faults caught).
+Figures from the .ci/run of commit a2cba4e in a clean clone on 2026-12-25 (signoff --release on csa, csa_schematic and core: SIGNOFF PASS, every row of csa met and its four faults caught).
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
@@ -104,19 +104,19 @@ Figures from the .ci/run of commit 6b49ccd in a clean clone on 2026-12-25 (signo
 | model_gain_match_84 | -0.05 to 0.05 | -0.009541 | -0.005378 | 0.006295 | % |
 | ripple_84 | at most 5 | 1.038 | 1.289 | 1.081 | mVpp |
 | edge_kick | at most 2 | 1.504 | 1.904 | 1.356 | mV |
-| rrl_gain | -50 to -12.5 | -19.5 | -24.74 | -14.54 | nA |
-| rrl_gain_84 | -14 to -3.5 | -7.742 | -9.301 | -6.128 | nA |
-| rrl_ramp | -100 to 100 | 28.38 | 67.97 | -27.81 | mV/V |
-| rrl_demod | -0.2 to 0.2 | 0.01722 | 0.01643 | 0.01681 | nA |
-| rrl_supply | at most 20 | 7.202 | not a row here | not a row here | uA |
+| rrl_gain | -58 to -21 | -42.05 | -48.42 | -36.17 | nA |
+| rrl_gain_84 | -16 to -5.8 | -8.215 | -9.518 | -7.018 | nA |
+| rrl_ramp | -100 to 100 | 0.4778 | 1.364 | -0.3395 | mV/V |
+| rrl_demod | -0.2 to 0.2 | -0.1022 | -0.1023 | -0.09742 | nA |
+| rrl_supply | at most 20 | 7.201 | not a row here | not a row here | uA |
 
 <!-- results end -->
 
 The offset rows and divider_ratio_84 are worst values over 20 mismatch samples (the offset as abs(mean) + 3 sigma), and the other rows use nominal matching. The rows from model_gain_match down are the project's own in signoff/csa.toml, the ones ending in _84 for the 84 V/V range. model_gain_match, model_offset_match and their 84 V/V twins hold the Python model to the transistor figures that the model and model_offset benches measure at the same corner, and model_offset catches the planted switch-width fault. Because the extraction drops part of the switch gate overlap, the schematic is also held to 15 uV at nominal matching in signoff/csa_schematic.toml. The drawn cells alone passed DRC, LVS and their rows in signoff/core.toml (SIGNOFF PASS).
 
-In that run every row of csa was met and the four planted faults were caught: s3_width moved model_offset to 101.7 to 138.5 uV, missing_r2_unit moved dc_gain to -1.18 to -1.30 %, tapsel_polarity moved dc_gain_84 to -75.0 %, and rrl_phase_swap turned the ripple loop's correction to +28.7 to +37.1 nA per period against at most -12.5. The stretch ripple row is met at nominal matching since the edge kick was removed (1.59 to 2.11 mVpp against 5.56 to 5.79 before). The transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 95, 164 and 84 mV at tt, slow and fast, against the 20 mV that the design review asks for. Without a ripple loop the ripple at zero input over the mismatch samples still reaches 80.1 mVpp at 21 V/V (55 of 60 samples above 5 mVpp, doc/records/ripple_mismatch.csv) and 214 mVpp at 84 V/V (doc/records/ripple84_mismatch.csv, make ripple84 at commit 03a5555). The rows of the ripple-reduction loop come from its own bench, because the loop is not connected in csa yet. doc/datasheet.md gives every figure with its minimum, typical and maximum, and signoff/pending lists what is open.
+In that run every row of csa was met and the four planted faults were caught: s3_width moved model_offset to 101.7 to 138.5 uV, missing_r2_unit moved dc_gain to -1.18 to -1.30 %, tapsel_polarity moved dc_gain_84 to -75.0 %, and rrl_phase_swap turned the ripple loop's correction to +36.2 to +48.4 nA per period against at most -21. The stretch ripple row is met at nominal matching since the edge kick was removed (1.59 to 2.11 mVpp against 5.56 to 5.79 before). The transfer bench printed a demodulator spike (the largest excursion at c1 and c2 within 100 ns of an edge) of 95, 164 and 84 mV at tt, slow and fast, against the 20 mV that the design review asks for. Without a ripple loop the ripple at zero input over the mismatch samples still reaches 80.1 mVpp at 21 V/V (55 of 60 samples above 5 mVpp, doc/records/ripple_mismatch.csv) and 214 mVpp at 84 V/V (doc/records/ripple84_mismatch.csv, make ripple84 at commit 03a5555). The rows of the ripple-reduction loop come from its own bench, because the loop is not connected in csa yet. doc/datasheet.md gives every figure with its minimum, typical and maximum, and signoff/pending lists what is open.
 
-The same .ci/run took 1,401 s on 8 cores and summed 8,405 core-seconds of ngspice analysis against the 9,000 that a CI run may cost: offset 2,253 s, transfer 2,001 s, range 1,452 s, model 755 s, model_offset 566 s, rrl 429 s (with its fault copy), gain 387 s, startup 237 s and the rest under 140 s each. The transfer deck took 176,188 time points per corner on average, about the 179,184 that it took at tt on 2026-12-24, while its seconds per corner rose from 594 in the run of commit 03a5555 to 667. Both the drawn input stage and the machine changed in between, so the seconds alone cannot tell which made the difference. doc/notes/ci_cost.md keeps the budget per deck, the points, and the cuts that were weighed.
+The same .ci/run took 1,707 s on 8 cores and summed 9,973 core-seconds of ngspice analysis, more than the 9,000 that a CI run may cost on this machine and within the 12,000 of the slowest machine seen: offset 2,865 s, transfer 2,329 s, range 1,667 s, model 941 s, model_offset 719 s, gain 481 s, rrl 315 s (with its fault copy), startup 271 s and the rest under 180 s each. Its decks took the same time points as in the .ci/run of commit ea88103, which summed 8,640 core-seconds, apart from the shorter rrl bench (105,893 points against 169,166), so the seconds rose with the speed of the machine at the time of the run and not with the work. doc/notes/ci_cost.md keeps the budget per deck, the points, and the cuts that were weighed.
 
 ## Running
 

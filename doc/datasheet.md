@@ -125,7 +125,7 @@ The drawn input stage alone passes DRC and LVS and its own rows in signoff/core.
 
 ## Typical curves
 
-The plots are made by tools/plots.py (`make plots`) from the run folders of the .ci/run of commit 6b49ccd. The transfer, INL, offset, loop and noise plots come from the amplifier with the extracted input stage and the other cells as schematics.
+The plots are made by tools/plots.py (`make plots`) from the run folders of the .ci/run of commit a2cba4e, whose amplifier figures equal those of the .ci/run of commit 6b49ccd that the tables below name, since the amplifier did not change in between. The transfer, INL, offset, loop and noise plots come from the amplifier with the extracted input stage and the other cells as schematics.
 
 ![Transfer of a DC step and a 1 kHz burst at tt](plots/transfer.png)
 
@@ -178,7 +178,7 @@ The model shows where the gain error comes from. At 0 mV common mode the static 
 
 The ripple record shows the risk of review case R7: with mismatch, the raw offset of a static phase is 0.018 to 6.3 mV, and it returns as a square wave of 2 Vos (1 + (R2/R1) tanh(1/(4 fchop R2 Cf))), about 11 Vos peak to peak. On the 55 samples whose zero-input ripple exceeds 5 mVpp, the model reads 1.5 to 19 % below the transistors. On the five smaller ones it reads up to 78 % low, because the zero-input model has no edge term. Only 3 of the 60 samples stay within 5 mVpp both in the transistors at zero input and in the model at +40 mV. Your ADC must therefore average over whole chopping periods (10 us) or filter at 100 kHz.
 
-model/records.py (`make records`) writes the records that are too long for CI from the same run: the model's INL curve (doc/records/inl_curve.csv), the noise spectrum with its folded density (doc/records/noise_spectrum.csv), and the model's ripple for every offset mismatch sample (doc/records/ripple_mismatch.csv, review case R7).
+model/records.py (`make records`) writes the records that are too long for CI from the same run: the model's INL curve (doc/records/inl_curve.csv), the noise spectrum with its folded density (doc/records/noise_spectrum.csv), and the model's ripple and ripple-loop settling time for every offset mismatch sample (doc/records/ripple_mismatch.csv, review case R7).
 
 ## Design choices
 
@@ -214,9 +214,18 @@ The chopped raw offset of the pairs, sinks and mirror reaches out as a triangle 
 | transconductor | PMOS pair 2/4 um at 1.2 uA, about 4 uS, gates on vf2 and vf1 | 1/25 of a pair A device, so it adds little noise near 100 kHz; its 1.2 uA tail covers a raw offset current of 0.6 uA |
 | reset | en low makes the OTA a follower and ties vf2 and vf1 to vcm, through PMOS gated by en | gives the integrator a DC operating point whenever the chopper stands still, and a known start; Cint empties through its plate switches, since one phase is always on |
 
-The loop gain per chopping period is 2 Gm3 (Cs/Cint) Vpp/dI times the share of each sample that reaches the transconductor, with Vpp/dI the ripple per unit of raw offset current. The rrl bench measures it as the change of the correction for a 5 mVpp ripple: -42.0, -48.4 and -36.2 nA per period at 21 V/V and -8.2, -9.5 and -7.0 nA at 84 V/V at tt, slow and fast, a loop gain of 0.87 to 1.16 and 0.60 to 0.82 per period (`signoff sim signoff/csa.toml rrl` on the working copy of commit 3bcd012, schematic). The loop draws 7.2 uA at 3.3 V, and a quiet output gives 0.10 nA of correction in step with the chopper (1 uV at the input).
+The rrl bench measures the loop's correction for a 5 mVpp ripple: -42.0, -48.4 and -36.2 nA per period at 21 V/V and -8.2, -9.5 and -7.0 nA at 84 V/V at tt, slow and fast (the .ci/run of commit a2cba4e, schematic). The loop draws 7.2 uA at 3.3 V, and a quiet output gives 0.10 nA of correction in step with the chopper (1 uV at the input).
 
-The model (model/amplifier.py) takes the loop gain per period as 4 gm3 (Cs/Cint) times the ripple per unit of raw offset current, with gm3 from a DC run of rrl at each corner and Cs/Cint from the drawn capacitor areas, and adds the transconductor pair's noise, sqrt(2 x 4kT (2/3) gm3), referred to the input through gm of pair A. At tt the model bench gave gm3 = 3.87 uS, a loop gain of 1.11 at 21 V/V and 0.93 at 84 V/V, and 3.06 nV/rtHz (`signoff sim signoff/csa.toml model --corner tt` on the working copy before this datasheet's commit). For a 5 mVpp ripple that is 16 % and 26 % more correction per period than the rrl bench measures, because the model leaves out the share of each sample that the second hold stage takes, the finite gain of the OTA and, at 84 V/V, the parked sense units that move vcm. The ripple records give the model's settling time from the reset for every mismatch sample.
+The model (model/amplifier.py) takes the loop gain per period as 4 gm3 (Cs/Cint) times the ripple per unit of raw offset current, with gm3 from a DC run of rrl at each corner and Cs/Cint from the drawn capacitor areas, and adds the transconductor pair's noise, sqrt(2 x 4kT (2/3) gm3), referred to the input through gm of pair A. The model bench of the same run gave these figures.
+
+| Model figure | tt | slow | fast |
+|---|---|---|---|
+| gm3 | 3.87 uS | 4.37 uS | 3.38 uS |
+| loop gain per period, 21 V/V | 1.11 | 0.91 | 1.39 |
+| loop gain per period, 84 V/V | 0.93 | 0.76 | 1.16 |
+| transconductor noise at the input | 3.06 nV/rtHz | 2.38 nV/rtHz | 3.95 nV/rtHz |
+
+gm3 is largest at slow and cold, but the ripple per unit of raw offset current is smallest there, so the loop gain is lowest at slow. For a 5 mVpp ripple the model gives 14 to 18 % more correction per period than the rrl bench at 21 V/V and 23 to 29 % more at 84 V/V, because it leaves out the share of each sample that the second hold stage takes, the finite gain of the OTA and, at 84 V/V, the parked sense units that move vcm. The ripple records give the model's settling time from the reset for every mismatch sample.
 
 Connected in csa (commit 0d74b9a), this loop held the zero-input ripple at 0.68 to 1.13 mVpp at 21 V/V and 0.66 to 1.58 mVpp at 84 V/V on 19 of 20 tt mismatch samples, against up to 80.1 mVpp without it, and left the gain and the other rows at tt where they were. The offset and gain benches then have to start the loop from a preset of its settled state, and the offset bench cost about 60 % more, which a CI run cannot afford, so the loop is not connected in the amplifier you get today. doc/notes/ripple_loop.md keeps the runs and the tries.
 

@@ -24,6 +24,25 @@ The figures are analysis seconds and time points from the .ci/run of commit 6b49
 
 The run is 595 core-seconds within its budget. The transfer deck took about as many points as before the edge-kick change (179,184 at tt on 2026-12-24), but 594 to 667 seconds per corner, so a slower machine or boot, or the redrawn input stage, took about 12 % more time per point. With the loop connected in csa (commit 5595679), the same kind of run summed 11,866 core-seconds before its fault runs: every chopped deck rose by about a third (the gain deck alone at tt took 171 s with the loop and 126 s with its instance removed), which is why the loop stays on its own bench (doc/notes/ripple_loop.md). The redesigned loop of commit 0d74b9a, connected with the offset and gain benches starting it from a preset, made the offset bench take 1,040 s of analysis over the 20 tt samples against 651 s in the .ci/run of commit ea88103, so a CI run would sum about 9,400 core-seconds. The clock generator is where the time goes: with clkgen replaced by ideal phase sources (a cost measurement only), the gain bench at tt took 25.7 s and 1,482 points per case against 105.0 s and 3,290 points.
 
+## Run of commit a2cba4e
+
+The .ci/run of commit a2cba4e in a clean clone on 8 cores took 1,707 s and summed 9,973 core-seconds. Its decks took the same time points as the runs above, apart from the rrl bench, which now runs 52.5 us per run (105,893 points with its fault copy against 169,166), and the model bench, which gained a DC run of rrl with no points line. The seconds per point rose by about 15 % against the .ci/run of commit ea88103 (8,640 core-seconds), so this run missed the 9,000 of this machine on the machine's speed at the time, and stayed within the 12,000 of the slowest machine seen.
+
+| Deck | Core-seconds | Time points |
+|---|---|---|
+| offset | 2,865 | 479,751 |
+| transfer | 2,329 | 528,564 |
+| range | 1,667 | 381,791 |
+| model | 941 | 159,617 in the runs that print them |
+| model_offset | 719 | 126,618 in the runs that print them |
+| gain | 481 | 78,563 |
+| rrl, with its fault copy | 315 | 105,893 |
+| startup | 271 | 61,223 |
+| inl | 171 | no points line |
+| offset84 | 143 | 29,930 |
+| the rest | 73 | |
+| whole run | 9,973 | 1,968,064 in the 109 runs that print them |
+
 ## Spread from run to run
 
 The same deck takes a different analysis time from one run of the machine to the next, so the sum moves by more than the margin that a slow run leaves.

@@ -16,19 +16,19 @@ The cell has its own bench, but it is not connected in csa yet. The first design
 
 Cs stays on a in both phases, and a sits at vcm plus the OTA offset in both, so the OTA offset moves no charge. The flying capacitor does the demodulation: the charge of the output's rise in p1 and of its fall in p2 reach Cint with opposite signs, and a slow output ramp, which brings the same charge in both phases, cancels. The first design moved Cs between two integrator inputs that differed by the OTA offset, which left a ripple floor of 1.5 to 2.7 times that offset (section Failures). No node of the loop floats now: the plates sit on a or vint in every phase, and junction leakage into a is integrated like a raw offset current, which the loop nulls (design review L3).
 
-The rrl bench (benches/rrl.sp, rrl alone with the bias cell and clkgen, 52.5 us per run) gave these figures (`signoff sim signoff/csa.toml rrl` at each corner on the working copy of commit 3bcd012). The loop gain per period is the correction per period times about 120 and 430 mVpp per uA of raw offset current at 21 and 84 V/V, over 5 mVpp.
+The rrl bench (benches/rrl.sp, rrl alone with the bias cell and clkgen, 52.5 us per run) gave these figures (`signoff sim signoff/csa.toml rrl` at each corner on the working copy of commit 3bcd012, the same in the .ci/run of commit a2cba4e). The loop gain per period is the model's, from the model bench of that run, because the ripple per unit of raw offset current moves with the corner.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | correction per period, 5 mVpp at 21 V/V | -42.0 nA | -48.4 nA | -36.2 nA |
-| loop gain per period, 21 V/V | 1.01 | 1.16 | 0.87 |
+| loop gain per period, 21 V/V (model) | 1.11 | 0.91 | 1.39 |
 | correction per period, 5 mVpp at 84 V/V | -8.2 nA | -9.5 nA | -7.0 nA |
-| loop gain per period, 84 V/V | 0.71 | 0.82 | 0.60 |
+| loop gain per period, 84 V/V (model) | 0.93 | 0.76 | 1.16 |
 | transconductor input per volt of a slow ramp | 0.48 mV/V | 1.36 mV/V | -0.34 mV/V |
 | correction in step with the chopper, quiet output | -0.10 nA | -0.10 nA | -0.10 nA |
 | supply current | 7.20 uA | 7.14 uA | 7.28 uA |
 
-The loop gain at 84 V/V is kept lower, because the amplifier answers a correction more slowly in that range (11.4 against 14.3 kHz of closed-loop bandwidth at tt). With 0.6 pF in that range, a loop gain of about 1.1, the ripple released from reset rang: 168, 123, 64, 21, 6.7, then 13.2 mVpp in successive half periods on the largest tt sample.
+The model reads 14 to 29 % more correction per period than the bench (datasheet, section Ripple-reduction loop), so the loop gains above are a little high. The loop gain at 84 V/V is kept lower, because the amplifier answers a correction more slowly in that range (11.4 against 14.3 kHz of closed-loop bandwidth at tt). With 0.6 pF in that range, about 1.5 times the present loop gain, the ripple released from reset rang: 168, 123, 64, 21, 6.7, then 13.2 mVpp in successive half periods on the largest tt sample.
 
 ## Connected in csa
 
