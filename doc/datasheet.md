@@ -227,11 +227,11 @@ The model (model/amplifier.py) takes the loop gain per period as 4 gm3 (Cs/Cint)
 
 gm3 is largest at slow and cold, but the ripple per unit of raw offset current is smallest there, so the loop gain is lowest at slow. For a 5 mVpp ripple the model gives 14 to 18 % more correction per period than the rrl bench at 21 V/V and 23 to 29 % more at 84 V/V, because it leaves out the share of each sample that the second hold stage takes, the finite gain of the OTA and, at 84 V/V, the parked sense units that move vcm. The ripple records give the model's settling time from the reset for every mismatch sample.
 
-Connected in csa (commit 0d74b9a), this loop held the zero-input ripple at 0.68 to 1.13 mVpp at 21 V/V and 0.66 to 1.58 mVpp at 84 V/V on 19 of 20 tt mismatch samples, against up to 80.1 mVpp without it, and left the gain and the other rows at tt where they were. The offset and gain benches then have to start the loop from a preset of its settled state, and the offset bench cost about 60 % more, which a CI run cannot afford, so the loop is not connected in the amplifier you get today. doc/notes/ripple_loop.md keeps the runs and the tries.
+Connected in csa (commit 0d74b9a), this loop held the zero-input ripple at 0.68 to 1.13 mVpp at 21 V/V and 0.66 to 1.58 mVpp at 84 V/V on the 20 tt mismatch samples (19 of them in that commit's offset bench, all 20 once a 10 uV input step started each hold), against up to 80.1 mVpp without it, and left the gain and the other rows at tt where they were. The offset and gain benches then have to start the loop from a preset of its settled state, and the offset bench cost about 60 % more, which a CI run cannot afford, so the loop is not connected in the amplifier you get today. doc/notes/ripple_loop.md keeps the runs and the tries.
 
 ![Zero-input ripple of the mismatch samples over their raw offset, with and without the loop](plots/ripple_loop.png)
 
-The plot puts the zero-input ripple of each mismatch sample over its static raw offset: without the loop from the .ci/run of commit 6b49ccd (21 V/V) and make ripple84 at commit 03a5555 (84 V/V), and with the loop connected from the offset bench at tt (doc/records/ripple_loop_mismatch.csv). The samples with the loop come from tt alone, because the offset bench with the loop connected has not run in CI.
+The plot puts the zero-input ripple of each mismatch sample over its static raw offset: without the loop from the .ci/run of commit a2cba4e (21 V/V) and make ripple84 at commit 03a5555 (84 V/V, an earlier input stage whose mismatch draws differ, which is why the plot orders the samples by their raw offset), and with the loop connected from the offset bench at tt (doc/records/ripple_loop_mismatch.csv). The samples with the loop come from tt alone, because the offset bench with the loop connected has not run in CI.
 
 ## Layout
 
