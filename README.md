@@ -104,8 +104,8 @@ Figures from the .ci/run of commit a2cba4e in a clean clone on 2026-12-25 (signo
 | model_gain_match_84 | -0.05 to 0.05 | -0.009541 | -0.005378 | 0.006295 | % |
 | ripple_84 | at most 5 | 1.038 | 1.289 | 1.081 | mVpp |
 | edge_kick | at most 2 | 1.504 | 1.904 | 1.356 | mV |
-| rrl_gain | -58 to -21 | -42.05 | -48.42 | -36.17 | nA |
-| rrl_gain_84 | -16 to -5.8 | -8.215 | -9.518 | -7.018 | nA |
+| rrl_gain | -50 to -21 | -42.05 | -48.42 | -36.17 | nA |
+| rrl_gain_84 | -11 to -5.8 | -8.215 | -9.518 | -7.018 | nA |
 | rrl_ramp | -100 to 100 | 0.4778 | 1.364 | -0.3395 | mV/V |
 | rrl_demod | -0.2 to 0.2 | -0.1022 | -0.1023 | -0.09742 | nA |
 | rrl_supply | at most 20 | 7.201 | not a row here | not a row here | uA |

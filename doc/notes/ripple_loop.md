@@ -28,7 +28,7 @@ The rrl bench (benches/rrl.sp, rrl alone with the bias cell and clkgen, 52.5 us 
 | correction in step with the chopper, quiet output | -0.10 nA | -0.10 nA | -0.10 nA |
 | supply current | 7.20 uA | 7.14 uA | 7.28 uA |
 
-The model reads 14 to 29 % more correction per period than the bench (datasheet, section Ripple-reduction loop), so the loop gains above are a little high. The loop gain at 84 V/V is kept lower, because the amplifier answers a correction more slowly in that range (11.4 against 14.3 kHz of closed-loop bandwidth at tt). With 0.6 pF in that range, about 1.5 times the present loop gain, the ripple released from reset rang: 168, 123, 64, 21, 6.7, then 13.2 mVpp in successive half periods on the largest tt sample.
+The model reads 14 to 29 % more correction per period than the bench (datasheet, section Ripple-reduction loop), so the loop gains above are a little high. The loop gain at 84 V/V is kept lower, because the amplifier answers a correction more slowly in that range (11.4 against 14.3 kHz of closed-loop bandwidth at tt). With 0.6 pF in that range, about 1.5 times the present loop gain (-12.6 nA in the rrl bench at tt), the ripple released from reset rang: 168, 123, 64, 21, 6.7, then 13.2 mVpp in successive half periods on the largest of six tt samples (a scratch bench of the amplifier with the loop connected and released at 84 V/V, working copy before commit 0d74b9a).
 
 ## Connected in csa
 
@@ -58,11 +58,11 @@ The offset and gain benches start the loop from a preset, because from its reset
 
 ## What the connection costs
 
-Over the 20 tt samples the offset bench with the loop took 1,040 s of analysis against 651 s in the .ci/run of commit ea88103, 52 s per sample against 33 s. The two preset operating points cost little, since the old deck ran two cancel operating points too. The transient took about 22 % more per time point with the loop's 24 transistors, the 84 V/V period added 1,250 points to the 0 V run, and the rest is the load of the machine. The gain bench took 130.6 s against 111.8 s, the transfer bench 685 s against 667 s, and the range bench 505 s against 477 s, all at tt. Scaled from these runs, a CI run would sum about 9,400 core-seconds against the 9,000 allowed.
+Over the 20 tt samples the offset bench with the loop took 1,040 s of analysis against 651 s in the .ci/run of commit ea88103, 52 s per sample against 33 s. The two preset operating points cost little, since the old deck ran two cancel operating points too. The transient took about 22 % more per time point with the loop's 24 transistors, the 84 V/V period added 1,250 points to the 0 V run, and the rest is the load of the machine. The gain bench took 130.6 s against 111.8 s, the transfer bench 685 s against 667 s, and the range bench 505 s against 477 s, all at tt (`signoff sim` on working copies just before commit 0d74b9a, against the .ci/run of commit ea88103). Scaled from these runs, a CI run would sum about 9,400 core-seconds against the 9,000 allowed.
 
 Holding the offset runs for 42.5 us in place of 47.5 us failed the extrapolation on 4 of 8 tt and 2 of 6 fast samples (0.23 to 0.25 uV apart against 0.2 uV). One run with the common mode and the range stepped inside it took more time than three runs, and its 200 mV hold failed on one of six samples. Neither was kept.
 
-The clock generator dominates every chopped deck. With clkgen replaced by ideal sources for the phase lines (a cost measurement only, the figures of that run were not used), the gain bench at tt took 25.7 s and 1,482 points per case against 105.0 s and 3,290 points with clkgen, both without the loop. A clock generator with fewer slow stages is therefore where the budget for the loop has to come from.
+The clock generator dominates every chopped deck. With clkgen replaced by ideal sources for the phase lines (a cost measurement only on a copy of the gain bench's tt run folder of commit 3bcd012 without the loop, the figures of that run were not used), the gain bench at tt took 25.7 s and 1,482 points per case against 105.0 s and 3,290 points with clkgen, both without the loop. A clock generator with fewer slow stages is therefore where the budget for the loop has to come from.
 
 A scratch study on commit 3bcd012 tried such a clkgen with 54 transistors in place of 76: qb taken from the slave latch, and each three-stage hold-off chain and each p1d/p2d inverter pair replaced by a 52 kohm rppd and a 58 fF cap_cmim. The logic levels matched the original at all three corners. Run beside the original at tt, the gain bench took 0.77 to 0.82 of the time with 2,840 to 2,868 points per case against 3,274 to 3,305, and gave +0.161 and +0.108 % against +0.157 and +0.104 %. The transfer bench took 512.5 s against 678.5 s with an edge kick of 1.57 against 1.50 mV, and the offset bench at nominal matching on the schematic 24.3 s against 34.9 s with 7.44 against 7.28 uV. The RC delays follow the passives corners where the long-L stages followed the transistors, so the smallest enclosure margin of the demodulator phases fell from 2.91 ns (original, slow) to 2.74 ns (fast), or 2.89 ns with 60 and 63 fF capacitors. At slow and fast (with 60 and 63 fF) it met the offset rows over 20 samples (19.8 and 24.3 uV), the gain rows (+0.183 and +0.144 % at 21 V/V) and the start-up row (90 and 70 us), all without the loop. At the crossings (tools/crossings.sh) the offset bench ran at all four, but the start-up bench stopped 2.06 us into the supply ramp with slow transistors and fast passives ("trouble with node ibias", the symptom of design review K2). It also changes every mismatch draw, so it stays a study for the drawing of clkgen.
 
@@ -79,6 +79,8 @@ The first five belong to the first design.
 **A sense window that skipped the edge step.** Sensing only in the second half of each phase, with s parked on vcm in the first half, would leave out the step and kick that follow every edge. The parking acts as a switched-capacitor resistor from the integrator inputs to vcm, so the output common mode reached vint: -450 mV per volt of slow ramp, and the loop's sign also turned with the new windows. Not taken.
 
 **Operating point of the rrl bench.** The bench first held only q of the clock divider, so p1 and p2 started from a metastable latch and the operating point failed ("trouble with node vbp"). The hold capacitors also floated at the operating point. Fix: the bench sets the phase lines like the amplifier decks, and the reset ties both transconductor inputs to vcm.
+
+The next four belong to the present cell's way there. Their rrl figures come from `signoff sim signoff/csa.toml rrl --corner tt` on working copies between commits 90d6ace and 0d74b9a, the offset figure from the offset bench on the same working copies, and the OTA figures from a scratch deck of the OTA alone at tt with 60 seeds of the kit's mismatch models.
 
 **A ripple floor of the OTA offset.** In the first design s jumped between a and b at every edge and carried Cs (Va - Vb) with it, and the 1 pF charge partner added its own share, so the loop settled where the triangle was 1.5 times the OTA offset at 21 V/V and 2.7 times at 84 V/V. A Monte Carlo of the OTA alone gave 1.45 mV of offset sigma, 3.5 mV at worst over 60 draws. Four times the OTA area halves that, but the larger gate capacitance floated the common mode of a and b and the integrator drifted by 7 mV per period on a quiet output. Fix: the flying capacitor, which keeps Cs on one node.
 
