@@ -19,7 +19,7 @@ HEADER = """\
 .subckt fbnet out tap21 tap84 vref vss
 
 * string of 84 equal units from vref to out
-* Every unit is the same rppd of about 2.5 kohm, so both gains rest on unit matching alone. At 84 V/V
+* Every unit is the same rppd of about 2.5 kohm, so both divider ratios rest on unit matching. At 84 V/V
 * R1 is a single unit and its area sets the ratio mismatch: 11 um x 105.5 um gives the rppd sheet and
 * width terms 0.045 % sigma together, 0.13 % at 3 sigma for 1 + R2/R1. The 210 kohm total keeps the
 * divider current at 5 uA with out at 2.55 V.

@@ -53,9 +53,9 @@ The plan of the amplifier was reviewed before the first circuit was drawn. Each 
      - The S2 PMOS sit in their own n-well tied to vref.
      - start-up bench, which applies vref before the ramp and prints the peak vref pin current
    * - R9
-     - The PDK gives 3.3 V as the hv gate maximum at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). At 3.6 V every switch gate and clkgen device sees 3.6 V.
+     - The PDK gives 3.3 V as the hv gate maximum at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every switch gate and clkgen device sees vdd, 3.6 V at the top of the range. The outputs of the clkgen delay and hold-off inverters overshoot both rails at every clock edge until their drain junctions conduct, so the gates that they drive see more than vdd at every supply.
      - risk (reliability)
-     - Every device whose gate can reach vdd keeps those lengths, and the datasheet states the stress at 3.6 V.
+     - Every device whose gate can reach vdd keeps those lengths, which bounds the DC stress, and the datasheet states that stress and the overshoot.
      - tools/gate_rating.py over the whole netlist, run by make
    * - R10
      - One model evaluation of about 100 devices costs about 1.2 ms per time point. A fixed 1 ns step would make the transfer deck take 45 minutes, and a fault aimed at the offset row reruns 60 samples.

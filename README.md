@@ -65,7 +65,7 @@ doc/datasheet.md is the user guide with the electrical characteristics, the curv
 | clk | input | 0 to vdd, 200 kHz | chopping clock, any duty cycle from 40 to 60 % |
 | gsel | input | 0 or vdd | gain range, low for 21 V/V (±50 mV), high for 84 V/V (±12.5 mV), static between conversions |
 
-The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every device whose gate can see vdd has at least those lengths, and at a 3.6 V supply those gates are stressed 0.3 V beyond that maximum.
+The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every device whose gate can see vdd has at least those lengths, so at 3.6 V their DC gate stress is 0.3 V beyond that maximum. The outputs of the clkgen delay and hold-off inverters overshoot both rails at every clock edge until their drain junctions conduct, so the gates that they drive see more than vdd at every supply.
 
 ## Results
 

@@ -57,7 +57,7 @@ Port A takes the shunt and port B takes the tap of a feedback divider against vr
 | Clock frequency at clk | | 200 | | kHz |
 | Load capacitance at out | | 2 | 10 | pF |
 
-The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every device whose gate can see vdd has at least those lengths, so at 3.6 V these gates are stressed 0.3 V beyond that maximum. tools/gate_rating.py lists every device whose gate can reach vdd and checks its length in `make netlist`.
+The kit gives 3.3 V as the maximum gate voltage of the hv devices at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every device whose gate can see vdd has at least those lengths, so at 3.6 V their DC gate stress is 0.3 V beyond that maximum. The outputs of the clkgen delay and hold-off inverters overshoot both rails at every clock edge until their drain junctions conduct, so the gates that they drive see more than vdd at every supply. tools/gate_rating.py lists every device whose gate can reach vdd and checks its length in `make netlist`; it checks no voltage.
 
 ## Electrical characteristics
 
@@ -65,8 +65,8 @@ Figures from the .ci/run of commit 6b49ccd in a clean clone on 2026-12-25 (core,
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain error against 21 V/V | chopped, ±40 mV, common mode 0 and 200 mV | -0.022 % (fast, 0 mV) | +0.097 % (0 mV), +0.157 % (200 mV) | +0.183 % (slow, 200 mV) | ±0.5 % | extracted |
-| Static gain error | phase-averaged DC sweep, common mode 0 and 200 mV | -0.114 % (fast, 0 mV) | -0.005 % (0 mV), +0.057 % (200 mV) | +0.064 % (slow, 200 mV) | ±0.5 % (own row) | extracted |
+| Gain error against 21 V/V | chopped, ±40 mV, common mode 0 and 200 mV, nominal matching | -0.022 % (fast, 0 mV) | +0.097 % (0 mV), +0.157 % (200 mV) | +0.183 % (slow, 200 mV) | ±0.5 % | extracted |
+| Static gain error | phase-averaged DC sweep, common mode 0 and 200 mV, nominal matching | -0.114 % (fast, 0 mV) | -0.005 % (0 mV), +0.057 % (200 mV) | +0.064 % (slow, 200 mV) | ±0.5 % (own row) | extracted |
 | INL | ±50 mV, both phases averaged | 0.0017 %FS (slow) | 0.0019 %FS | 0.0019 %FS | 0.1 %FS | extracted |
 | Residual input offset, one sample | 0 mV common mode | -7.7 uV | 7.4 uV (mean) | 17.3 uV | | extracted |
 | Residual input offset, abs(mean) + 3 sigma | 20 samples per corner | 18.1 uV (tt) | 18.1 uV | 26.8 uV (fast) | 60 uV | extracted |
@@ -78,8 +78,8 @@ Figures from the .ci/run of commit 6b49ccd in a clean clone on 2026-12-25 (core,
 | Folded noise density in the baseband | model | 35.4 nV/rtHz (slow) | 44.0 nV/rtHz | 54.9 nV/rtHz (fast) | | model |
 | Dynamic range, 1 kHz band | model | 86.2 dB (fast) | 88.1 dB | 90.0 dB (slow) | 85 dB (stretch) | model |
 | Supply current | 3.3 V, 27 C, chopping | | 101.3 uA | | 220 uA | extracted |
-| Gain error of the shunt transfer | DC step to +40 mV from the shunt model, into 2 pF | +0.122 % (fast) | +0.145 % | +0.160 % (slow) | ±1 % | extracted |
-| Burst gain error at 1 kHz | 1 kHz, ±40 mV, same bench | -0.201 % (slow) | -0.131 % | -0.097 % (fast) | ±1 % (same row) | extracted |
+| Gain error of the shunt transfer | DC step to +40 mV from the shunt model, into 2 pF, nominal matching | +0.122 % (fast) | +0.145 % | +0.160 % (slow) | ±1 % | extracted |
+| Burst gain error at 1 kHz | 1 kHz, ±40 mV, same bench, nominal matching | -0.201 % (slow) | -0.131 % | -0.097 % (fast) | ±1 % (same row) | extracted |
 | Output bandwidth, -3 dB | closed loop, choppers held in phase 1, 2 pF load, bandwidth bench | 12.1 kHz (slow) | 14.3 kHz | 16.9 kHz (fast) | | extracted |
 | Step settling to 1 % FS (21 mV) | full-scale step, -50 to +50 mV (2.1 V at out), same bench | 43.5 us (fast) | 51.7 us | 61.1 us (slow) | | extracted |
 | Step settling to 0.1 % FS (2.1 mV) | same | 65.4 us (fast) | 77.9 us | 92.0 us (slow) | | extracted |
@@ -89,7 +89,7 @@ Figures from the .ci/run of commit 6b49ccd in a clean clone on 2026-12-25 (core,
 | Output step at an S2 edge | +40 mV | 0.41 mV (slow) | 0.43 mV | 0.52 mV (fast) | | extracted |
 | Edge kick at a chopping edge | +40 mV, largest excursion of out within 1 us after an edge | 1.36 mV (fast) | 1.50 mV | 1.90 mV (slow) | 2 mV | extracted |
 | Demodulator node spike | c1 and c2 within 100 ns of an edge | 84 mV (fast) | 95 mV | 164 mV (slow) | 20 mV (design review R3, missed) | extracted |
-| Peak vref pin current in the supply ramp | vref present before vdd, bias current from vdd (start-up bench after review case K2) | 4.7 uA (slow) | 51.3 uA | 51.3 uA (tt) | 10 uA (design review R8, missed) | extracted |
+| Peak vref pin current in the supply ramp | 10 us supply ramp, vref present before vdd, bias current from vdd (start-up bench after review case K2); a faster ramp draws more | 4.7 uA (slow) | 51.3 uA | 51.3 uA (tt) | 10 uA (design review R8, missed) | extracted |
 | Model against transistors at +40 mV | | -0.0022 %FS (tt) | -0.0022 %FS | +0.0021 %FS (fast) | ±0.2 %FS | model and extracted |
 
 ### 84 V/V range (gsel high)
@@ -98,13 +98,13 @@ Figures from the same .ci/run of commit 6b49ccd, with the same views and the sam
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain error against 84 V/V | chopped, ±10 mV, common mode 0 and 200 mV | -0.073 % (fast, 0 mV) | +0.043 % (0 mV), +0.104 % (200 mV) | +0.124 % (slow, 200 mV) | ±0.5 % | extracted |
-| Static gain error | phase-averaged DC sweep over ±12.5 mV, common mode 0 and 200 mV | -0.116 % (fast, 0 mV) | -0.006 % (0 mV), +0.056 % (200 mV) | +0.064 % (slow, 200 mV) | ±0.5 % | extracted |
+| Gain error against 84 V/V | chopped, ±10 mV, common mode 0 and 200 mV, nominal matching | -0.073 % (fast, 0 mV) | +0.043 % (0 mV), +0.104 % (200 mV) | +0.124 % (slow, 200 mV) | ±0.5 % | extracted |
+| Static gain error | phase-averaged DC sweep over ±12.5 mV, common mode 0 and 200 mV, nominal matching | -0.116 % (fast, 0 mV) | -0.006 % (0 mV), +0.056 % (200 mV) | +0.064 % (slow, 200 mV) | ±0.5 % | extracted |
 | INL | ±12.5 mV, both phases averaged | 0.00032 %FS (slow) | 0.00033 %FS | 0.00033 %FS | 0.1 %FS | extracted |
 | Residual input offset, nominal matching | worse of 0 and 200 mV common mode | 5.2 uV (slow) | 5.7 uV | 8.5 uV (fast) | 15 uV | extracted |
 | Phase margin | 10 pF, whole feedback network and tapsel, each static phase | 97.4 deg (slow) | 103.9 deg | 113.2 deg (fast) | 55 deg | extracted |
 | Loop unity-gain frequency | same | 0.34 MHz (fast) | 0.42 MHz | 0.48 MHz (slow) | | extracted |
-| Gain error of the shunt transfer | DC step to +10 mV and one 1 kHz burst period, into 2 pF | -0.360 % (burst, slow) | +0.110 % (step), -0.290 % (burst) | +0.118 % (step, fast) | ±1 % | extracted |
+| Gain error of the shunt transfer | DC step to +10 mV and one 1 kHz burst period, into 2 pF, nominal matching | -0.360 % (burst, slow) | +0.110 % (step), -0.290 % (burst) | +0.118 % (step, fast) | ±1 % | extracted |
 | Output bandwidth, -3 dB | closed loop, choppers held in phase 1, 2 pF load, bandwidth bench | 10.1 kHz (slow) | 11.4 kHz | 12.7 kHz (fast) | | extracted |
 | Step settling to 1 % FS (21 mV) | full-scale step, -12.5 to +12.5 mV (2.1 V at out), same bench | 57.2 us (fast) | 63.8 us | 71.8 us (slow) | | extracted |
 | Step settling to 0.1 % FS (2.1 mV) | same | 85.7 us (fast) | 95.9 us | 107.9 us (slow) | | extracted |
@@ -196,11 +196,11 @@ model/records.py (`make records`) writes the records that are too long for CI fr
 
 **Pair B drain bias.** Pair B runs at about 0.7 V source-drain, set by a 281 kohm resistor in the bias cell. This lowers gmA/gmB and cancels part of the gain that chopping and the tap loading add. The pair B cascodes are 40/0.4 um devices in the pair B well, so that their source nodes db1 and db2 carry little charge and see gm + gmb. Pair B's signal current then reaches the folding nodes nearly as soon as pair A's at every edge. This took the edge kick of out at +40 mV from 5.4 to 1.5 mV at tt (extracted input stage, doc/notes/edge_kick.md), and the .ci/run of commit 6b49ccd reads 1.36 to 1.90 mV over the corners against the 2 mV row. The chopped gain error at the worse common mode fell with it, from +0.280 to +0.292 % in the CI run of commit 03a5555 to +0.136 to +0.183 %.
 
-**Two gain ranges of 4:1.** The 84 V/V range covers ±12.5 mV with the same 2.1 V output span, so you get four times the resolution of the ADC at small currents. 4:1 is the ratio of dual-range shunt monitors (for example ±163.84 and ±40.96 mV), and both taps come from one string of equal units, so each gain rests on unit matching alone. At 84 V/V R1 is a single unit, so its area sets the ratio mismatch: each unit is 11 x 105.5 um, 0.044 % sigma for 1 + R2/R1, which the row divider_ratio_84 holds to 0.15 % at 3 sigma over mismatch (doc/notes/gain_range.md).
+**Two gain ranges of 4:1.** The 84 V/V range covers ±12.5 mV with the same 2.1 V output span, so you get four times the resolution of the ADC at small currents. 4:1 is the ratio of dual-range shunt monitors (for example ±163.84 and ±40.96 mV). Both taps come from one string of equal units, so the divider's ratio rests on unit matching alone. Each gain also carries gmA/gmB, which mismatch between the two pairs spreads far more than the divider does, so the gain figures hold at nominal matching. At 84 V/V R1 is a single unit, so its area sets the ratio mismatch: each unit is 11 x 105.5 um, 0.044 % sigma for 1 + R2/R1, which the row divider_ratio_84 holds to 0.15 % at 3 sigma over mismatch (doc/notes/gain_range.md).
 
 **Tap selected where no divider current flows.** tapsel switches port B between the two taps and carries no divider current. Only the charge that S2 takes at each edge passes the selected gate, so its resistance (0.35 to 0.49 kohm at the three corners in the model bench, 0.51 kohm in a scratch deck with fast transistors at 105 C and 3.0 V, doc/notes/gain_range.md) adds 2 fchop Cgg Rtg, at most 0.003 %, to the gain. In a three-op-amp instrumentation amplifier the gain switch would sit in the divider current, and its resistance would enter the gain directly. The tapsel PMOS sit in the well at vref with the S2 PMOS, so their junctions stay off while vref is present before vdd (design review G5).
 
-**Gate stress at 3.6 V.** See Operating conditions: every gate that can see vdd has the rated length, and at 3.6 V those gates are 0.3 V beyond the kit's 3.3 V maximum at 27 C.
+**Gate stress.** See Operating conditions: the rated lengths bound the DC gate stress at 3.6 V, not the overshoot that the clkgen delay and hold-off inverters put on the gates that they drive.
 
 ## Ripple-reduction loop
 
@@ -256,7 +256,7 @@ These items are open in signoff/pending. None is a row of the specification that
 | Noise of the ripple-reduction loop | 3.90 nV/rtHz at 100 kHz at tt for the loop's own devices, with the loop connected and in reset, and its row waits for the connection | 5 nV/rtHz |
 | Ripple-reduction loop in the model and the plots | the model has no ripple loop, and no plot shows the ripple with and without the loop over the mismatch samples | |
 | Demodulator node spike | 84 to 164 mV (.ci/run of commit 6b49ccd) | 20 mV (design review R3) |
-| Peak vref pin current during the supply ramp | 4.7 to 51.3 uA at the corners (.ci/run of commit 6b49ccd), and 61.3 uA at slow and cold with 3.6 V (schematic, doc/notes/crossings.md, section Start-up), with the bias current drawn from vdd | 10 uA (design review R8) |
+| Peak vref pin current during the supply ramp | 4.7 to 51.3 uA at the corners (.ci/run of commit 6b49ccd), and 61.3 uA at slow and cold with 3.6 V (schematic, doc/notes/crossings.md, section Start-up), with the bias current drawn from vdd, all with a 10 us supply ramp; a faster ramp draws more | 10 uA (design review R8) |
 | Gain centring | -0.022 to +0.183 % at 21 V/V and -0.073 to +0.124 % at 84 V/V over both common modes, +0.136 to +0.183 % and +0.086 to +0.124 % at the worse one (.ci/run of commit 6b49ccd) | ±0.1 % |
 | Open-loop gm ratio of dda_in at the crossing of fast transistors and slow passives | -0.353 % with the 373 kohm pair B drain bias, not rerun since the pair B cascodes changed | ±0.15 % |
 | Extracted offset | reads low, because the extraction drops most of the S3 and S3b gate overlap, so the schematic row stands in | |
